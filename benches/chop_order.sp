@@ -147,8 +147,8 @@ CWIOBB xdutb.int_out_b 0 3f
 * DC level near their working one and does nothing within the run.
 .ic v(xduta.sump)=0.6 v(xduta.sumn)=0.6 v(outp_a)=0.9 v(outn_a)=0.9
 .ic v(xdutb.sump)=0.6 v(xdutb.sumn)=0.6 v(outp_b)=0.9 v(outn_b)=0.9
-RCMFBA xduta.xota.cmfb nbias 1g
-RCMFBB xdutb.xota.cmfb nbias 1g
+RCMFBA xduta.ota_cmfb nbias 1g
+RCMFBB xdutb.ota_cmfb nbias 1g
 
 .control
 set num_threads=1

@@ -31,7 +31,7 @@ VD d 0 {vdd}
 VDB db 0 0
 
 * amplifier, its outputs broken by the Tian probes
-XDUT sump sumn ota_outp ota_outn vcmo nbias chop chopb ph1 ph1b ph2 ph2b vdd 0 ota1
+XDUT sump sumn ota_outp ota_outn vcmo nbias chop chopb ph1 ph1b ph2 ph2b cmfb vdd 0 ota1
 VPROBEP outp ota_outp dc 0 ac 0
 IPROBEP 0 outp dc 0 ac 0
 VPROBEN outn ota_outn dc 0 ac 0
@@ -126,17 +126,17 @@ LDCP shift_p sump 1e12
 BDCN hold_n 0 V = v(vcmi) + 0.5*(v(outp) - v(outn))
 LDCN hold_n sumn 1e12
 BCM cm_hold 0 V = max(0, min(v(vdd), v(nbias) + 0.5*(v(outp)+v(outn)) - v(vcmo)))
-LDCCM cm_hold xdut.cmfb 1e12
+LDCCM cm_hold cmfb 1e12
 
 * forcing capacitors for the common-mode loop, made large by alter in their own run only
-CFORCECM xdut.cmfb force_cm 1e-18
+CFORCECM cmfb force_cm 1e-18
 VFORCECM force_cm 0 dc 0 ac 0
 CFORCEP outp force_out 1e-18
 CFORCEN outn force_out 1e-18
 VFORCEOUT force_out 0 dc 0 ac 0
 IINJECTP 0 outp dc 0 ac 0
 IINJECTN 0 outn dc 0 ac 0
-IINJECTCM 0 xdut.cmfb dc 0 ac 0
+IINJECTCM 0 cmfb dc 0 ac 0
 
 .control
 set num_threads=1
@@ -224,7 +224,7 @@ foreach phase 2 1
   alter VFORCECM acmag = 1
   ac dec 20 1k 1g
   set force_g_run = $curplot
-  let h1 = 0.5*(v(outp) + v(outn))/v(xdut.cmfb)
+  let h1 = 0.5*(v(outp) + v(outn))/v(cmfb)
   alter CFORCECM = 1e-18
   alter VFORCECM acmag = 0
   alter CFORCEP = 1
@@ -232,7 +232,7 @@ foreach phase 2 1
   alter VFORCEOUT acmag = 1
   ac dec 20 1k 1g
   set force_o_run = $curplot
-  let h2 = v(xdut.cmfb)/(0.5*(v(outp) + v(outn)))
+  let h2 = v(cmfb)/(0.5*(v(outp) + v(outn)))
   alter CFORCEP = 1e-18
   alter CFORCEN = 1e-18
   alter VFORCEOUT acmag = 0
@@ -240,13 +240,13 @@ foreach phase 2 1
   alter IINJECTN acmag = 0.5
   ac dec 20 1k 1g
   set inject_o_run = $curplot
-  let zgo = v(xdut.cmfb)
+  let zgo = v(cmfb)
   alter IINJECTP acmag = 0
   alter IINJECTN acmag = 0
   alter IINJECTCM acmag = 1
   ac dec 20 1k 1g
   alter IINJECTCM acmag = 0
-  let zgg = v(xdut.cmfb)
+  let zgg = v(cmfb)
   let tcm = ({$inject_o_run}.zgo - {$force_g_run}.h1*zgg)/(zgg/{$force_o_run}.h2 - {$inject_o_run}.zgo)
   let tcmdb = db(tcm)
   let tcmph = 180/pi*cph(tcm)
@@ -272,7 +272,7 @@ let ota_ua = -i(VDD)*1e6
 let tail_sd = v(vdd) - v(xdut.tail)
 let tail_margin = (tail_sd - @m.xdut.xmt1.msky130_fd_pr__pfet_01v8[vdsat])*1e3
 echo "note: pair source $&v(xdut.tail), drain $&v(xdut.dp), cascode drain $&v(xdut.ap)"
-echo "note: tail Vsd $&tail_sd V, output common mode $&v(outp) V, cmfb $&v(xdut.cmfb) V, NBIAS $&v(nbias) V"
+echo "note: tail Vsd $&tail_sd V, output common mode $&v(outp) V, cmfb $&v(cmfb) V, NBIAS $&v(nbias) V"
 echo "gain_db = $gain"
 echo "dm_phase_margin_deg = $dm_margin"
 echo "cm_phase_margin_deg = $cm_margin"

@@ -90,7 +90,7 @@ CWIOB xdut.int_out_b 0 3f
 * The CMFB node floats while both phases are low; 1 GOhm to NBIAS gives it a DC
 * level near its working one and does nothing within the run.
 .ic v(xdut.sump)=0.6 v(xdut.sumn)=0.6 v(outp)=0.9 v(outn)=0.9
-RCMFB xdut.xota.cmfb nbias 1g
+RCMFB xdut.ota_cmfb nbias 1g
 
 .control
 set num_threads=1

@@ -104,7 +104,7 @@ XRONSUM ron_sum ron_sum_b ron_en ron_enb vdd 0 tgate_lvt wn=2 wp=4
 * The CMFB node floats while both phases are low; 1 GOhm to NBIAS gives it a DC
 * level near its working one and does nothing within the run.
 .ic v(xdut.sump)=0.6 v(xdut.sumn)=0.6 v(outp)=0.9 v(outn)=0.9
-RCMFB xdut.xota.cmfb nbias 1g
+RCMFB xdut.ota_cmfb nbias 1g
 
 .control
 set num_threads=1

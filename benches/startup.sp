@@ -64,7 +64,7 @@ CWUCN ucn 0 5f
 .param rail=0
 .ic v(xint1.sump)=0.6 v(xint1.sumn)=0.6 v(x1p)=0.9 v(x1n)=0.9
 .ic v(xint1.int_sum_a)=0.6 v(xint1.int_sum_b)=0.6 v(xint1.int_out_a)=0.9 v(xint1.int_out_b)=0.9
-.ic v(xint1.xota.cmfb)={rail*vdd} v(xint1.xota.rbp)={rail*vdd} v(xint1.xota.rbn)={rail*vdd}
+.ic v(xint1.ota_cmfb)={rail*vdd} v(xint1.xota.rbp)={rail*vdd} v(xint1.xota.rbn)={rail*vdd}
 .ic v(xint2.sump)=0.6 v(xint2.sumn)=0.6 v(x2p)=0.9 v(x2n)=0.9
 .ic v(xint2.int_a_sum)=0.6 v(xint2.int_b_sum)=0.6 v(xint2.int_a_out)=0.9 v(xint2.int_b_out)=0.9
 .ic v(xint2.xota.cmfb)={rail*vdd} v(xint2.xota.csp_bot)={rail*vdd} v(xint2.xota.csn_bot)={rail*vdd}

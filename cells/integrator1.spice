@@ -102,7 +102,7 @@ XCRB1 ref_top_b ref_bot_b sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCRB2 ref_top_b ref_bot_b sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * amplifier
-XOTA sump sumn OUTP OUTN VCMO NBIAS ota_chop ota_chop_b PH1 ph1b PH2 ph2b VDD VSS ota1
+XOTA sump sumn OUTP OUTN VCMO NBIAS ota_chop ota_chop_b PH1 ph1b PH2 ph2b ota_cmfb VDD VSS ota1
 
 * Cint1, 4 pF a side, between two choppers
 * CHOP_SYS high cross-connects both plates, so x1 inverts. The summing side opens

@@ -1,5 +1,6 @@
 * chopped two-stage Miller OTA for the first integrator
-.subckt ota1 INP INN OUTP OUTN VCMO NBIAS CHOP CHOPB PH1 PH1B PH2 PH2B VDD VSS
+* CMFB is the common-mode control node, brought out so that benches can reach it on the layout
+.subckt ota1 INP INN OUTP OUTN VCMO NBIAS CHOP CHOPB PH1 PH1B PH2 PH2B CMFB VDD VSS
 
 * bias
 * 2 uA copy of NBIAS into the pfet diode that feeds the tail and the output stage
@@ -12,11 +13,11 @@ XMPB pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 XMT1 tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Common-mode part, 3 uA at nominal, steered by the CMFB through MNC and MPC.
 * The loads take 4.6 to 5.6 uA over the corners; the 1:2 mirror halves the
-* cmfb swing, and so the output common-mode error, needed to cover that.
+* CMFB swing, and so the output common-mode error, needed to cover that.
 XMTC tail pc VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* mirror density of NBIAS, so cmfb sits at NBIAS when the tail needs its nominal part
-XMNC pc cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* mirror density of NBIAS, so CMFB sits at NBIAS when the tail needs its nominal part
+XMNC pc CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * input chopper
 * lvt, 2.5 kOhm at 0.6 V, ss and -40 C, into 0.45 pF of gate: a pole near
@@ -57,12 +58,12 @@ XCO4 an g1 CHOP CHOPB VDD VSS tgate_lvt wn=0.84 wp=1.68
 * 0.66 V over the corners, and its gm the second pole.
 XM5P OUTP g1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XM5N OUTN g2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* 1 uA at cmfb = NBIAS. Part of the output current follows the CMFB directly: if
+* 1 uA at CMFB = NBIAS. Part of the output current follows the CMFB directly: if
 * the output common mode runs high at power-up, the summing nodes follow it
 * through Cint1 and can cut off the input pair, and then only these devices pull
 * the outputs down.
-XM7P OUTP cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM7N OUTN cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7P OUTP CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7N OUTN CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 3.5 times the pfet unit
 XM6P OUTP pb VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=30.58 ps=45.87
 XM6N OUTN pb VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=30.58 ps=45.87
@@ -76,18 +77,18 @@ XRZP zp OUTP VSS sky130_fd_pr__res_high_po w=0.35 l=9.76
 XRZN zn OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=9.76
 
 * switched-capacitor CMFB
-* Cf = 0.2 pF holds cmfb at NBIAS plus the output common-mode error; Cr = 0.1 pF
+* Cf = 0.2 pF holds CMFB at NBIAS plus the output common-mode error; Cr = 0.1 pF
 * takes VCMO - NBIAS in PH2 and shares it in PH1. Minimum lvt gates suffice.
-XCFP OUTP cmfb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCFN OUTN cmfb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCFP OUTP CMFB sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCFN OUTN CMFB sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCRP rtp rbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRN rtn rbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XSR1 OUTP rtp PH1 PH1B VDD VSS tgate_lvt wn=0.42 wp=0.84
-XSR2 rbp cmfb PH1 PH1B VDD VSS tgate_lvt wn=0.42 wp=0.84
+XSR2 rbp CMFB PH1 PH1B VDD VSS tgate_lvt wn=0.42 wp=0.84
 XSR3 VCMO rtp PH2 PH2B VDD VSS tgate_lvt wn=0.42 wp=0.84
 XSR4 NBIAS rbp PH2 PH2B VDD VSS tgate_lvt wn=0.42 wp=0.84
 XSR5 OUTN rtn PH1 PH1B VDD VSS tgate_lvt wn=0.42 wp=0.84
-XSR6 rbn cmfb PH1 PH1B VDD VSS tgate_lvt wn=0.42 wp=0.84
+XSR6 rbn CMFB PH1 PH1B VDD VSS tgate_lvt wn=0.42 wp=0.84
 XSR7 VCMO rtn PH2 PH2B VDD VSS tgate_lvt wn=0.42 wp=0.84
 XSR8 NBIAS rbn PH2 PH2B VDD VSS tgate_lvt wn=0.42 wp=0.84
 .ends ota1
