@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT
 
-.PHONY: all kit rtl sim test unit signoff swings logic-bench logic-reset plots clean
+.PHONY: all kit rtl sim test unit signoff swings logic-bench logic-reset plots clean crossings modulator-runs
 
 all: rtl
 
@@ -61,3 +61,13 @@ logic-reset: kit
 # datasheet plot from the typical modulator run of the last signoff run (needs matplotlib)
 plots:
 	$(PYTHON) doc/plot_modulator.py build/signoff/myschop/spec/modulator/tt/modulator_dout.txt doc/modulator_tt.png
+
+# recorded runs outside CI; each writes its table into doc/
+JOBS ?= 4
+crossings: rtl
+	$(PYTHON) benches/recorded.py crossings --jobs $(JOBS) > build/crossings.md; \
+	  status=$$?; cp build/crossings.md doc/crossings.md; exit $$status
+
+modulator-runs: rtl
+	$(PYTHON) benches/recorded.py modulator --jobs $(JOBS) > build/modulator_runs.md; \
+	  status=$$?; cp build/modulator_runs.md doc/modulator_runs.md; exit $$status

@@ -1,4 +1,4 @@
-Myschop modulator and demodulator at a 100 mV DC input
+Myschop modulator and demodulator at a DC input
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/tgate.spice
 .include cells/tgate_lvt.spice
@@ -14,21 +14,43 @@ Myschop modulator and demodulator at a 100 mV DC input
 .include cells/modulator.spice
 .include benches/lib/phases.spice
 
-.param vin=0.1 vicm=0.9 tclk_s=3.906u
+* input and run parameters
+* vin_mv is the DC input. over_mv replaces it from cycle over_start for over_cycles
+* cycles, and sine_mv adds a 500 Hz sine that starts at its negative peak. window is
+* the first PH1 rise of the 192-cycle decoding window: 33, or 225 after an overload.
+.param vin_mv=100 over_mv={vin_mv} over_start=60 over_cycles=50 sine_mv=0 window=33
+.param vicm=0.9 rsource=1000 tclk_s=3.906u
+
+* simulator settings, chosen against a tight run on the loop's decisions
+.param sim_reltol=2e-3 sim_chgtol=1e-13 sim_bypass=1 sim_step=250n
 
 * supplies and bench references
+* The references and common-mode levels come through 1 kOhm with 100 pF of
+* decoupling at each pin, the source that the datasheet asks for.
 VDD vdd 0 {vdd}
-VREFP refp 0 1.5
-VREFN refn 0 0.3
-VVCMI vcmi 0 0.6
-VVCMO vcmo 0 0.9
+VREFP refp_source 0 1.5
+RREFP refp_source refp 1k
+CREFP refp 0 100p
+VREFN refn_source 0 0.3
+RREFN refn_source refn 1k
+CREFN refn 0 100p
+VVCMI vcmi_source 0 0.6
+RVCMI vcmi_source vcmi 1k
+CVCMI vcmi 0 100p
+VVCMO vcmo_source 0 0.9
+RVCMO vcmo_source vcmo 1k
+CVCMO vcmo 0 100p
 IBIAS 0 ibias 2u
 
-* input, 1 kOhm a line
-VINP inp_s 0 {vicm+vin/2}
-VINN inn_s 0 {vicm-vin/2}
-RINP inp_s inp 1k
-RINN inn_s inn 1k
+* input, through rsource a line
+VINP inp_dc 0 {vicm+vin_mv*0.5m}
+VINOVERP inp_over inp_dc PULSE(0 {(over_mv-vin_mv)*0.5m} {100n+(over_start-1)*tclk_s+50n} 1n 1n {over_cycles*tclk_s} 1)
+VINSINEP inp_s inp_over SIN(0 {sine_mv*0.5m} {1/(512*tclk_s)} 0 0 -90)
+VINN inn_dc 0 {vicm-vin_mv*0.5m}
+VINOVERN inn_over inn_dc PULSE(0 {-(over_mv-vin_mv)*0.5m} {100n+(over_start-1)*tclk_s+50n} 1n 1n {over_cycles*tclk_s} 1)
+VINSINEN inn_s inn_over SIN(0 {-sine_mv*0.5m} {1/(512*tclk_s)} 0 0 -90)
+RINP inp_s inp {rsource}
+RINN inn_s inn {rsource}
 
 * clock and reset
 * RST_N rises in the gap before the 33rd PH1 rise, so that the 192-cycle
@@ -50,8 +72,9 @@ ABRIDGE_OUT [chop_ota_d chop_sys_d dout_d] [chop_ota chop_sys dout] bridge_out
 XDUT inp inn refp refn vcmi vcmo ibias ph1 ph2 chop_ota chop_sys q vdd 0 modulator
 
 * start from the operating point with both integrators at rest and the latch set
+* Only nets that integrator1's layout labels are set there; its Cint1 plates follow
+* through the switches that are on at the start.
 .ic v(xdut.xint1.sump)=0.6 v(xdut.xint1.sumn)=0.6 v(xdut.x1p)=0.9 v(xdut.x1n)=0.9
-.ic v(xdut.xint1.int_sum_a)=0.6 v(xdut.xint1.int_sum_b)=0.6 v(xdut.xint1.int_out_a)=0.9 v(xdut.xint1.int_out_b)=0.9
 .ic v(xdut.xint2.sump)=0.6 v(xdut.xint2.sumn)=0.6 v(xdut.x2p)=0.9 v(xdut.x2n)=0.9
 .ic v(xdut.xint2.int_a_sum)=0.6 v(xdut.xint2.int_b_sum)=0.6 v(xdut.xint2.int_a_out)=0.9 v(xdut.xint2.int_b_out)=0.9
 .ic v(xdut.d)={vdd} v(xdut.db)=0
@@ -67,14 +90,15 @@ CWUN xdut.ucn 0 10f
 CWSP xdut.sump 0 3f
 CWSN xdut.sumn 0 3f
 
-* KLU, device bypass and the looser tolerances cut the run from 37 to about
-* 5 minutes. The function row needs 1.5 % FS, and the decoded value moved by
-* 0.03 % FS against the default tolerances.
-.option klu bypass=1 reltol=2e-3 chgtol=1e-13
-
+.option klu
 .csparam vmid={vdd/2}
 .csparam tclk={tclk_s}
-.csparam tstop={100n+224*tclk_s+300n}
+.csparam window={window}
+.csparam tstop={100n+(window+191)*tclk_s+300n}
+.csparam sim_reltol={sim_reltol}
+.csparam sim_chgtol={sim_chgtol}
+.csparam sim_bypass={sim_bypass}
+.csparam sim_step={sim_step}
 
 .control
 set num_threads=1
@@ -83,45 +107,37 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save ph1 ph2 dout xdut.xint1.ota_chop xdut.xint1.sys xdut.xint1.sys_late xdut.x1p xdut.x1n xdut.x2p xdut.x2n vdd#branch
-tran 10n $&tstop 0 250n
+option reltol=$&sim_reltol chgtol=$&sim_chgtol bypass=$&sim_bypass
+save ph1 ph2 dout xdut.chop_ota_b xdut.chop_sys_b xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.sump xdut.sumn xdut.d vdd#branch
+tran 10n $&tstop 0 $&sim_step
 
-* window: cycles 33 to 224
-let tstart = 100n + 32*tclk
-let tstop = 100n + 224*tclk
+* window: the 192 cycles from PH1 rise number window
+let tstart = 100n + (window - 1)*tclk
+let tstop = 100n + (window + 191)*tclk
+let ivdd = 1e30
 meas tran ivdd avg vdd#branch from=$&tstart to=$&tstop
-let x1 = v(xdut.x1p) - v(xdut.x1n)
-let x2 = v(xdut.x2p) - v(xdut.x2n)
-meas tran x1max max x1 from=$&tstart to=$&tstop
-meas tran x1min min x1 from=$&tstart to=$&tstop
-meas tran x2max max x2 from=$&tstart to=$&tstop
-meas tran x2min min x2 from=$&tstart to=$&tstop
 
-* first chop-switch transitions against the PH2 fall before them
+* first chop edges at integrator1's ports against the PH2 fall before them
 * RST_N lifts before PH1 rise 33, so CHOP_OTA first moves at rise 44 and
 * CHOP_SYS at rise 128; the PH2 falls before them are numbers 43 and 127.
-* The gates probed are the inner chopper's, the system input chopper's and
-* the late copy that times the state inversion.
-meas tran tota when v(xdut.xint1.ota_chop)=$&vmid rise=1
-meas tran tsys when v(xdut.xint1.sys)=$&vmid rise=1
-meas tran tinv when v(xdut.xint1.sys_late)=$&vmid rise=1
+* The switch drivers inside integrator1 only add to these delays.
+let tota = 1e30
+let tsys = 1e30
+let ph2ota = 1e30
+let ph2sys = 1e30
+meas tran tota when v(xdut.chop_ota_b)=$&vmid rise=1
+meas tran tsys when v(xdut.chop_sys_b)=$&vmid rise=1
 meas tran ph2ota when v(ph2)=$&vmid fall=43
 meas tran ph2sys when v(ph2)=$&vmid fall=127
 
-let supply_ua = -ivdd*1e6
-let x1_extreme_v = max(abs(x1max), abs(x1min))
-let x2_extreme_v = max(abs(x2max), abs(x2min))
-let chop_delay_ns = (tota - ph2ota)*1e9
-let delay_sys_ns = (tsys - ph2sys)*1e9
-if delay_sys_ns < chop_delay_ns
-  let chop_delay_ns = delay_sys_ns
+if ivdd > 1e29 or tota > 1e29 or tsys > 1e29 or ph2ota > 1e29 or ph2sys > 1e29
+  echo "modulator bench: a measure failed, no figures printed"
+else
+  let supply_ua = -ivdd*1e6
+  let chop_delay_ns = min(tota - ph2ota, tsys - ph2sys)*1e9
+  echo "supply_ua = $&supply_ua"
+  echo "chop_delay_ns = $&chop_delay_ns"
 end
-let inversion_delay_ns = (tinv - ph2sys)*1e9
-echo "supply_ua = $&supply_ua"
-echo "x1_extreme_v = $&x1_extreme_v"
-echo "x2_extreme_v = $&x2_extreme_v"
-echo "chop_delay_ns = $&chop_delay_ns"
-echo "inversion_delay_ns = $&inversion_delay_ns"
-wrdata modulator_dout.txt v(ph1) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+wrdata modulator_dout.txt v(ph1) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sump) v(xdut.sumn) v(xdut.d)
 .endc
 .end

@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from measure.waveform import MeasureError, column, read_wrdata, rising_edges, sample
+from measure.waveform import MeasureError, cycle_number, column, read_wrdata, rising_edges, sample
 
 WINDOW = 192
 FULL_SCALE_V = 0.2
@@ -60,7 +60,7 @@ def main(argv=None):
     parser.add_argument("table", help="wrdata table with time, v(ph1) and v(dout)")
     parser.add_argument("--vin-mv", type=float, required=True)
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--first-edge", type=int, required=True,
+    parser.add_argument("--first-edge", type=cycle_number, required=True,
                         help="PH1 rise that registers the window's first bit")
     args = parser.parse_args(argv)
     try:

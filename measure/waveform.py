@@ -1,9 +1,22 @@
 """Reading ngspice wrdata tables and finding clock edges."""
+import argparse
+
 import numpy as np
 
 
 class MeasureError(Exception):
     pass
+
+
+def cycle_number(text):
+    """A clock edge count, given as 33 or as 33.0 (the form a swept parameter takes)."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is not a number") from None
+    if value != int(value) or value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a whole number of at least 1")
+    return int(value)
 
 
 def read_wrdata(path):
