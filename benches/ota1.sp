@@ -138,6 +138,17 @@ IINJECTP 0 outp dc 0 ac 0
 IINJECTN 0 outn dc 0 ac 0
 IINJECTCM 0 cmfb dc 0 ac 0
 
+* tail replica
+* An 8/1 pfet at the fixed tail's bias (a 2/2 nfet copy of NBIAS into an 8/1
+* diode, as inside ota1), on its own supply, with its drain on a swept source.
+* It gives the Vsd at which the tail current falls by 1 %, which the tail's
+* own Vsd is compared with, since no device parameter is readable on a layout.
+VREPVDD rep_vdd 0 {vdd}
+XREPN rep_pb nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREPD rep_pb rep_pb rep_vdd rep_vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XREPT rep_drain rep_pb rep_vdd rep_vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+VREPDRAIN rep_drain 0 0
+
 .control
 set num_threads=1
 op
@@ -269,16 +280,48 @@ alter VPH2 dc = $vdd_level
 alter VPH2B dc = 0
 op
 let ota_ua = -i(VDD)*1e6
-let tail_sd = v(vdd) - v(xdut.tail)
-let tail_margin = (tail_sd - @m.xdut.xmt1.msky130_fd_pr__pfet_01v8[vdsat])*1e3
-echo "note: pair source $&v(xdut.tail), drain $&v(xdut.dp), cascode drain $&v(xdut.ap)"
-echo "note: tail Vsd $&tail_sd V, output common mode $&v(outp) V, cmfb $&v(cmfb) V, NBIAS $&v(nbias) V"
+set ota_ua = "$&ota_ua"
+let tail_vsd = v(vdd) - v(xdut.tail)
+set tail_vsd = "$&tail_vsd"
+echo "note: pair source $&v(xdut.tail) V, tail Vsd $&tail_vsd V, output common mode $&v(outp) V, cmfb $&v(cmfb) V, NBIAS $&v(nbias) V"
+
+* replica current at the tail's Vsd, then the Vsd 1 % below it by bisection
+* Each op makes a new plot, so the bisection keeps its bounds in variables.
+let drain = $vdd_level - $tail_vsd
+alter VREPDRAIN dc = $&drain
+op
+let replica_at_tail = abs(i(VREPDRAIN))
+set replica_at_tail = "$&replica_at_tail"
+set knee_low = 0
+set knee_high = $tail_vsd
+repeat 12
+  let vsd_try = 0.5*($knee_low + $knee_high)
+  set vsd_try = "$&vsd_try"
+  let drain = $vdd_level - $vsd_try
+  alter VREPDRAIN dc = $&drain
+  op
+  let replica = abs(i(VREPDRAIN))
+  if replica < 0.99*$replica_at_tail
+    set knee_low = $vsd_try
+  else
+    set knee_high = $vsd_try
+  end
+end
+let tail_vsd_mv = $tail_vsd*1e3
+let tail_knee_mv = 0.5*($knee_low + $knee_high)*1e3
+let tail_margin_mv = tail_vsd_mv - tail_knee_mv
+if tail_knee_mv < 1 or tail_margin_mv < 1
+  echo "note: the replica's 1 % point lies outside 0 to the tail's Vsd"
+end
+echo "note: replica $replica_at_tail A at the tail's Vsd, 1 % lower at Vsd $&tail_knee_mv mV"
 echo "gain_db = $gain"
 echo "dm_phase_margin_deg = $dm_margin"
 echo "cm_phase_margin_deg = $cm_margin"
 echo "ugf_ph1_mhz = $ugf_ph1"
 echo "ugf_ph2_mhz = $ugf_ph2"
-echo "tail_margin_mv = $&tail_margin"
-echo "ota1_ua = $&ota_ua"
+echo "tail_vsd_mv = $&tail_vsd_mv"
+echo "tail_knee_mv = $&tail_knee_mv"
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "ota1_ua = $ota_ua"
 .endc
 .end
