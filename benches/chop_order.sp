@@ -89,17 +89,11 @@ XS2SNA cs2_bot_n_a vcmi ph2 ph2b vdd 0 tgate wn=1 wp=2
 XCS2PA cs2_top_p_a cs2_bot_p_a sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCS2NA cs2_top_n_a cs2_bot_n_a sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* wire loads: 10 fF on each output, 5 fF on UCP, UCN and each summing node, 3 fF on each Cint1 plate
+* wire loads between blocks: 10 fF on each output, 5 fF on UCP and UCN
 CWOUTPA outp_a 0 10f
 CWOUTNA outn_a 0 10f
 CWUCPA ucp_a 0 5f
 CWUCNA ucn_a 0 5f
-CWSUMPA xduta.sump 0 5f
-CWSUMNA xduta.sumn 0 5f
-CWISAA xduta.int_sum_a 0 3f
-CWISBA xduta.int_sum_b 0 3f
-CWIOAA xduta.int_out_a 0 3f
-CWIOBA xduta.int_out_b 0 3f
 
 * loads of copy b
 * summer u and x1 branches, 100 and 200 fF, with the x2 branch and comparator behind them
@@ -130,17 +124,11 @@ XS2SNB cs2_bot_n_b vcmi ph2 ph2b vdd 0 tgate wn=1 wp=2
 XCS2PB cs2_top_p_b cs2_bot_p_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCS2NB cs2_top_n_b cs2_bot_n_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* wire loads: 10 fF on each output, 5 fF on UCP, UCN and each summing node, 3 fF on each Cint1 plate
+* wire loads between blocks: 10 fF on each output, 5 fF on UCP and UCN
 CWOUTPB outp_b 0 10f
 CWOUTNB outn_b 0 10f
 CWUCPB ucp_b 0 5f
 CWUCNB ucn_b 0 5f
-CWSUMPB xdutb.sump 0 5f
-CWSUMNB xdutb.sumn 0 5f
-CWISAB xdutb.int_sum_a 0 3f
-CWISBB xdutb.int_sum_b 0 3f
-CWIOAB xdutb.int_out_a 0 3f
-CWIOBB xdutb.int_out_b 0 3f
 
 * x1 = 0 at the start
 * The CMFB nodes float while both phases are low; 1 GOhm to NBIAS gives them a

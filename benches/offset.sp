@@ -44,17 +44,12 @@ XBOTA chop_ota_source 0 0 vdd vdd chop_ota sky130_fd_sc_hd__buf_2
 * device under test
 XDUT inp inn ucp ucn outp outn d db refp refn vcmi vcmo nbias ph1 ph2 chop_ota chop_sys vdd 0 integrator1
 
-* wire loads: 10 fF on each output, 5 fF on UCP, UCN and each summing node, 3 fF on each Cint1 plate
+* wire loads between blocks: 10 fF on each output, 5 fF on UCP and UCN
+* Nets inside integrator1 carry no estimate, because its layout brings their own.
 CWOUTP outp 0 10f
 CWOUTN outn 0 10f
 CWUCP ucp 0 5f
 CWUCN ucn 0 5f
-CWSUMP xdut.sump 0 5f
-CWSUMN xdut.sumn 0 5f
-CWISA xdut.int_sum_a 0 3f
-CWISB xdut.int_sum_b 0 3f
-CWIOA xdut.int_out_a 0 3f
-CWIOB xdut.int_out_b 0 3f
 
 * x1 = 0 at the start
 * The CMFB node floats while both phases are low; 1 GOhm to NBIAS gives it a DC

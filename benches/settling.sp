@@ -78,17 +78,12 @@ XS2SN cs2_bot_n vcmi ph2 ph2b vdd 0 tgate wn=1 wp=2
 XCS2P cs2_top_p cs2_bot_p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCS2N cs2_top_n cs2_bot_n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* wire loads: 10 fF on each output, 5 fF on UCP, UCN and each summing node, 3 fF on each Cint1 plate
+* wire loads between blocks: 10 fF on each output, 5 fF on UCP and UCN
+* Nets inside integrator1 carry no estimate, because its layout brings their own.
 CWOUTP outp 0 10f
 CWOUTN outn 0 10f
 CWUCP ucp 0 5f
 CWUCN ucn 0 5f
-CWSUMP xdut.sump 0 5f
-CWSUMN xdut.sumn 0 5f
-CWISA xdut.int_sum_a 0 3f
-CWISB xdut.int_sum_b 0 3f
-CWIOA xdut.int_out_a 0 3f
-CWIOB xdut.int_out_b 0 3f
 
 * replicas of the Cint1 switches, with integrator1's gates and sizes, swept during the run
 VRON_EN ron_en 0 {vdd}
