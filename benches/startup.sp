@@ -12,17 +12,20 @@ start-up of both integrators' common-mode loops from a supply ramp
 .include cells/integrator2.spice
 .include cells/summer.spice
 
-* supply ramp, references and bias
-VDD vdd 0 PWL(0 0 10u {vdd})
-VVCMO vcmo_source 0 0.9
+* supply ramp, with the references and the bias current
+* Every node starts at 0 V. The references and IBIAS follow the supply over the
+* same 10 us, as a reference running from it would.
+.param tramp=10u
+VDD vdd 0 PWL(0 0 {tramp} {vdd})
+VVCMO vcmo_source 0 PWL(0 0 {tramp} 0.9)
 RVCMO vcmo_source vcmo 1k
-VVCMI vcmi_source 0 0.6
+VVCMI vcmi_source 0 PWL(0 0 {tramp} 0.6)
 RVCMI vcmi_source vcmi 1k
-VREFP refp_source 0 1.5
+VREFP refp_source 0 PWL(0 0 {tramp} 1.5)
 RREFP refp_source refp 1k
-VREFN refn_source 0 0.3
+VREFN refn_source 0 PWL(0 0 {tramp} 0.3)
 RREFN refn_source refn 1k
-IBIAS 0 nbias 2u
+IBIAS 0 nbias PWL(0 0 {tramp} 2u)
 XBIAS nbias 0 bias
 
 * clock runs from the ramping supply, both chop states held low
@@ -38,10 +41,9 @@ VDB db_source 0 PULSE({vdd} 0 1.9585u 1n 1n 3.905u 7.812u)
 XBUFD d_source 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
 XBUFDB db_source 0 0 vdd vdd db sky130_fd_sc_hd__buf_2
 
-* inputs at 0.9 V through 1 kOhm a line
-VIN in_source 0 0.9
-RINP in_source inp 1k
-RINN in_source inn 1k
+* inputs at VCMO through 1 kOhm a line
+RINP vcmo_source inp 1k
+RINN vcmo_source inn 1k
 
 * integrators
 XINT1 inp inn ucp ucn x1p x1n d db refp refn vcmi vcmo nbias ph1 ph2 chop_ota chop_sys vdd 0 integrator1
@@ -60,46 +62,88 @@ CWX2N x2n 0 10f
 CWUCP ucp 0 5f
 CWUCN ucn 0 5f
 
-* integrator states, and the CMFB capacitors' feedback side at one rail
-.param rail=0
-.ic v(xint1.sump)=0.6 v(xint1.sumn)=0.6 v(x1p)=0.9 v(x1n)=0.9
-.ic v(xint1.int_sum_a)=0.6 v(xint1.int_sum_b)=0.6 v(xint1.int_out_a)=0.9 v(xint1.int_out_b)=0.9
-.ic v(xint1.ota_cmfb)={rail*vdd} v(xint1.xota.rbp)={rail*vdd} v(xint1.xota.rbn)={rail*vdd}
-.ic v(xint2.sump)=0.6 v(xint2.sumn)=0.6 v(x2p)=0.9 v(x2n)=0.9
-.ic v(xint2.int_a_sum)=0.6 v(xint2.int_b_sum)=0.6 v(xint2.int_a_out)=0.9 v(xint2.int_b_out)=0.9
-.ic v(xint2.xota.cmfb)={rail*vdd} v(xint2.xota.csp_bot)={rail*vdd} v(xint2.xota.csn_bot)={rail*vdd}
+* CMFB hold switches
+* In the held states each OTA's common-mode control node sits at a rail through
+* the ramp and is let go as the ramp ends. Both switches stay in every run, off
+* where unused, so all states load the nodes alike. L = 0.5 keeps their leakage
+* at 105 C well below what the CMFB refresh takes away.
+.param hold_low=0 hold_high=0
+VHOLDN hold_n_gate 0 PWL(0 {hold_low*vdd} {tramp} {hold_low*vdd} {tramp+1n} 0)
+VHOLDP hold_p_gate 0 PWL(0 {(1-hold_high)*vdd} {tramp} {(1-hold_high)*vdd} {tramp+1n} {vdd})
+XHOLDN1 xint1.ota_cmfb hold_n_gate 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHOLDP1 xint1.ota_cmfb hold_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHOLDN2 xint2.xota.cmfb hold_n_gate 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHOLDP2 xint2.xota.cmfb hold_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .control
 set num_threads=1
 set worst = 0
 set failed = 0
-let period = 3.906e-6
 
 * The common modes are sampled at the end of every phase, where the next stages take them.
 * Switch edges put sub-nanosecond spikes of up to 70 mV on them, which no stage samples.
-foreach state 0 1
-  alterparam rail = $state
+* Each start runs in chunks of two cycles and stops once both common modes have
+* stayed within 50 mV for six cycles, or 124 us after the ramp, whichever is first.
+let period = 3.906e-6
+let tramp = 10e-6
+foreach state 0 1 2
+  set start = "from zero"
+  alterparam hold_low = 0
+  alterparam hold_high = 0
+  if $state eq 1
+    set start = "with the CMFB nodes held low"
+    alterparam hold_low = 1
+  end
+  if $state eq 2
+    set start = "with the CMFB nodes held high"
+    alterparam hold_high = 1
+  end
   reset
+  option klu bypass=1
   save x1p x1n x2p x2n vcmo
-  tran 200n 46u
-  let cm1_error = abs(0.5*(v(x1p) + v(x1n)) - v(vcmo))
-  let cm2_error = abs(0.5*(v(x2p) + v(x2n)) - v(vcmo))
-  let cm_error = cm1_error*(cm1_error ge cm2_error) + cm2_error*(cm2_error gt cm1_error)
-  let settled = 0
-  let k = 0
-  while k < 23
-    let ts = 0.1e-6 + 0.5*k*period + 1.845e-6
-    let error_at = 1e6
-    meas tran error_at find cm_error at=$&ts
-    if error_at > 0.05
-      let settled = ts + 0.5*period
+  set last_out = 0
+  set in_band = 0
+  set sample = 0
+  set chunk_end = 8e-6
+  delete all
+  stop when time > $chunk_end
+  tran 200n 134u 0 200n uic
+  repeat 17
+    let cm1_error = abs(0.5*(v(x1p) + v(x1n)) - v(vcmo))
+    let cm2_error = abs(0.5*(v(x2p) + v(x2n)) - v(vcmo))
+    let cm_error = cm1_error*(cm1_error ge cm2_error) + cm2_error*(cm2_error gt cm1_error)
+    let reached = time[length(time) - 1]
+    let ts = 0.1e-6 + 0.5*$sample*period + 1.845e-6
+    while ts < reached
+      let error_at = 1e6
+      meas tran error_at find cm_error at=$&ts
+      if error_at > 0.05
+        set last_out = "$&ts"
+        set in_band = 0
+      end
+      if error_at le 0.05 and ts gt tramp
+        let count = $in_band + 1
+        set in_band = "$&count"
+      end
+      let next = $sample + 1
+      set sample = "$&next"
+      let ts = 0.1e-6 + 0.5*$sample*period + 1.845e-6
     end
-    let k = k + 1
+    if $in_band ge 12 or reached ge 133.9e-6
+      break
+    end
+    let chunk_end = reached + 2*period
+    set chunk_end = "$&chunk_end"
+    delete all
+    stop when time > $chunk_end
+    resume
   end
-  if error_at > 0.05
+  delete all
+  if $in_band lt 12
     set failed = 1
+    echo "note: start $start, a common mode is still off VCMO at $&reached s"
   end
-  let settle = settled*1e6 - 10
+  let settle = ($last_out + 0.5*period - tramp)*1e6
   if settle < 0
     let settle = 0
   end
@@ -107,11 +151,11 @@ foreach state 0 1
   if settle > before
     set worst = "$&settle"
   end
-  echo "note: CMFB feedback side starting at rail $state, within 50 mV from $&settle us after the ramp on"
+  echo "note: start $start, within 50 mV from $&settle us after the ramp, run to $&reached s"
 end
 
 if $failed eq 1
-  echo "note: a common mode is still off VCMO at the end, no figure printed"
+  echo "note: no figure printed"
 else
   echo "settle_us = $worst"
 end
