@@ -65,8 +65,8 @@ CWUCN ucn 0 5f
 * CMFB hold switches
 * In the held states each OTA's common-mode control node sits at a rail through
 * the ramp and is let go as the ramp ends. Both switches stay in every run, off
-* where unused, so all states load the nodes alike. L = 0.5 keeps their leakage
-* at 105 C well below what the CMFB refresh takes away.
+* where unused, so all states load the nodes alike. L = 0.5 for a low off-state
+* leakage.
 .param hold_low=0 hold_high=0
 VHOLDN hold_n_gate 0 PWL(0 {hold_low*vdd} {tramp} {hold_low*vdd} {tramp+1n} 0)
 VHOLDP hold_p_gate 0 PWL(0 {(1-hold_high)*vdd} {tramp} {(1-hold_high)*vdd} {tramp+1n} {vdd})
