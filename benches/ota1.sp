@@ -141,8 +141,8 @@ IINJECTCM 0 cmfb dc 0 ac 0
 * tail replica
 * An 8/1 pfet at the fixed tail's bias (a 2/2 nfet copy of NBIAS into an 8/1
 * diode, as inside ota1), on its own supply, with its drain on a swept source.
-* It gives the Vsd at which the tail current falls by 1 %, which the tail's
-* own Vsd is compared with, since no device parameter is readable on a layout.
+* It gives the Vsd at which the tail current falls 1 % below its value at the
+* tail's own Vsd, because no device parameter can be read on a layout.
 VREPVDD rep_vdd 0 {vdd}
 XREPN rep_pb nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XREPD rep_pb rep_pb rep_vdd rep_vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
