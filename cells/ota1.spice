@@ -16,8 +16,11 @@ XMT1 tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 * CMFB swing, and so the output common-mode error, needed to cover that.
 XMTC tail pc VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* mirror density of NBIAS, so CMFB sits at NBIAS when the tail needs its nominal part
-XMNC pc CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The bias unit: CMFB sits at NBIAS when the tail takes 4 uA of steered current,
+* which centres the output common-mode error over the corners (-25 to +20 mV).
+* At 1.5 um it reached +47 mV at ss, 1.62 V and -40 C, at the edge of the 50 mV
+* start-up band.
+XMNC pc CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input chopper
 * lvt, 2.5 kOhm at 0.6 V, ss and -40 C, into 0.45 pF of gate: a pole near
