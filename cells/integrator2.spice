@@ -50,11 +50,23 @@ XMSLOWN slow_b PH1 slow_source VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 XMSLOWI slow_source NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCSLOW slow_b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 XINVSLOW slow_b ph1_slow VDD VSS inverter
-* hold = NOR(PH2, ph1_slow)
+* The hold must not follow PH1 down: ph1_slow falls with PH1, and a plain NOR(PH2, ph1_slow)
+* floated Cint2 again in the gap after PH1, where OTA2 then moved x2 by a few mV while the
+* comparator decided. A latch set by PH2 and cleared by ph1_slow limits it to the gap after PH2.
+* held = NOR(ph1_slow, held_b), held_b = NOR(PH2, held)
+XMHELDP1 held_mid ph1_slow VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMHELDP2 held held_b held_mid VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMHELDN1 held ph1_slow VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHELDN2 held held_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHELDBP1 held_b_mid PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMHELDBP2 held_b held held_b_mid VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMHELDBN1 held_b PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHELDBN2 held_b held VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* hold = NOR(PH2, held_b)
 XMHOLDP1 hold_mid PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMHOLDP2 hold ph1_slow hold_mid VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMHOLDP2 hold held_b hold_mid VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMHOLDN1 hold PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMHOLDN2 hold ph1_slow VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHOLDN2 hold held_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * break-before-make copies of CHOP_SYS
 * straight = NOR(CHOP_SYS, cross_out, hold) and cross = NOR(chop_b, straight_out, hold). Each
