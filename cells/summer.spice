@@ -24,22 +24,23 @@ XMEP1 ph1e ph1b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 XMEP2 ph1e slowb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMEN1 ph1e ph1b nandstack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMEN2 nandstack slowb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPH1EB ph1e ph1eb VDD VSS inverter wn=1 wp=2
+XPH1EB ph1e ph1eb VDD VSS inverter wn=2 wp=4
 
 * u branch, 100 fF a side
-* The input switches are lvt gates of W = 2/4 um (1.2 kOhm typical, 6 kOhm at ss and -40 C),
-* which keep the plates stiff while the comparator kicks back. The shorting and reset switches
-* carry no signal and are minimum size.
-XSUP UCP plateup ph1e ph1eb VDD VSS tgate_lvt wn=2 wp=4
-XSUN UCN plateun ph1e ph1eb VDD VSS tgate_lvt wn=2 wp=4
+* The input switches are lvt gates of W = 4/8 um (0.6 kOhm typical, 3 kOhm at ss and -40 C).
+* They keep the plates stiff against the comparator's sub-nanosecond kicks at the start of
+* evaluation and in regeneration, which 2/4 um gates let through at 1.1 mV. The shorting and
+* reset switches carry no signal and are minimum size.
+XSUP UCP plateup ph1e ph1eb VDD VSS tgate_lvt wn=4 wp=8
+XSUN UCN plateun ph1e ph1eb VDD VSS tgate_lvt wn=4 wp=8
 XSUS plateup plateun ph2buf ph2b VDD VSS tgate_lvt
 XCUP plateup SUMP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCUN plateun SUMN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * x1 branch, 200 fF a side
 * Weights come from counts of one 100 fF unit, so they hold at every capacitor corner.
-XSX1P X1P platex1p ph1e ph1eb VDD VSS tgate_lvt wn=2 wp=4
-XSX1N X1N platex1n ph1e ph1eb VDD VSS tgate_lvt wn=2 wp=4
+XSX1P X1P platex1p ph1e ph1eb VDD VSS tgate_lvt wn=4 wp=8
+XSX1N X1N platex1n ph1e ph1eb VDD VSS tgate_lvt wn=4 wp=8
 XSX1S platex1p platex1n ph2buf ph2b VDD VSS tgate_lvt
 XCX1P1 platex1p SUMP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCX1P2 platex1p SUMP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -47,8 +48,8 @@ XCX1N1 platex1n SUMN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCX1N2 platex1n SUMN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * x2 branch, 400 fF a side
-XSX2P X2P platex2p ph1e ph1eb VDD VSS tgate_lvt wn=2 wp=4
-XSX2N X2N platex2n ph1e ph1eb VDD VSS tgate_lvt wn=2 wp=4
+XSX2P X2P platex2p ph1e ph1eb VDD VSS tgate_lvt wn=4 wp=8
+XSX2N X2N platex2n ph1e ph1eb VDD VSS tgate_lvt wn=4 wp=8
 XSX2S platex2p platex2n ph2buf ph2b VDD VSS tgate_lvt
 XCX2P1 platex2p SUMP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCX2P2 platex2p SUMP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
