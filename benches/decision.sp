@@ -8,9 +8,9 @@ summer and comparator: decisions over the loop's whole input range, late input m
 
 .option klu reltol=1e-4 method=gear
 
-* A decision is judged when its input exceeds 2 mV, the comparator's stated resolution. The loop
-* shapes smaller errors like quantization noise: 2 mV at the comparator is 14 mV in the sum, and
-* the offset budget alone allows a sigma of 10 mV. reltol = 1e-4 resolves about 0.1 mV at 0.9 V.
+* Every class puts more than 2 mV on the comparator, its stated resolution. The loop shapes
+* smaller errors like quantization noise: 2 mV at the comparator is 14 mV in the sum, and the
+* offset budget alone allows a sigma of 10 mV. reltol = 1e-4 resolves about 0.1 mV at 0.9 V.
 .param vcmo=0.9 ncycle=19 tfall={tgap+tph} resolution=2m
 .csparam tclk={tclk}
 .csparam tfall={tfall}
