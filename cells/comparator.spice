@@ -53,7 +53,7 @@ XMRDRAINN drainn clock VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0
 
 * decision detectors
 * Each latch output drives one inverter, so its load does not depend on the state that the NAND
-* latch holds. The switching point is low (about a third of VDD), because near the common-mode
+* latch holds. The switching point is low (0.36 to 0.39 of VDD), because near the common-mode
 * dip of a slow decision both outputs pass VDD/2 together.
 XMSETP set setb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSETN set setb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

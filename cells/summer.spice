@@ -27,7 +27,7 @@ XMEN2 nandstack slowb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 XPH1EB ph1e ph1eb VDD VSS inverter wn=2 wp=4
 
 * u branch, 100 fF a side
-* The input switches are lvt gates of W = 4/8 um (0.6 kOhm typical, 3 kOhm at ss and -40 C).
+* The input switches are lvt gates of W = 4/8 um (about 0.6 kOhm typical, 3 kOhm at ss, -40 C).
 * They keep the plates stiff against the comparator's sub-nanosecond kicks at the start of
 * evaluation and in regeneration, which 2/4 um gates let through at 1.1 mV. The shorting and
 * reset switches carry no signal and are minimum size.
