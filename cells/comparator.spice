@@ -76,7 +76,15 @@ XMTAKENN1 takenb set takenset VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 
 XMTAKENN2 takenset dblow VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMTAKENN3 takenb reset takenreset VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMTAKENN4 takenreset dlow VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XINVTAKEN takenb taken VDD VSS inverter
+XINVTAKEN takenb taken_now VDD VSS inverter
+* lock delay
+* The lock waits about 2 ns (20 kOhm into 100 fF, two inverters) after completion. Without it
+* the lock, the gated inputs and the NAND latch close a loop within a few hundred ps, and a
+* simulator step longer than that loop could leave the lock latch in either state.
+XRTAKEN taken_now taken_rc VSS sky130_fd_pr__res_high_po w=0.35 l=21.4
+XCTAKEN taken_rc VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XDLYTAKENA taken_rc taken_rc_b VDD VSS inverter
+XDLYTAKENB taken_rc_b taken VDD VSS inverter
 * lock = NOR(resetting, lockb), lockb = NOR(taken, lock)
 XINVCLOCK clock resetting VDD VSS inverter
 XMLOCKP1 lockmid resetting VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
