@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT
 
-.PHONY: all kit rtl sim test unit signoff swings logic-bench logic-reset plots clean
+.PHONY: all kit rtl layout sim test unit signoff swings logic-bench logic-reset plots clean
 
 all: rtl
 
@@ -22,6 +22,18 @@ build/rtl/chop_timing.vvp: rtl/chop_timing_cosim.sv rtl/chop_timing.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# ota1 and integrator1, device cells from Magic's generators
+layout: kit build/layout/integrator1.gds
+
+build/layout/integrator1.gds: layout/integrator1.py build/layout/devices/.done
+	$(PYTHON) layout/integrator1.py --devices build/layout/devices --out $@
+
+build/layout/devices/.done: layout/devices.tcl
+	@mkdir -p $(@D)
+	DEVICES=$(abspath $(@D)) magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $(@D)/magic.log 2>&1
+	@touch $@
+
 # whole modulator at the typical corner, 100 mV DC input
 sim: rtl
 	signoff sim signoff/myschop.toml modulator --corner tt
@@ -29,13 +41,13 @@ sim: rtl
 unit: kit
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: rtl unit signoff
+test: rtl layout unit signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 # ideal loop swings at -1 dBFS and over DC inputs
