@@ -29,7 +29,7 @@ build/layout/integrator1.gds: layout/integrator1.py build/layout/devices/.done
 	$(PYTHON) layout/integrator1.py --devices build/layout/devices --out $@
 
 build/layout/devices/.done: layout/devices.tcl
-	@mkdir -p $(@D)
+	@rm -rf $(@D) && mkdir -p $(@D)
 	DEVICES=$(abspath $(@D)) magic -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $(@D)/magic.log 2>&1
 	@touch $@

@@ -21,9 +21,10 @@ device mim_13p99 cap_mim_m3_1 {w 13.99 l 13.99}
 device mim_9p85 cap_mim_m3_1 {w 9.85 l 9.85}
 device mim_6p92 cap_mim_m3_1 {w 6.92 l 6.92}
 
-# Timing resistor, 386 um in eight legs. Magic counts each bend short, so
-# the legs are drawn long enough that the extracted length is 386 um.
-device res_timing res_high_po_0p35 {l 48.66 nx 8 snake 1 guard 0}
+# Timing resistor, 386 um in nine legs, so that its ends lie at opposite
+# corners. Magic counts each bend short, so the legs are drawn long enough
+# that the extracted length is 386 um.
+device res_timing res_high_po_0p35 {l 43.24 nx 9 snake 1 guard 0}
 
 # Miller zero resistor
 device res_zero res_high_po_0p35 {l 9.76 guard 0}

@@ -379,6 +379,11 @@ class Channel:
                 if nu != nd and abs(xu - xd) < STUB + 160:
                     below.setdefault(nd, set()).add(nu)
         if self.order:
+            # shields: tracks with no pins over the whole channel
+            xs = [x for x, _, _ in self.pins]
+            for net in self.order:
+                if net.startswith("VSS#") and net not in span:
+                    span[net] = (min(xs), max(xs + [self.reach.get(net, max(xs))]))
             missing = set(span) - set(self.order)
             if missing:
                 raise RuntimeError(f"channel {self.name}: order lacks {sorted(missing)}")
@@ -867,6 +872,9 @@ class Stack:
                 if net in self.external or seen[net] > 1:
                     channel.reach[net] = right
             channel.order = self.orders.get(channels.index(channel))
+            for net in channel.order or ():
+                if net.startswith("VSS#"):
+                    channel.reach[net] = right
             channel.route() if channel.pins else None
 
         # stack them up
@@ -936,17 +944,24 @@ def ota1_switches(layout):
 
 
 def align(pairs, start=0, shift=450):
-    """Put each pfet over its nfet, left to right.
+    """Put the two devices of each pair across a channel from each other, left to right.
 
-    The pfet sits shift to the right, so that the two gate stubs, which
-    carry different enables, never meet in the channel."""
+    Either may be None. The second sits shift to the right, so that two gate
+    stubs that carry different enables never meet in the channel; an inverter
+    needs no shift, since its stubs carry the same nets on both sides."""
     x = start
-    for n, p in pairs:
-        half = max(n.half_width(), p.half_width())
+    for pair in pairs:
+        first, second = pair[0], pair[1]
+        offset = pair[2] if len(pair) > 2 else shift
+        if first is None or second is None:
+            offset = 0
+        half = max(d.half_width() for d in (first, second) if d is not None)
         x += half
-        n.x = x
-        p.x = x + shift
-        x += half + shift + Row.GAP
+        if first is not None:
+            first.x = x
+        if second is not None:
+            second.x = x + offset
+        x += half + offset + Row.GAP
     return x
 
 
@@ -1038,7 +1053,7 @@ OTA1_PORTS = ["INP", "INN", "OUTP", "OUTN", "VCMO", "NBIAS", "CHOP", "CHOPB", "P
 class TrunkField:
     """Vertical metal3 trunks, one a net, at a fixed pitch from x0."""
 
-    def __init__(self, canvas, x0, nets, wide=("VDD", "VSS"), order=None):
+    def __init__(self, canvas, x0, nets, wide=("VDD", "VSS"), pitch=TRUNK_PITCH):
         self.c = canvas
         self.x = {}
         self.width = {}
@@ -1048,7 +1063,7 @@ class TrunkField:
             x += w / 2
             self.x[net] = x
             self.width[net] = w
-            x += w / 2 + TRUNK_PITCH - TRUNK
+            x += w / 2 + pitch - TRUNK
         self.right = x
         self.span = {}
 
@@ -1196,6 +1211,500 @@ def stack(c, x, y, low, high):
             c.centred(VIA3, x, y, 200, 200)
 
 
+
+
+# Common-centroid array of Cs, Cref and Cint1
+#
+# 28 units of 0.5 pF in four rows of seven, point-symmetric about the array's
+# centre, inside a ring of dummy units on VSS. Rows 0 and 1 share the channel
+# between them, as do rows 2 and 3; each unit drops two metal4 stubs, one from
+# its top plate and one from a metal3 tab on its bottom plate, onto the
+# metal3 tracks of its two nets. Row 0 and row 2 use the left half of a unit
+# for their stubs and rows 1 and 3 the right half, so stubs never meet.
+
+ARRAY_ROWS = [
+    ["Ia", "Sa", "Ib", "Ra", "Ia", "Sb", "Ib"],
+    ["Ib", "Sb", "Ia", "Rb", "Ib", "Sa", "Ia"],
+    ["Ia", "Sa", "Ib", "Rb", "Ia", "Sb", "Ib"],
+    ["Ib", "Sb", "Ia", "Ra", "Ib", "Sa", "Ia"],
+]
+ARRAY_NETS = {
+    "Ia": ("int_sum_a", "int_out_a"), "Ib": ("int_sum_b", "int_out_b"),
+    "Sa": ("cs_top_a", "cs_bot_a"), "Sb": ("cs_top_b", "cs_bot_b"),
+    "Ra": ("ref_top_a", "ref_bot_a"), "Rb": ("ref_top_b", "ref_bot_b"),
+    "D": ("VSS", "VSS"),
+}
+# Channel tracks, bottom first, with a VSS shield between any two nets: a
+# track beside its partner plate would add the same few tens of fF to every
+# capacitor whatever its size, and so change the ratios.
+ARRAY_TRACKS = ["VSS#0"]
+for _kind in ("Ia", "Ib", "Sa", "Sb", "Ra", "Rb"):
+    for _net in ARRAY_NETS[_kind]:
+        ARRAY_TRACKS += [_net, f"VSS#{len(ARRAY_TRACKS) // 2 + 1}"]
+
+CAP_PITCH_X = 18700
+PLATE_CLEAR = 1400        # capm edge to a metal3 track; Magic asks 1.34 um
+CAP_TRACK = 400
+CAP_TRACK_PITCH = 700
+
+
+def plate_tab(c, x, edge, sign, y_track):
+    """Metal3 tab on a bottom plate whose capm edge is at edge, facing sign,
+    with via3 up to a metal4 stub that runs on to y_track (or stops).
+
+    Returns the far end of the tab."""
+    e3 = edge + sign * 200                # the plate's own metal3 edge
+    far = e3 + sign * 700
+    c.box(M3, x - 500, e3 - sign * 100, x + 500, far)
+    # via3 keep 0.3 um off the capm
+    v0, v1 = e3 + sign * 100, e3 + sign * 600
+    c.vias3(x - 250, min(v0, v1), x + 250, max(v0, v1))
+    near = e3 + sign * 30
+    end = far if y_track is None else y_track + sign * 250
+    c.box(M4, x - 250, min(near, end), x + 250, max(near, end))
+    return far
+
+
+def cap_array(layout):
+    block = Block(layout, "integrator1_caps")
+    c = block.canvas
+    unit = MimUnit(layout, "mim_15p66")
+    half = unit.capm.height() / 2
+    ox = -unit.capm.center().x    # cell origin from the capm centre
+    oy = -unit.capm.center().y
+
+    tracks = list(ARRAY_TRACKS)
+    span = len(tracks) * CAP_TRACK + (len(tracks) - 1) * (CAP_TRACK_PITCH - CAP_TRACK)
+    channel = 2 * PLATE_CLEAR + span
+    near = 2 * half + 1600        # capm pitch of two rows with no channel between
+
+    # capm centres of the eight rows, top down: dummies, 0, 1, 2, 3, dummies
+    ys = [0]
+    ys.append(ys[-1] - near)                  # row 0
+    ys.append(ys[-1] - 2 * half - channel)    # row 1
+    ys.append(ys[-1] - near)                  # row 2
+    ys.append(ys[-1] - 2 * half - channel)    # row 3
+    ys.append(ys[-1] - near)                  # dummies
+    xs = [i * CAP_PITCH_X for i in range(9)]
+
+    grid = []
+    for r, y in enumerate(ys):
+        row = []
+        for col, x in enumerate(xs):
+            if r in (0, 5) or col in (0, 8):
+                kind = "D"
+            else:
+                kind = ARRAY_ROWS[r - 1][col - 1]
+            c.cell.insert(db.CellInstArray(unit.cell.cell_index(),
+                                           db.Trans(snap(x + ox), snap(y + oy))))
+            row.append(kind)
+        grid.append(row)
+
+    # channel tracks
+    channel_y = {}
+    for k, (upper, lower) in enumerate(((1, 2), (3, 4))):
+        y_top = ys[upper] - half - PLATE_CLEAR
+        for i, net in enumerate(tracks):
+            yc = y_top - CAP_TRACK / 2 - i * CAP_TRACK_PITCH
+            channel_y[(k, net)] = yc
+    left = xs[0] - CAP_PITCH_X / 2
+    right = xs[-1] + CAP_PITCH_X / 2
+    for (k, net), yc in channel_y.items():
+        c.box(M3, left + 2000, yc - CAP_TRACK / 2, right, yc + CAP_TRACK / 2)
+
+    def track_y(k, net):
+        if net == "VSS":
+            net = "VSS#0"
+        return channel_y[(k, net)]
+
+    # stubs
+    for r in range(1, 5):
+        k = 0 if r in (1, 2) else 1
+        down = r in (1, 3)
+        for col, x in enumerate(xs):
+            kind = grid[r][col]
+            top_net, bottom_net = ARRAY_NETS[kind]
+            sign = -1 if down else 1
+            edge = ys[r] + sign * half
+            x_top = x - 5000 if down else x + 5000
+            x_bottom = x - 2000 if down else x + 2000
+            # top plate
+            yt = track_y(k, top_net)
+            c.box(M4, x_top - 250, yt + sign * 250, x_top + 250, ys[r] + sign * (half - 600))
+            c.vias3(x_top - 250, yt - CAP_TRACK / 2, x_top + 250, yt + CAP_TRACK / 2)
+            # bottom plate, from a tab beyond the plate's edge
+            plate_tab(c, x_bottom, edge, sign, track_y(k, bottom_net))
+            yb = track_y(k, bottom_net)
+            c.vias3(x_bottom - 250, yb - CAP_TRACK / 2, x_bottom + 250, yb + CAP_TRACK / 2)
+
+    # dummy rows: plates shorted and joined to the dummies of the core rows
+    for r, sign in ((0, 1), (5, -1)):
+        for col, x in enumerate(xs):
+            edge = ys[r] + sign * half
+            far = plate_tab(c, x, edge, sign, None)
+            c.box(M4, x - 250, min(far, ys[r] + sign * (half - 600)), x + 250,
+                  max(far, ys[r] + sign * (half - 600)))
+    m3 = unit.m3
+    for r in (0, 5):
+        y = ys[r]
+        c.box(M3, xs[0] + ox + m3.left, y + oy + m3.bottom, xs[-1] + ox + m3.right, y + oy + m3.top)
+    for col in (0, 8):
+        x = xs[col]
+        for r0, r1 in ((0, 1), (2, 3), (4, 5)):
+            c.box(M3, x + ox + m3.left, ys[r1] + oy + m3.bottom, x + ox + m3.right,
+                  ys[r0] + oy + m3.top)
+
+    # all tracks leave at the right on metal4
+    exits = []
+    for (k, net), yc in channel_y.items():
+        c.box(M4, right - 500, yc - CAP_TRACK / 2, right + 1000, yc + CAP_TRACK / 2)
+        c.vias3(right - 500, yc - CAP_TRACK / 2, right, yc + CAP_TRACK / 2)
+        exits.append((net, yc, CAP_TRACK))
+    block.exits = exits
+    block.edge = right + 1000
+    block.unit_y = ys
+    block.unit_x = xs
+    return block
+
+
+# integrator1 switches and local logic
+
+
+def integrator_switches():
+    """tgate_lvt pairs, (nfet, pfet) each, in three channels.
+
+    A (left) is the capacitor side or an input, B (right) the shared node."""
+    sys_gates = [
+        tgate("XSYS1", "INP", "UCP", "sys_b", "sys", 4, 8),
+        tgate("XSYS4", "INN", "UCP", "sys", "sys_b", 4, 8),
+        tgate("XSYS2", "INN", "UCN", "sys_b", "sys", 4, 8),
+        tgate("XSYS3", "INP", "UCN", "sys", "sys_b", 4, 8),
+        tgate("XSTA1", "cs_top_a", "UCP", "ph1d", "ph1db", 2, 4),
+        tgate("XSTB2", "cs_top_b", "UCP", "ph2d", "ph2db", 2, 4),
+        tgate("XSTA2", "cs_top_a", "UCN", "ph2d", "ph2db", 2, 4),
+        tgate("XSTB1", "cs_top_b", "UCN", "ph1d", "ph1db", 2, 4),
+        tgate("XSBA1", "cs_bot_a", "VCMI", "PH1", "ph1b", 2, 4),
+        tgate("XSBA2", "cs_bot_a", "sumn", "PH2", "ph2b", 2, 4),
+        tgate("XSBB2", "cs_bot_b", "sump", "PH2", "ph2b", 2, 4),
+        tgate("XSBB1", "cs_bot_b", "VCMI", "PH1", "ph1b", 2, 4),
+    ]
+    ref_gates = [
+        tgate("XRSA1", "REFP", "ref_sel_a", "D", "DB", 1, 2),
+        tgate("XRSA2", "REFN", "ref_sel_a", "DB", "D", 1, 2),
+        tgate("XRTA2", "ref_top_a", "ref_sel_a", "ph2d", "ph2db", 1, 2),
+        tgate("XRTA1", "ref_top_a", "VCMO", "ph1d", "ph1db", 1, 2),
+        tgate("XRBA1", "ref_bot_a", "VCMI", "PH1", "ph1b", 1, 2),
+        tgate("XRBA2", "ref_bot_a", "sumn", "PH2", "ph2b", 1, 2),
+        tgate("XRBB2", "ref_bot_b", "sump", "PH2", "ph2b", 1, 2),
+        tgate("XRBB1", "ref_bot_b", "VCMI", "PH1", "ph1b", 1, 2),
+        tgate("XRTB1", "ref_top_b", "VCMO", "ph1d", "ph1db", 1, 2),
+        tgate("XRTB2", "ref_top_b", "ref_sel_b", "ph2d", "ph2db", 1, 2),
+        tgate("XRSB2", "REFP", "ref_sel_b", "DB", "D", 1, 2),
+        tgate("XRSB1", "REFN", "ref_sel_b", "D", "DB", 1, 2),
+    ]
+    int_gates = [
+        tgate("XIOA1", "int_out_a", "OUTP", "out_straight", "out_straight_b", 3, 6),
+        tgate("XIOA2", "int_out_a", "OUTN", "out_cross", "out_cross_b", 3, 6),
+        tgate("XISA1", "int_sum_a", "sumn", "straight", "straight_b", 2, 4),
+        tgate("XISA2", "int_sum_a", "sump", "cross", "cross_b", 2, 4),
+        tgate("XISB2", "int_sum_b", "sumn", "cross", "cross_b", 2, 4),
+        tgate("XISB1", "int_sum_b", "sump", "straight", "straight_b", 2, 4),
+        tgate("XIOB2", "int_out_b", "OUTP", "out_cross", "out_cross_b", 3, 6),
+        tgate("XIOB1", "int_out_b", "OUTN", "out_straight", "out_straight_b", 3, 6),
+    ]
+    return sys_gates, ref_gates, int_gates
+
+
+def integrator_logic():
+    """Phase drivers, delays and the break-before-make cell, as (nfet, pfet) pairs."""
+    drivers = [
+        inverter("XPH1B", "PH1", "ph1b", 1, 2),
+        inverter("XPH2B", "PH2", "ph2b", 1, 2),
+        inverter("XD1A", "PH1", "ph1_d1"),
+        inverter("XD1B", "ph1_d1", "ph1_d2"),
+        inverter("XD1C", "ph1_d2", "ph1db", 1, 2),
+        inverter("XD1D", "ph1db", "ph1d", 1, 2),
+        inverter("XD2A", "PH2", "ph2_d1"),
+        inverter("XD2B", "ph2_d1", "ph2_d2"),
+        inverter("XD2C", "ph2_d2", "ph2db", 1, 2),
+        inverter("XD2D", "ph2db", "ph2d", 1, 2),
+        inverter("XCSA", "CHOP_SYS", "sys_b", 1, 2),
+        inverter("XCSB", "sys_b", "sys", 1, 2),
+        inverter("XDOA", "CHOP_OTA", "ota_rc_in"),
+        inverter("XDOB", "ota_rc", "ota_chop"),
+        inverter("XDOC", "ota_chop", "ota_chop_b"),
+        inverter("XDSA", "CHOP_SYS", "sys_rc_in"),
+        inverter("XDSB", "sys_rc", "sys_late"),
+    ]
+    # break-before-make, nonoverlap with IN = sys_late
+    b = "xbbm_"
+    n, p = "n", "p"
+    bbm_inverters = [
+        inverter("XBBM_INV", "sys_late", b + "inb"),
+        inverter("XBBM_D1A", b + "m1", b + "m1x"),
+        inverter("XBBM_D1B", b + "m1x", b + "m1d"),
+        inverter("XBBM_D0A", b + "m0", b + "m0x"),
+        inverter("XBBM_D0B", b + "m0x", b + "m0d"),
+        inverter("XBBM_OI1A", b + "o1x", "out_cross", 1, 2),
+        inverter("XBBM_OI1B", "out_cross", "out_cross_b", 2, 4),
+        inverter("XBBM_OI0A", b + "o0x", "out_straight", 1, 2),
+        inverter("XBBM_OI0B", "out_straight", "out_straight_b", 2, 4),
+        inverter("XBBM_SI1A", b + "s1x", "cross"),
+        inverter("XBBM_SI1B", "cross", "cross_b"),
+        inverter("XBBM_SI0A", b + "s0x", "straight"),
+        inverter("XBBM_SI0B", "straight", "straight_b"),
+        inverter("XBBM_F1A", "out_cross", b + "f1"),
+        inverter("XBBM_F1B", b + "f1", b + "hold1"),
+        inverter("XBBM_F0A", "out_straight", b + "f0"),
+        inverter("XBBM_F0B", b + "f0", b + "hold0"),
+    ]
+    bbm_devices = [
+        (Device("XBBM_N1A", n, 0.42, 0.15, b + "m1", b + "inb", "VSS", back={"s"}),
+         Device("XBBM_P1A", p, 1.68, 0.15, b + "p1", b + "inb", "VDD", back={"s"}), 0),
+        (Device("XBBM_N1B", n, 0.42, 0.15, b + "m1", b + "hold0", "VSS", back={"s"}),
+         Device("XBBM_P1B", p, 1.68, 0.15, b + "m1", b + "hold0", b + "p1"), 0),
+        (Device("XBBM_N0A", n, 0.42, 0.15, b + "m0", "sys_late", "VSS", back={"s"}),
+         Device("XBBM_P0A", p, 1.68, 0.15, b + "p0", "sys_late", "VDD", back={"s"}), 0),
+        (Device("XBBM_N0B", n, 0.42, 0.15, b + "m0", b + "hold1", "VSS", back={"s"}),
+         Device("XBBM_P0B", p, 1.68, 0.15, b + "m0", b + "hold1", b + "p0"), 0),
+        (Device("XBBM_ON1A", n, 0.42, 0.15, b + "o1x", b + "m1", "VSS", back={"s"}),
+         Device("XBBM_OP1A", p, 1.68, 0.15, b + "q1", b + "m1", "VDD", back={"s"}), 0),
+        (Device("XBBM_ON1B", n, 0.42, 0.15, b + "o1x", b + "m1d", "VSS", back={"s"}),
+         Device("XBBM_OP1B", p, 1.68, 0.15, b + "o1x", b + "m1d", b + "q1"), 0),
+        (Device("XBBM_ON0A", n, 0.42, 0.15, b + "o0x", b + "m0", "VSS", back={"s"}),
+         Device("XBBM_OP0A", p, 1.68, 0.15, b + "q0", b + "m0", "VDD", back={"s"}), 0),
+        (Device("XBBM_ON0B", n, 0.42, 0.15, b + "o0x", b + "m0d", "VSS", back={"s"}),
+         Device("XBBM_OP0B", p, 1.68, 0.15, b + "o0x", b + "m0d", b + "q0"), 0),
+        (Device("XBBM_SN1A", n, 0.84, 0.15, b + "s1x", b + "m1", b + "r1"),
+         Device("XBBM_SP1A", p, 0.84, 0.15, b + "s1x", b + "m1", "VDD", back={"s"}), 0),
+        (Device("XBBM_SN1B", n, 0.84, 0.15, b + "r1", b + "m1d", "VSS", back={"s"}),
+         Device("XBBM_SP1B", p, 0.84, 0.15, b + "s1x", b + "m1d", "VDD", back={"s"}), 0),
+        (Device("XBBM_SN0A", n, 0.84, 0.15, b + "s0x", b + "m0", b + "r0"),
+         Device("XBBM_SP0A", p, 0.84, 0.15, b + "s0x", b + "m0", "VDD", back={"s"}), 0),
+        (Device("XBBM_SN0B", n, 0.84, 0.15, b + "r0", b + "m0d", "VSS", back={"s"}),
+         Device("XBBM_SP0B", p, 0.84, 0.15, b + "s0x", b + "m0d", "VDD", back={"s"}), 0),
+    ]
+    return drivers, bbm_inverters, bbm_devices
+
+
+def integrator_stack(layout):
+    sys_gates, ref_gates, int_gates = integrator_switches()
+    drivers, bbm_inverters, bbm_devices = integrator_logic()
+    for group, shift in ((sys_gates, 450), (ref_gates, 450), (int_gates, 450)):
+        align(group, shift=shift)
+    align([(n, p, 0) for n, p in drivers])
+    align([(n, p, 0) for n, p in bbm_inverters])
+    align([(n, p, 0) for n, p, _ in bbm_devices])
+
+    def ns(group):
+        return [g[0] for g in group]
+
+    def ps(group):
+        return [g[1] for g in group]
+
+    levels = [
+        DoubleRow(layout, "int1_n0", "n", [], ns(sys_gates)),
+        DoubleRow(layout, "int1_p1", "p", ps(sys_gates), ps(ref_gates)),
+        DoubleRow(layout, "int1_n2", "n", ns(ref_gates), ns(int_gates)),
+        DoubleRow(layout, "int1_p3", "p", ps(int_gates), ps(drivers)),
+        DoubleRow(layout, "int1_n4", "n", ns(drivers), ns(bbm_inverters)),
+        DoubleRow(layout, "int1_p5", "p", ps(bbm_inverters), ps(bbm_devices)),
+        DoubleRow(layout, "int1_n6", "n", ns(bbm_devices), []),
+    ]
+    external = set(ARRAY_NETS_FLAT) | {
+        "UCP", "UCN", "INP", "INN", "VCMI", "VCMO", "REFP", "REFN", "D", "DB", "sump", "sumn",
+        "OUTP", "OUTN", "PH1", "PH2", "ph1b", "ph2b", "CHOP_SYS", "CHOP_OTA", "ota_chop",
+        "ota_chop_b", "ph1_d1", "ph1_d2", "ph2_d1", "ph2_d2", "ota_rc_in", "ota_rc",
+        "sys_rc_in", "sys_rc", "xbbm_m1x", "xbbm_m1d", "xbbm_m0x", "xbbm_m0d"}
+    # Clock tracks are fenced off from the capacitor and summing-node tracks
+    # by VSS shields, which matter most for the plates that float during the
+    # state inversion.
+    orders = {
+        1: ["UCP", "UCN", "VSS#1a", "VCMI", "sumn", "sump", "VSS#1b", "PH1", "PH2", "ph1b",
+            "ph2b", "ph1d", "ph2d", "ph1db", "ph2db", "sys_b", "sys", "VSS#1c", "INP", "INN",
+            "VSS#1d", "cs_top_a", "cs_top_b", "VSS#1e", "cs_bot_a", "cs_bot_b"],
+        2: ["ref_bot_a", "ref_bot_b", "VSS#2a", "ref_top_a", "ref_top_b", "VSS#2b", "REFP",
+            "REFN", "VSS#2c", "D", "DB", "PH1", "PH2", "ph1b", "ph2b", "ph1d", "ph2d", "ph1db",
+            "ph2db", "VSS#2d", "VCMO", "ref_sel_a", "ref_sel_b", "VSS#2e", "VCMI", "sumn",
+            "sump"],
+        3: ["sumn", "sump", "VSS#3a", "OUTP", "OUTN", "VSS#3b", "straight", "cross",
+            "out_straight", "out_cross", "straight_b", "cross_b", "out_straight_b",
+            "out_cross_b", "VSS#3c", "int_out_a", "int_out_b", "VSS#3d", "int_sum_a",
+            "int_sum_b"],
+    }
+    stack = Stack(layout, "integrator1_switches", levels, external=external, orders=orders)
+    return stack.build()
+
+
+ARRAY_NETS_FLAT = [n for pair in ARRAY_NETS.values() for n in pair if n != "VSS"]
+
+
+# Delay capacitors and timing resistors
+#
+# They stand in one column right of the trunk field and reach it on metal2,
+# which may pass under a MIM plate. A top plate comes down through a metal3
+# pad 1.34 um clear of every capm, as Magic asks.
+
+MIM_CLEAR = 1400
+
+
+def mim_drop(c, group, top_net, bottom_net):
+    """Metal2 pads on both plates of a flipped group. Returns [(net, x, y)]."""
+    strip, top, m3 = group.boxes["strip"], group.boxes["top"], group.boxes["m3"]
+    capm_left = strip.right + 1160        # generator: strip to capm
+    capm_top = m3.top - 200
+    points = []
+    # bottom plate, between the strip and the capm
+    xb = (strip.right + capm_left) / 2
+    yb = (m3.bottom + m3.top) / 2
+    c.box(M2, xb - 300, yb - 400, xb + 300, yb + 400)
+    c.vias2(xb - 300, yb - 400, xb + 300, yb + 400)
+    points.append((bottom_net, xb, yb))
+    # top plate, up through a pad above the group
+    xt = top.left + 1500
+    yt = capm_top + MIM_CLEAR + 300
+    c.box(M4, xt - 300, top.top - 200, xt + 300, yt + 300)
+    c.box(M3, xt - 300, yt - 300, xt + 300, yt + 300)
+    c.centred(VIA3, xt, yt, 200, 200)
+    c.centred(VIA2, xt, yt, 200, 200)
+    c.box(M2, xt - 300, yt - 300, xt + 300, yt + 300)
+    points.append((top_net, xt, yt))
+    return points
+
+
+def res_drop(c, res, x, y):
+    """Place a timing resistor with its centre at (x, y); metal2 pads on both ends.
+
+    Returns the two pads, lower-left end first."""
+    c.cell.insert(db.CellInstArray(res.cell_index(), db.Trans(snap(x), snap(y))))
+    li = sorted((p.bbox() for p in db.Region(res.begin_shapes_rec(
+        c.layout.layer(*LI))).each()), key=lambda b: b.bottom)
+    pads = []
+    for b in li:
+        xc = x + b.center().x
+        y0, y1 = y + b.bottom, y + b.top
+        count = int((y1 - y0 - 170) // 360) + 1
+        first = y0 + (y1 - y0 - (count - 1) * 360 - 170) / 2
+        for i in range(count):
+            c.box(MCON, xc - 85, first + i * 360, xc + 85, first + i * 360 + 170)
+        c.box(M1, xc - 145, y0 - 30, xc + 145, y1 + 30)
+        ym = (y0 + y1) / 2
+        c.centred(VIA1, xc, ym, 150, 150)
+        c.box(M2, xc - 300, ym - 300, xc + 300, ym + 300)
+        pads.append((xc, ym))
+    return pads
+
+
+INTEGRATOR1_PORTS = ["INP", "INN", "UCP", "UCN", "OUTP", "OUTN", "D", "DB", "REFP", "REFN",
+                     "VCMI", "VCMO", "NBIAS", "PH1", "PH2", "CHOP_OTA", "CHOP_SYS", "VDD", "VSS"]
+# ota1 port -> integrator1 net
+OTA1_NETS = {"INP": "sump", "INN": "sumn", "CHOP": "ota_chop", "CHOPB": "ota_chop_b",
+             "PH1B": "ph1b", "PH2B": "ph2b", "CMFB": "ota_cmfb"}
+# Trunk order: each capacitor's two nets side by side with VSS between
+# capacitors and around the summing nodes; the logic further out, and the
+# nets of the delay parts last, next to them.
+INTEGRATOR1_FIELD = ["VSS"] + ARRAY_TRACKS + [
+    "sumn", "sump", "VSS#13",
+    "OUTP", "OUTN", "UCP", "UCN", "INP", "INN", "VCMI", "VCMO", "NBIAS", "ota_cmfb", "REFP",
+    "REFN", "VDD", "D", "DB", "PH1", "ph1b", "PH2", "ph2b", "ph1d", "ph1db", "ph2d", "ph2db",
+    "sys", "sys_b", "CHOP_SYS", "CHOP_OTA", "ota_chop", "ota_chop_b", "straight",
+    "straight_b", "cross", "cross_b", "out_straight", "out_straight_b", "out_cross",
+    "out_cross_b", "sys_late", "xbbm_inb", "xbbm_m1", "xbbm_m0", "xbbm_hold0", "xbbm_hold1",
+    "xbbm_o1x", "xbbm_o0x", "xbbm_s1x", "xbbm_s0x", "ph1_d1", "ph1_d2", "ph2_d1", "ph2_d2",
+    "ota_rc_in", "ota_rc", "sys_rc_in", "sys_rc", "xbbm_m1x", "xbbm_m1d", "xbbm_m0x",
+    "xbbm_m0d", "VSS#14"]
+SHIELDS = [n for n in INTEGRATOR1_FIELD if n.startswith("VSS#")]
+
+
+def integrator1(layout, ota):
+    top = Canvas(layout, "integrator1")
+    c = top
+    stack = integrator_stack(layout)
+    caps = cap_array(layout)
+
+    # ota1 at the bottom left, its ports facing down onto a row of metal4 lines
+    ob = ota.cell.bbox()
+    lines_y = [1500 + k * 700 for k in range(len(OTA1_PORTS))]
+    y_ota = lines_y[-1] + 2500
+    ota_dx, ota_dy = -ob.left, y_ota - ob.bottom
+    c.place(ota, ota_dx, ota_dy)
+
+    # switches and logic right of ota1, the capacitor array over both
+    sl, sb, sr, st = stack.bbox()
+    st_dx, st_dy = ob.width() + 3000 - sl, y_ota + 2000 - sb
+    c.place(stack.canvas, st_dx, st_dy)
+    cl, cb, cr, ct = caps.bbox()
+    below = max(ob.height() + y_ota, st + st_dy)
+    ca_dx, ca_dy = -cl, below + 4000 - cb
+    c.place(caps.canvas, ca_dx, ca_dy)
+
+    x_field = max(caps.edge + ca_dx, stack.edge + st_dx) + 1500
+    field = TrunkField(c, x_field, INTEGRATOR1_FIELD, pitch=700)
+
+    for net, y, height in stack.exits:
+        net = "VSS" if net.startswith("VSS#") else net
+        x = field.x[net]
+        c.box(M2, stack.edge + st_dx, st_dy + y - height / 2, x + field.width[net] / 2,
+              st_dy + y + height / 2)
+        field.via2(net, st_dy + y, height)
+    for net, y, height in caps.exits:
+        x = field.x[net]
+        c.box(M4, caps.edge + ca_dx - 500, ca_dy + y - height / 2, x, ca_dy + y + height / 2)
+        field.via3(net, ca_dy + y, height)
+
+    # ota1 ports
+    for (port, (x, y, w)), yl in zip(sorted(ota.ports.items(), key=lambda i: -i[1][0]),
+                                     lines_y):
+        net = OTA1_NETS.get(port, port)
+        xa = x + ota_dx
+        c.box(M3, xa - w / 2, yl - 300, xa + w / 2, y + ota_dy + 200)
+        c.vias3(xa - w / 2, yl - 200, xa + w / 2, yl + 200)
+        c.box(M4, xa - w / 2 - 100, yl - 200, field.x[net], yl + 200)
+        field.via3(net, yl, 400)
+        if net == "ota_cmfb":
+            c.label(M4, xa + 1000, yl, "ota_cmfb")
+
+    # delay capacitors and timing resistors, one column right of the field
+    x_pass = field.right + 4000
+    points = []
+    y = y_ota
+    res = layout.cell("res_timing")
+    rb = res.bbox()
+    for a, b in (("ota_rc_in", "ota_rc"), ("sys_rc_in", "sys_rc")):
+        pads = res_drop(c, res, x_pass + 10000, y - rb.bottom)
+        points += [(a, *pads[0]), (b, *pads[1])]
+        y += rb.height() + 3000
+    for name, count, nets in (("mim_15p66", 2, ["ota_rc", "sys_rc"]),
+                              ("mim_13p99", 1, ["ph1_d1", "ph1_d2", "ph2_d1", "ph2_d2"]),
+                              ("mim_6p92", 1, ["xbbm_m1x", "xbbm_m1d", "xbbm_m0x",
+                                               "xbbm_m0d"])):
+        unit = MimUnit(layout, name)
+        pitch = unit.capm.height() + 840
+        for net in nets:
+            group = MimGroup(c, unit, count, x_pass - unit.m3.left, y - unit.m3.bottom, pitch,
+                             flip=True)
+            points += mim_drop(c, group, net, "VSS#14")
+            y = group.boxes["m3"].top + MIM_CLEAR + 600 + MIM_CLEAR + 200
+    for net, x, yp in points:
+        c.box(M2, field.x[net] - field.width[net] / 2 - 100, yp - 300, x, yp + 300)
+        field.via2(net, yp, 600)
+
+    # shields and ports reach the bottom, where a metal2 strap ties the shields to VSS
+    bottom = 0
+    y_strap = 700
+    c.box(M2, field.x["VSS"] - 400, y_strap - 300, field.x[SHIELDS[-1]] + 300, y_strap + 300)
+    for net in ["VSS"] + SHIELDS:
+        field.via2(net, y_strap, 600)
+    field.draw(bottom, full=set(INTEGRATOR1_PORTS) | set(SHIELDS))
+    for net in INTEGRATOR1_PORTS:
+        x, w = field.x[net], field.width[net]
+        c.pin(M3, x - w / 2, bottom - 200, x + w / 2, bottom + 400, net)
+    for net in ("sump", "sumn"):
+        lo, hi = field.span[net]
+        c.label(M3, field.x[net], (lo + hi) / 2, net)
+    return top
+
+
 DEVICE_CELLS = ["mim_15p66", "mim_13p99", "mim_9p85", "mim_6p92", "res_timing", "res_zero"]
 
 
@@ -1209,7 +1718,8 @@ def main():
     layout.dbu = 0.001
     for name in DEVICE_CELLS:
         layout.read(os.path.join(args.devices, name + ".gds"))
-    ota1(layout)
+    ota, _ = ota1(layout)
+    integrator1(layout, ota)
     layout.write(args.out)
 
 
