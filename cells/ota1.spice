@@ -6,16 +6,16 @@
 * 2 uA copy of NBIAS into the pfet diode that feeds the tail and the output stage
 XMNB pb NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pfet unit W/L = 8/1 per 2 uA, wide for a small tail Vdsat
-XMPB pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPB pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=1.16 pd=16.58 ps=8.29
 
 * tail
 * fixed part, 2 uA
-XMT1 tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT1 tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=1.16 pd=16.58 ps=8.29
 * Common-mode part, 3 uA at nominal, steered by the CMFB through MNC and MPC.
 * The loads take 4.6 to 5.6 uA over the corners; the 1:2 mirror halves the
 * CMFB swing, and so the output common-mode error, needed to cover that.
-XMTC tail pc VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMTC tail pc VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=2.61 pd=12.58 ps=18.87
+XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=0.87 pd=12.58 ps=6.29
 * mirror density of NBIAS, so CMFB sits at NBIAS when the tail needs its nominal part
 XMNC pc CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
@@ -30,21 +30,21 @@ XCI4 INN gp CHOP CHOPB VDD VSS tgate_lvt wn=1 wp=2
 * input pair
 * L = 0.25 keeps Vsg near 0.8 V at ss and -40 C, where a long pfet_01v8 needs 1.1 V.
 * 150 um2 a device for flicker noise; weak inversion at 2.5 uA.
-XMP1 dp gp tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=40 ad=87 as=91.35 pd=611.6 ps=642.18
-XMP2 dn gn tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=40 ad=87 as=91.35 pd=611.6 ps=642.18
+XMP1 dp gp tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=40 ad=87 as=87 pd=611.6 ps=611.6
+XMP2 dn gn tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=40 ad=87 as=87 pd=611.6 ps=611.6
 
 * cascodes
 * Gates on VSS: the pair drains then sit one cascode Vsg below the tail, which
 * tracks the pair's own Vsg over process and temperature. L = 1 leaves the pair
 * 0.19 V and the cascode 0.28 V at ff and 105 C.
-XMC1 ap VSS dp tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-XMC2 an VSS dn tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+XMC1 ap VSS dp tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=29 pd=102.9 ps=205.8
+XMC2 an VSS dn tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=29 pd=102.9 ps=205.8
 
 * loads, 2.5 uA copies of NBIAS
 * Their flicker noise dominates the OTA's, so they are long and wide: 232 um2
 * each. W = 14.5 at L = 16 carries 2.3 to 2.8 uA at NBIAS over the corners.
-XMN3 ap NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=14.5 l=16 ad=4.205 as=4.205 pd=29.58 ps=29.58
-XMN4 an NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=14.5 l=16 ad=4.205 as=4.205 pd=29.58 ps=29.58
+XMN3 ap NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=14.5 l=16 nf=2 ad=4.205 as=2.1025 pd=30.16 ps=15.08
+XMN4 an NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=14.5 l=16 nf=2 ad=4.205 as=2.1025 pd=30.16 ps=15.08
 
 * output chopper
 * lvt for the 0.5 to 0.7 V first-stage outputs; only the output-stage gates load it
@@ -56,17 +56,17 @@ XCO4 an g1 CHOP CHOPB VDD VSS tgate_lvt wn=0.84 wp=1.68
 * output stage, 7 uA a side
 * Weak inversion at 6 uA: M5's Vgs sets the first stage's output level, 0.53 to
 * 0.66 V over the corners, and its gm the second pole.
-XM5P OUTP g1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XM5N OUTN g2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XM5P OUTP g1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58
+XM5N OUTN g2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 1 uA at CMFB = NBIAS. Part of the output current follows the CMFB directly: if
 * the output common mode runs high at power-up, the summing nodes follow it
 * through Cint1 and can cut off the input pair, and then only these devices pull
 * the outputs down.
-XM7P OUTP CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM7N OUTN CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7P OUTP CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.145 pd=2.58 ps=1.29
+XM7N OUTN CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.145 pd=2.58 ps=1.29
 * 3.5 times the pfet unit
-XM6P OUTP pb VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=30.58 ps=45.87
-XM6N OUTN pb VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=30.58 ps=45.87
+XM6P OUTP pb VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=6.09 as=4.06 pd=43.74 ps=29.16
+XM6N OUTN pb VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=4.06 pd=29.16 ps=29.16
 
 * Miller compensation
 * 2.5 pF: unity gain 2.7 MHz at ss and 105 C, 4.0 MHz at ff and -40 C

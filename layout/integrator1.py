@@ -929,10 +929,11 @@ def ota1_switches(layout):
         tgate("XSR5", "OUTN", "rtn", "PH1", "PH1B", 0.42, 0.84),
     ]
     align(gates)
-    # pair gates at the bottom and summing nodes at the top, both away from the clocks
-    order = ["gp", "gn", "g1", "g2", "rtp", "rtn", "rbp", "rbn", "PH1", "PH2", "PH1B",
-             "PH2B", "CHOP", "CHOPB", "VCMO", "NBIAS", "CMFB", "OUTP", "OUTN", "ap", "an",
-             "INP", "INN"]
+    # Pair gates at the bottom and summing nodes at the top, away from the
+    # clocks, each between two VSS shields so that both sides see the same.
+    order = ["VSS#0", "gp", "VSS#1", "gn", "VSS#2", "g1", "g2", "rtp", "rtn", "rbp", "rbn",
+             "PH1", "PH2", "PH1B", "PH2B", "CHOP", "CHOPB", "VCMO", "NBIAS", "CMFB", "OUTP",
+             "OUTN", "ap", "an", "VSS#3", "INP", "VSS#4", "INN", "VSS#5"]
     nrow = DoubleRow(layout, "ota1_sw_n", "n", [], [g[0] for g in gates])
     prow = DoubleRow(layout, "ota1_sw_p", "p", [g[1] for g in gates], [])
     stack = Stack(layout, "ota1_switches", [nrow, prow],
@@ -1119,14 +1120,18 @@ def ota1(layout):
     column_top = y - 2000
     column_right = max(b.edge + dx for b, dx, dy in placed)
 
-    # Summing-node trunks sit between quiet nets, the clocks at the far end.
-    nets = ["VSS", "tail", "pb", "pc", "g1", "g2", "OUTP", "OUTN", "ap", "an", "gp", "gn",
-            "rtp", "rbp", "rtn", "rbn", "CMFB", "VDD", "INP", "NBIAS", "INN", "VCMO", "PH1",
-            "PH1B", "PH2", "PH2B", "CHOP", "CHOPB"]
+    # Pair-gate and summing-node trunks each sit between VSS shields, the
+    # clocks at the far end.
+    nets = ["VSS", "tail", "pb", "pc", "g1", "g2", "OUTP", "OUTN", "ap", "an", "VSS#0", "gp",
+            "VSS#1", "gn", "VSS#2", "rtp", "rbp", "rtn", "rbn", "CMFB", "VDD", "NBIAS",
+            "VSS#3", "INP", "VSS#4", "INN", "VSS#5", "VCMO", "PH1", "PH1B", "PH2", "PH2B",
+            "CHOP", "CHOPB"]
+    shields = [n for n in nets if n.startswith("VSS#")]
     field = TrunkField(c, column_right + 600, nets)
 
     for block, dx, dy in placed:
         for net, y, height in block.exits:
+            net = "VSS" if net.startswith("VSS#") else net
             x = field.x[net]
             c.box(M2, block.edge + dx, dy + y - height / 2, x + field.width[net] / 2,
                   dy + y + height / 2)
@@ -1177,9 +1182,13 @@ def ota1(layout):
         c.box(M4, xr, yr - 6200, x_end, yr - 5600)
         field.via3(out, yr - 5900, 600)
 
-    # ports at the bottom edge, where the switches are
+    # ports at the bottom edge, where the switches are; the shields join VSS there
     bottom = c.cell.bbox().bottom - 1000
-    field.draw(bottom, full=OTA1_PORTS)
+    y_strap = bottom + 1200
+    c.box(M2, field.x["VSS"] - 400, y_strap - 300, field.x[shields[-1]] + 300, y_strap + 300)
+    for net in ["VSS"] + shields:
+        field.via2(net, y_strap, 600)
+    field.draw(bottom, full=OTA1_PORTS + shields)
     for net in OTA1_PORTS:
         x = field.x[net]
         w = field.width[net]
@@ -1520,14 +1529,14 @@ def integrator_stack(layout):
     # by VSS shields, which matter most for the plates that float during the
     # state inversion.
     orders = {
-        1: ["UCP", "UCN", "VSS#1a", "VCMI", "sumn", "sump", "VSS#1b", "PH1", "PH2", "ph1b",
+        1: ["UCP", "UCN", "VSS#1a", "VCMI", "VSS#1f", "sumn", "sump", "VSS#1b", "PH1", "PH2", "ph1b",
             "ph2b", "ph1d", "ph2d", "ph1db", "ph2db", "sys_b", "sys", "VSS#1c", "INP", "INN",
             "VSS#1d", "cs_top_a", "cs_top_b", "VSS#1e", "cs_bot_a", "cs_bot_b"],
         2: ["ref_bot_a", "ref_bot_b", "VSS#2a", "ref_top_a", "ref_top_b", "VSS#2b", "REFP",
             "REFN", "VSS#2c", "D", "DB", "PH1", "PH2", "ph1b", "ph2b", "ph1d", "ph2d", "ph1db",
-            "ph2db", "VSS#2d", "VCMO", "ref_sel_a", "ref_sel_b", "VSS#2e", "VCMI", "sumn",
-            "sump"],
-        3: ["sumn", "sump", "VSS#3a", "OUTP", "OUTN", "VSS#3b", "straight", "cross",
+            "ph2db", "VSS#2d", "VCMO", "ref_sel_a", "ref_sel_b", "VSS#2e", "VCMI", "VSS#2f",
+            "sumn", "sump", "VSS#2g"],
+        3: ["VSS#3e", "sumn", "sump", "VSS#3a", "OUTP", "OUTN", "VSS#3b", "straight", "cross",
             "out_straight", "out_cross", "straight_b", "cross_b", "out_straight_b",
             "out_cross_b", "VSS#3c", "int_out_a", "int_out_b", "VSS#3d", "int_sum_a",
             "int_sum_b"],
@@ -1539,47 +1548,18 @@ def integrator_stack(layout):
 ARRAY_NETS_FLAT = [n for pair in ARRAY_NETS.values() for n in pair if n != "VSS"]
 
 
-# Delay capacitors and timing resistors
-#
-# They stand in one column right of the trunk field and reach it on metal2,
-# which may pass under a MIM plate. A top plate comes down through a metal3
-# pad 1.34 um clear of every capm, as Magic asks.
-
-MIM_CLEAR = 1400
-
-
-def mim_drop(c, group, top_net, bottom_net):
-    """Metal2 pads on both plates of a flipped group. Returns [(net, x, y)]."""
-    strip, top, m3 = group.boxes["strip"], group.boxes["top"], group.boxes["m3"]
-    capm_left = strip.right + 1160        # generator: strip to capm
-    capm_top = m3.top - 200
-    points = []
-    # bottom plate, between the strip and the capm
-    xb = (strip.right + capm_left) / 2
-    yb = (m3.bottom + m3.top) / 2
-    c.box(M2, xb - 300, yb - 400, xb + 300, yb + 400)
-    c.vias2(xb - 300, yb - 400, xb + 300, yb + 400)
-    points.append((bottom_net, xb, yb))
-    # top plate, up through a pad above the group
-    xt = top.left + 1500
-    yt = capm_top + MIM_CLEAR + 300
-    c.box(M4, xt - 300, top.top - 200, xt + 300, yt + 300)
-    c.box(M3, xt - 300, yt - 300, xt + 300, yt + 300)
-    c.centred(VIA3, xt, yt, 200, 200)
-    c.centred(VIA2, xt, yt, 200, 200)
-    c.box(M2, xt - 300, yt - 300, xt + 300, yt + 300)
-    points.append((top_net, xt, yt))
-    return points
+# Delay capacitors and timing resistors stand in one column right of the
+# trunk field and reach it on metal4, like the capacitors of ota1.
 
 
 def res_drop(c, res, x, y):
-    """Place a timing resistor with its centre at (x, y); metal2 pads on both ends.
+    """Place a timing resistor with its centre at (x, y) and stack both ends up to metal4.
 
-    Returns the two pads, lower-left end first."""
+    Returns the two ends, lower-left first."""
     c.cell.insert(db.CellInstArray(res.cell_index(), db.Trans(snap(x), snap(y))))
     li = sorted((p.bbox() for p in db.Region(res.begin_shapes_rec(
         c.layout.layer(*LI))).each()), key=lambda b: b.bottom)
-    pads = []
+    ends = []
     for b in li:
         xc = x + b.center().x
         y0, y1 = y + b.bottom, y + b.top
@@ -1589,14 +1569,17 @@ def res_drop(c, res, x, y):
             c.box(MCON, xc - 85, first + i * 360, xc + 85, first + i * 360 + 170)
         c.box(M1, xc - 145, y0 - 30, xc + 145, y1 + 30)
         ym = (y0 + y1) / 2
-        c.centred(VIA1, xc, ym, 150, 150)
-        c.box(M2, xc - 300, ym - 300, xc + 300, ym + 300)
-        pads.append((xc, ym))
-    return pads
+        stack(c, xc, ym, M1, M4)
+        ends.append((xc, ym))
+    return ends
 
 
 INTEGRATOR1_PORTS = ["INP", "INN", "UCP", "UCN", "OUTP", "OUTN", "D", "DB", "REFP", "REFN",
                      "VCMI", "VCMO", "NBIAS", "PH1", "PH2", "CHOP_OTA", "CHOP_SYS", "VDD", "VSS"]
+# ota1's port lines, bottom first: the summing nodes with VSS between them and
+# quiet nets outside, the clocks furthest away
+OTA1_LINES = ["OUTP", "OUTN", "CMFB", "VCMO", "NBIAS", "INP", "VSS", "INN", "VDD", "PH1",
+              "PH1B", "PH2", "PH2B", "CHOP", "CHOPB"]
 # ota1 port -> integrator1 net
 OTA1_NETS = {"INP": "sump", "INN": "sumn", "CHOP": "ota_chop", "CHOPB": "ota_chop_b",
              "PH1B": "ph1b", "PH2B": "ph2b", "CMFB": "ota_cmfb"}
@@ -1624,7 +1607,7 @@ def integrator1(layout, ota):
 
     # ota1 at the bottom left, its ports facing down onto a row of metal4 lines
     ob = ota.cell.bbox()
-    lines_y = [1500 + k * 700 for k in range(len(OTA1_PORTS))]
+    lines_y = [1500 + k * 700 for k in range(len(OTA1_LINES))]
     y_ota = lines_y[-1] + 2500
     ota_dx, ota_dy = -ob.left, y_ota - ob.bottom
     c.place(ota, ota_dx, ota_dy)
@@ -1653,8 +1636,8 @@ def integrator1(layout, ota):
         field.via3(net, ca_dy + y, height)
 
     # ota1 ports
-    for (port, (x, y, w)), yl in zip(sorted(ota.ports.items(), key=lambda i: -i[1][0]),
-                                     lines_y):
+    for port, yl in zip(OTA1_LINES, lines_y):
+        x, y, w = ota.ports[port]
         net = OTA1_NETS.get(port, port)
         xa = x + ota_dx
         c.box(M3, xa - w / 2, yl - 300, xa + w / 2, y + ota_dy + 200)
@@ -1666,13 +1649,15 @@ def integrator1(layout, ota):
 
     # delay capacitors and timing resistors, one column right of the field
     x_pass = field.right + 4000
-    points = []
+    reach = dict(field.x)
+    lines = []
     y = y_ota
     res = layout.cell("res_timing")
     rb = res.bbox()
     for a, b in (("ota_rc_in", "ota_rc"), ("sys_rc_in", "sys_rc")):
-        pads = res_drop(c, res, x_pass + 10000, y - rb.bottom)
-        points += [(a, *pads[0]), (b, *pads[1])]
+        for net, (xe, ye) in zip((a, b), res_drop(c, res, x_pass + 10000, y - rb.bottom)):
+            c.box(M4, reach[net], ye - 300, xe, ye + 300)
+            lines.append((net, ye))
         y += rb.height() + 3000
     for name, count, nets in (("mim_15p66", 2, ["ota_rc", "sys_rc"]),
                               ("mim_13p99", 1, ["ph1_d1", "ph1_d2", "ph2_d1", "ph2_d2"]),
@@ -1683,11 +1668,10 @@ def integrator1(layout, ota):
         for net in nets:
             group = MimGroup(c, unit, count, x_pass - unit.m3.left, y - unit.m3.bottom, pitch,
                              flip=True)
-            points += mim_drop(c, group, net, "VSS#14")
-            y = group.boxes["m3"].top + MIM_CLEAR + 600 + MIM_CLEAR + 200
-    for net, x, yp in points:
-        c.box(M2, field.x[net] - field.width[net] / 2 - 100, yp - 300, x, yp + 300)
-        field.via2(net, yp, 600)
+            lines += [(n, yl) for n, _, yl in group.exits(net, "VSS#14", reach)]
+            y = group.boxes["m3"].top + 3000
+    for net, yl in lines:
+        field.via3(net, yl, 600)
 
     # shields and ports reach the bottom, where a metal2 strap ties the shields to VSS
     bottom = 0
