@@ -26,17 +26,14 @@ VIA2 = (69, 44)
 M3 = (70, 20)
 VIA3 = (70, 44)
 M4 = (71, 20)
-VIA4 = (71, 44)
 CAPM = (89, 44)
 LABEL = {LI: (67, 5), M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 PIN = {LI: (67, 16), M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
-BOUNDARY = (235, 4)
 
 # Every coordinate below is in nm (database unit 1 nm).
 
 # contacted gate
 SD = 290          # diffusion past the gate edge to the end of a contact stripe
-GATE_LICON = 60   # licon to gate edge
 ENDCAP = 130      # poly past diffusion
 HEAD_LICON = 250  # diffusion edge to gate licon
 HEAD_TOP = 450    # diffusion edge to the top of the gate's metal1 pad
@@ -48,8 +45,7 @@ TRACK_PITCH = 460
 TRUNK = 400       # metal3 trunk
 TRUNK_PITCH = 800
 
-# body strip behind a device row
-TAP_GAP = 300     # diffusion to tap
+# body strip between two rows
 TAP_H = 410
 
 
@@ -92,35 +88,10 @@ class Canvas:
         trans = db.Trans(rotation, mirror, snap(x), snap(y))
         self.cell.insert(db.CellInstArray(child.cell.cell_index(), trans))
 
-    # vias, centred on a point
-
-    def mcon(self, x, y):
-        """li to metal1."""
-        self.centred(MCON, x, y, 170, 170)
-        self.centred(LI, x, y, 170, 330)
-        self.centred(M1, x, y, 290, 290)
-
-    def via1(self, x, y, vertical=True):
-        self.centred(VIA1, x, y, 150, 150)
-        if vertical:
-            self.centred(M1, x, y, 260, 320)
-        else:
-            self.centred(M1, x, y, 320, 260)
-        self.centred(M2, x, y, 320, 260)
-
-    def via2(self, x, y):
-        self.centred(VIA2, x, y, 200, 200)
-        self.centred(M2, x, y, 370, 300)
-        self.centred(M3, x, y, 400, 600)
-
-    def via3(self, x, y):
-        self.centred(VIA3, x, y, 200, 200)
-        self.centred(M3, x, y, 400, 600)
-        self.centred(M4, x, y, 600, 400)
+    # via arrays filling an overlap
 
     def vias2(self, x0, y0, x1, y1):
-        """Array of via2 in a metal2/metal3 overlap."""
-        self.array(VIA2, 200, 200, 40 + 45, x0, y0, x1, y1)
+        self.array(VIA2, 200, 200, 85, x0, y0, x1, y1)
 
     def vias3(self, x0, y0, x1, y1):
         self.array(VIA3, 200, 200, 90, x0, y0, x1, y1)
@@ -216,17 +187,6 @@ class Row:
         self.front = self.wmax + HEAD_TOP
         self.pins = []            # (x, net) on the front line
 
-    def pack(self, start=0):
-        x = start
-        for device in self.devices:
-            if device.x is None:
-                x += device.half_width()
-                device.x = x
-                x += device.half_width() + self.GAP
-            else:
-                x = device.x + device.half_width() + self.GAP
-        return x
-
     def span(self):
         left = min(d.x - d.l / 2 - SD for d in self.devices)
         right = max(d.x + d.l / 2 + SD for d in self.devices)
@@ -286,9 +246,7 @@ class DoubleRow:
 
     OFFSET = 505              # strip centre to the back edge of either row
 
-    def __init__(self, layout, name, kind, lower, upper, body=None, pitch_from=0):
-        self.layout = layout
-        self.name = name
+    def __init__(self, layout, name, kind, lower, upper, body=None):
         self.kind = kind
         self.body = body or ("VSS" if kind == "n" else "VDD")
         self.lower = Row(layout, name + "_lo", lower)
@@ -352,7 +310,6 @@ class Channel:
     def __init__(self, name):
         self.name = name
         self.pins = []            # (x, net, facing)
-        self.trunks = {}          # net -> x of its metal3 trunk, via2 there
         self.reach = {}           # net -> x that its track must reach
         self.tracks = {}          # net -> track index
         self.order = None         # nets bottom first, one track each, if given
@@ -360,15 +317,12 @@ class Channel:
     def add(self, x, net, facing):
         self.pins.append((x, net, facing))
 
-    def nets(self):
-        return sorted({p[1] for p in self.pins} | set(self.trunks) | set(self.reach))
-
     def route(self):
         span = {}
         for x, net, _ in self.pins:
             lo, hi = span.get(net, (x, x))
             span[net] = (min(lo, x), max(hi, x))
-        for net, x in list(self.trunks.items()) + list(self.reach.items()):
+        for net, x in self.reach.items():
             lo, hi = span.get(net, (x, x))
             span[net] = (min(lo, x), max(hi, x))
         below = {}
@@ -435,8 +389,6 @@ class Channel:
             else:
                 c.box(M1, x - STUB / 2, yt - 160, x + STUB / 2, y1)
             c.box(VIA1, x - 75, yt - 75, x + 75, yt + 75)
-        for net, x in self.trunks.items():
-            c.centred(VIA2, x, self.y[net], 200, 200)
         return y1
 
 
@@ -452,7 +404,7 @@ BAR_H = 330
 
 
 class FingerRow:
-    def __init__(self, kind, w, l, stripes, gates, sides, lvt=False):
+    def __init__(self, kind, w, l, stripes, gates, sides):
         assert len(stripes) == len(gates) + 1
         self.kind = kind
         self.w = snap(w * 1000)
@@ -460,7 +412,6 @@ class FingerRow:
         self.stripes = stripes
         self.gates = gates
         self.sides = sides        # gate net -> +1 or -1
-        self.lvt = lvt
         self.pitch = self.l + SD
         self.width = len(gates) * self.pitch + SD
         self.bars = {}            # gate net -> metal1 strap box
@@ -473,8 +424,6 @@ class FingerRow:
         c.box(DIFF, x0, y0, x0 + self.width, y0 + w)
         c.box(NSDM if self.kind == "n" else PSDM, x0 - 150, y0 - 150,
               x0 + self.width + 150, y0 + w + 150)
-        if self.lvt:
-            c.box(LVTN, x0 + SD - 180, y0 - 180, x0 + self.width - SD + 180, y0 + w + 180)
 
         for i, net in enumerate(self.stripes):
             xc = x0 + SD / 2 + i * self.pitch
@@ -482,7 +431,6 @@ class FingerRow:
             self.stripe_metal.append(stripe_contacts(c, xc, y0, y0 + w))
 
         gate_x = [x0 + SD + l / 2 + i * self.pitch for i in range(len(self.gates))]
-        self.gate_x = gate_x
         self.npc = {}
         for net in dict.fromkeys(self.gates):
             side = self.sides[net]
@@ -582,22 +530,16 @@ def guard_ring(c, kind, x0, y0, x1, y1, width=410):
     c.box(implant, x1 - 150, y0, x1 + width + 150, y1)
 
 
-def net_of(name):
-    """Electrical net of a drawing name: tail#left and tail#right are both tail."""
-    return name.split("#")[0]
-
-
 class Block:
-    """A placed group of devices with the metal where its nets can be reached.
+    """A group of devices in its own cell.
 
-    ports maps a net to a list of (layer, box) in the block's own frame."""
+    exits lists (net, y, height) of the metal2 or metal4 lines that end on
+    the block's edge, at x = edge."""
 
     def __init__(self, layout, name):
         self.canvas = Canvas(layout, name)
-        self.ports = {}
-
-    def port(self, net, layer, box):
-        self.ports.setdefault(net, []).append((layer, tuple(snap(v) for v in box)))
+        self.exits = []
+        self.edge = 0
 
     def bbox(self):
         b = self.canvas.cell.bbox()
@@ -702,10 +644,6 @@ def tail_well(layout):
 
     block.exits = exits
     block.edge = edge
-    block.pair = pair
-    block.cascodes = cascodes
-    block.ring = ring
-    block.outer = outer
     return block
 
 
@@ -786,7 +724,6 @@ def nfet_block(layout):
     body_strip(c, "n", -1500, right, yq - 1200)
     block.exits = exits
     block.edge = edge
-    block.ring = (-1500, bottom, right, top)
     return block
 
 
@@ -836,7 +773,6 @@ class Stack:
 
     def __init__(self, layout, name, levels, external=(), margin=1500, orders=None):
         self.orders = orders or {}
-        self.layout = layout
         self.block = Block(layout, name)
         self.levels = levels      # DoubleRow, bottom first
         self.external = set(external)
@@ -877,9 +813,8 @@ class Stack:
                     channel.reach[net] = right
             channel.route() if channel.pins else None
 
-        # stack them up
+        # stack them up, each body rail out on metal2 too
         y = 0
-        self.level_y = []
         for k, level in enumerate(self.levels):
             channel = channels[k]
             if channel.pins:
@@ -887,19 +822,15 @@ class Stack:
                 self.record(channel, exits)
             y_level = y - level.bottom
             c.place(level.canvas, 0, y_level)
-            self.level_y.append(y_level)
             y = y_level + level.top
-            for net, y_rail in ((level.body, y_level),):
-                c.box(M2, level.right - 400, y_rail - 300, right, y_rail + 300)
-                c.vias1(level.right - 400, y_rail - 200, level.right, y_rail + 200)
-                exits.append((net, y_rail, 600))
+            c.box(M2, level.right - 400, y_level - 300, right, y_level + 300)
+            c.vias1(level.right - 400, y_level - 200, level.right, y_level + 200)
+            exits.append((level.body, y_level, 600))
         channel = channels[-1]
         if channel.pins:
-            y = channel.draw(c, y)
+            channel.draw(c, y)
             self.record(channel, exits)
-        self.channels = channels
         self.block.exits = exits
-        self.block.top = y
         return self.block
 
     def record(self, channel, exits):
@@ -944,26 +875,19 @@ def ota1_switches(layout):
     return stack.build()
 
 
-def align(pairs, start=0, shift=450):
+def align(pairs, shift=450):
     """Put the two devices of each pair across a channel from each other, left to right.
 
-    Either may be None. The second sits shift to the right, so that two gate
-    stubs that carry different enables never meet in the channel; an inverter
-    needs no shift, since its stubs carry the same nets on both sides."""
-    x = start
-    for pair in pairs:
-        first, second = pair[0], pair[1]
-        offset = pair[2] if len(pair) > 2 else shift
-        if first is None or second is None:
-            offset = 0
-        half = max(d.half_width() for d in (first, second) if d is not None)
+    The second sits shift to the right, so that two gate stubs that carry
+    different enables never meet in the channel. An inverter needs no shift,
+    since its stubs carry the same nets on both sides."""
+    x = 0
+    for first, second in pairs:
+        half = max(first.half_width(), second.half_width())
         x += half
-        if first is not None:
-            first.x = x
-        if second is not None:
-            second.x = x + offset
-        x += half + offset + Row.GAP
-    return x
+        first.x = x
+        second.x = x + shift
+        x += half + shift + Row.GAP
 
 
 # MIM capacitors
@@ -1243,13 +1167,21 @@ ARRAY_NETS = {
     "Ra": ("ref_top_a", "ref_bot_a"), "Rb": ("ref_top_b", "ref_bot_b"),
     "D": ("VSS", "VSS"),
 }
-# Channel tracks, bottom first, with a VSS shield between any two nets: a
-# track beside its partner plate would add the same few tens of fF to every
-# capacitor whatever its size, and so change the ratios.
-ARRAY_TRACKS = ["VSS#0"]
-for _kind in ("Ia", "Ib", "Sa", "Sb", "Ra", "Rb"):
-    for _net in ARRAY_NETS[_kind]:
-        ARRAY_TRACKS += [_net, f"VSS#{len(ARRAY_TRACKS) // 2 + 1}"]
+
+
+def array_tracks():
+    """Channel tracks, bottom first, with a VSS shield between any two nets.
+
+    A track beside its partner plate would add the same few tens of fF to
+    every capacitor, whatever its size, and so change the ratios."""
+    tracks = ["VSS#0"]
+    for kind in ("Ia", "Ib", "Sa", "Sb", "Ra", "Rb"):
+        for net in ARRAY_NETS[kind]:
+            tracks += [net, f"VSS#{len(tracks) // 2 + 1}"]
+    return tracks
+
+
+ARRAY_TRACKS = array_tracks()
 
 CAP_PITCH_X = 18700
 PLATE_CLEAR = 1400        # capm edge to a metal3 track; Magic asks 1.34 um
@@ -1371,8 +1303,6 @@ def cap_array(layout):
         exits.append((net, yc, CAP_TRACK))
     block.exits = exits
     block.edge = right + 1000
-    block.unit_y = ys
-    block.unit_x = xs
     return block
 
 
@@ -1469,29 +1399,29 @@ def integrator_logic():
     ]
     bbm_devices = [
         (Device("XBBM_N1A", n, 0.42, 0.15, b + "m1", b + "inb", "VSS", back={"s"}),
-         Device("XBBM_P1A", p, 1.68, 0.15, b + "p1", b + "inb", "VDD", back={"s"}), 0),
+         Device("XBBM_P1A", p, 1.68, 0.15, b + "p1", b + "inb", "VDD", back={"s"})),
         (Device("XBBM_N1B", n, 0.42, 0.15, b + "m1", b + "hold0", "VSS", back={"s"}),
-         Device("XBBM_P1B", p, 1.68, 0.15, b + "m1", b + "hold0", b + "p1"), 0),
+         Device("XBBM_P1B", p, 1.68, 0.15, b + "m1", b + "hold0", b + "p1")),
         (Device("XBBM_N0A", n, 0.42, 0.15, b + "m0", "sys_late", "VSS", back={"s"}),
-         Device("XBBM_P0A", p, 1.68, 0.15, b + "p0", "sys_late", "VDD", back={"s"}), 0),
+         Device("XBBM_P0A", p, 1.68, 0.15, b + "p0", "sys_late", "VDD", back={"s"})),
         (Device("XBBM_N0B", n, 0.42, 0.15, b + "m0", b + "hold1", "VSS", back={"s"}),
-         Device("XBBM_P0B", p, 1.68, 0.15, b + "m0", b + "hold1", b + "p0"), 0),
+         Device("XBBM_P0B", p, 1.68, 0.15, b + "m0", b + "hold1", b + "p0")),
         (Device("XBBM_ON1A", n, 0.42, 0.15, b + "o1x", b + "m1", "VSS", back={"s"}),
-         Device("XBBM_OP1A", p, 1.68, 0.15, b + "q1", b + "m1", "VDD", back={"s"}), 0),
+         Device("XBBM_OP1A", p, 1.68, 0.15, b + "q1", b + "m1", "VDD", back={"s"})),
         (Device("XBBM_ON1B", n, 0.42, 0.15, b + "o1x", b + "m1d", "VSS", back={"s"}),
-         Device("XBBM_OP1B", p, 1.68, 0.15, b + "o1x", b + "m1d", b + "q1"), 0),
+         Device("XBBM_OP1B", p, 1.68, 0.15, b + "o1x", b + "m1d", b + "q1")),
         (Device("XBBM_ON0A", n, 0.42, 0.15, b + "o0x", b + "m0", "VSS", back={"s"}),
-         Device("XBBM_OP0A", p, 1.68, 0.15, b + "q0", b + "m0", "VDD", back={"s"}), 0),
+         Device("XBBM_OP0A", p, 1.68, 0.15, b + "q0", b + "m0", "VDD", back={"s"})),
         (Device("XBBM_ON0B", n, 0.42, 0.15, b + "o0x", b + "m0d", "VSS", back={"s"}),
-         Device("XBBM_OP0B", p, 1.68, 0.15, b + "o0x", b + "m0d", b + "q0"), 0),
+         Device("XBBM_OP0B", p, 1.68, 0.15, b + "o0x", b + "m0d", b + "q0")),
         (Device("XBBM_SN1A", n, 0.84, 0.15, b + "s1x", b + "m1", b + "r1"),
-         Device("XBBM_SP1A", p, 0.84, 0.15, b + "s1x", b + "m1", "VDD", back={"s"}), 0),
+         Device("XBBM_SP1A", p, 0.84, 0.15, b + "s1x", b + "m1", "VDD", back={"s"})),
         (Device("XBBM_SN1B", n, 0.84, 0.15, b + "r1", b + "m1d", "VSS", back={"s"}),
-         Device("XBBM_SP1B", p, 0.84, 0.15, b + "s1x", b + "m1d", "VDD", back={"s"}), 0),
+         Device("XBBM_SP1B", p, 0.84, 0.15, b + "s1x", b + "m1d", "VDD", back={"s"})),
         (Device("XBBM_SN0A", n, 0.84, 0.15, b + "s0x", b + "m0", b + "r0"),
-         Device("XBBM_SP0A", p, 0.84, 0.15, b + "s0x", b + "m0", "VDD", back={"s"}), 0),
+         Device("XBBM_SP0A", p, 0.84, 0.15, b + "s0x", b + "m0", "VDD", back={"s"})),
         (Device("XBBM_SN0B", n, 0.84, 0.15, b + "r0", b + "m0d", "VSS", back={"s"}),
-         Device("XBBM_SP0B", p, 0.84, 0.15, b + "s0x", b + "m0d", "VDD", back={"s"}), 0),
+         Device("XBBM_SP0B", p, 0.84, 0.15, b + "s0x", b + "m0d", "VDD", back={"s"})),
     ]
     return drivers, bbm_inverters, bbm_devices
 
@@ -1499,11 +1429,10 @@ def integrator_logic():
 def integrator_stack(layout):
     sys_gates, ref_gates, int_gates = integrator_switches()
     drivers, bbm_inverters, bbm_devices = integrator_logic()
-    for group, shift in ((sys_gates, 450), (ref_gates, 450), (int_gates, 450)):
-        align(group, shift=shift)
-    align([(n, p, 0) for n, p in drivers])
-    align([(n, p, 0) for n, p in bbm_inverters])
-    align([(n, p, 0) for n, p, _ in bbm_devices])
+    for group in (sys_gates, ref_gates, int_gates):
+        align(group)
+    for group in (drivers, bbm_inverters, bbm_devices):
+        align(group, shift=0)
 
     def ns(group):
         return [g[0] for g in group]
