@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT
 
-.PHONY: all kit rtl layout sim test unit signoff swings logic-bench logic-reset plots clean
+.PHONY: all kit rtl layout layout-png sim test unit signoff swings logic-bench logic-reset plots clean
 
 all: rtl
 
@@ -33,6 +33,10 @@ build/layout/devices/.done: layout/devices.tcl
 	DEVICES=$(abspath $(@D)) magic -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $(@D)/magic.log 2>&1
 	@touch $@
+
+# picture of the layout for the documents
+layout-png: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/integrator1.gds -rd out=doc/integrator1_layout.png
 
 # whole modulator at the typical corner, 100 mV DC input
 sim: rtl

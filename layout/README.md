@@ -1,0 +1,40 @@
+# Layout of ota1 and integrator1
+
+`make layout` builds build/layout/integrator1.gds, with the cells ota1 and integrator1, in a few seconds. Magic's own sky130A generators make the MIM units and the high-resistance poly resistors (layout/devices.tcl), and layout/integrator1.py reads them, draws every transistor itself and does all the wiring with klayout.db. The GDS is never committed.
+
+## Floorplan
+
+integrator1 is 254 by 294 um. The capacitor array takes the top, ota1 sits at the bottom left with the switches and local logic to its right, and a field of vertical metal3 trunks runs up the right-hand side. The delay capacitors and the two timing resistors stand in a column beyond the field. Every port of integrator1 is a pin on its trunk at the bottom edge, and the internal nets sump, sumn and ota_cmfb carry labels as well.
+
+| Part | Size (um) | Contents |
+|---|---|---|
+| capacitor array | 168 by 141 | Cs, Cref and Cint1 as 28 units of 15.66 um in four rows of seven, point-symmetric about the centre, inside a ring of 26 dummy units on VSS |
+| switches and logic | 25 by 111 | seven double rows: the 32 tgate_lvt switches in three channels, then the phase drivers, delays and break-before-make cell |
+| ota1 | 121 by 136 | its own trunk field, ports at its bottom edge |
+
+ota1 is a column of blocks with its trunk field to the right: the 16 switches at the bottom, then the nfets in a p-tap ring, the input pair over the cascodes in one n-well on the tail, and the VDD pfets at the top. The Miller capacitors stand as two columns of five units, the P side left of the column and the N side right of the field, with the CMFB capacitors above them and the zero resistors below.
+
+## Matching
+
+| Devices | Arrangement |
+|---|---|
+| input pair MP1, MP2 | one diffusion of 80 fingers of 15/0.25 um in units of two that share a drain, ABBA, two dummy fingers on the tail at each end; gates of MP1 join above, of MP2 below |
+| cascodes MC1, MC2 | ten islands of two fingers, interdigitated |
+| loads MN3, MN4 | two fingers each, cross-coupled in two rows |
+| output stage M5, M6 | ABBA in one diffusion each |
+| mirrors and pulls | MPB with MT1, MPC with MTC, and M7P with M7N share a source diffusion |
+| Cs, Cref, Cint1 | common centroid, dummy ring |
+
+The n-well of the pair and cascodes has its own n-tap ring on the tail and a p-tap ring outside it, and the nfet and pfet blocks have their own rings. A tap strip runs through the pair's well and the nfet block, so that no diffusion lies more than 15 um from a tap.
+
+## Wiring
+
+Within a device li and metal1 join the fingers. Small devices stand in rows whose pins end as metal1 stubs in a channel of metal2 tracks; matched devices join their fingers on metal2 buses laid across the diffusion. Every net that leaves a block runs on metal2 to a vertical metal3 trunk, and capacitor plates and long lines over other blocks run on metal4.
+
+The plates of the array reach metal3 tracks in two channels between the rows. A VSS shield lies between any two tracks, and between the trunks of any two capacitor nets, because a track beside its partner plate adds the same few tens of fF to every capacitor whatever its size, and so changes the ratios. The summing nodes and the pair gates are shielded on both sides in the same way, so that both halves see the same coupling to the clocks.
+
+## Checks
+
+`signoff run signoff/ota1.toml` and `signoff run signoff/integrator1.toml` run DRC (KLayout's deck and Magic's full rules), LVS, extraction and the block's own row on the extracted netlist. The layout fault in tests/faults enters one Cint1 unit in the array table as a Cs unit, which LVS catches.
+
+doc/integrator1_layout.png is drawn from the built GDS by layout/plot.py (`make layout-png`).
