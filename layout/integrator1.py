@@ -945,26 +945,23 @@ class MimGroup:
         self.flip = flip
         self.canvas = c
 
-    def exits(self, top_net, bottom_net, reach, clear=1000, top_above=True, width=600):
-        """Metal4 lines from both plates to x = reach[net].
+    def exits(self, top_net, bottom_net, reach, clear=1000, width=600):
+        """Metal4 lines from both plates to x = reach[net], if the net is there.
 
         The bottom plate leaves from its strip at mid height; the top plate
-        goes round the end of the strip, above the group or below it."""
+        goes up past the end of the strip first."""
         c = self.canvas
         strip, top, m3 = self.boxes["strip"], self.boxes["top"], self.boxes["m3"]
-        ym = (strip.bottom + strip.top) / 2
-        xs = strip.left if not self.flip else strip.right
-        x_end = reach[bottom_net]
-        c.box(M4, xs, ym - width / 2, x_end, ym + width / 2)
-        lines = [(bottom_net, x_end, ym)]
-        if top_above:
-            y0 = m3.top + clear
-            c.box(M4, top.left + 500, top.top - 100, top.left + 500 + width, y0 + width)
-            xt = top.left + 500 if not self.flip else top.left + 500 + width
-        else:
-            y0 = m3.bottom - clear - width
-            c.box(M4, top.left + 500, y0, top.left + 500 + width, top.bottom + 100)
-            xt = top.left + 500 if not self.flip else top.left + 500 + width
+        lines = []
+        if bottom_net in reach:
+            ym = (strip.bottom + strip.top) / 2
+            xs = strip.left if not self.flip else strip.right
+            x_end = reach[bottom_net]
+            c.box(M4, xs, ym - width / 2, x_end, ym + width / 2)
+            lines.append((bottom_net, x_end, ym))
+        y0 = m3.top + clear
+        c.box(M4, top.left + 500, top.top - 100, top.left + 500 + width, y0 + width)
+        xt = top.left + 500 if not self.flip else top.left + 500 + width
         x_end = reach[top_net]
         c.box(M4, xt, y0, x_end, y0 + width)
         lines.append((top_net, x_end, y0 + width / 2))
@@ -1041,7 +1038,6 @@ def ota1(layout):
         c.place(block.canvas, dx, dy)
         placed.append((block, dx, dy))
         y = upper + dy + 2000
-    column_top = y - 2000
     column_right = max(b.edge + dx for b, dx, dy in placed)
 
     # Pair-gate and summing-node trunks each sit between VSS shields, the
@@ -1076,24 +1072,21 @@ def ota1(layout):
     miller_p = MimGroup(c, unit, 5, x_p, y_miller, pitch)
     miller_n = MimGroup(c, unit, 5, x_n, y_miller + rise, pitch, flip=True)
     for group, top_net, zero in ((miller_p, "g1", "zp"), (miller_n, "g2", "zn")):
-        lines += group.exits(top_net, zero, dict(reach, zp=group.boxes["strip"].center().x,
-                                                  zn=group.boxes["strip"].center().x))
+        lines += group.exits(top_net, zero, reach)
     y_small = miller_p.boxes["m3"].top + 3500
     for flip, x, cf_top, rt, rb in ((False, x_p, "OUTP", "rtp", "rbp"),
                                     (True, x_n, "OUTN", "rtn", "rbn")):
-        xc = x
-        group = MimGroup(c, cf, 1, xc, y_small + flip * rise - cf.m3.bottom, 0, flip=flip)
+        group = MimGroup(c, cf, 1, x, y_small + flip * rise - cf.m3.bottom, 0, flip=flip)
         lines += group.exits(cf_top, "CMFB", reach)
         y_cr = group.boxes["m3"].top + 3500
-        group = MimGroup(c, cr, 1, xc, y_cr - cr.m3.bottom, 0, flip=flip)
+        group = MimGroup(c, cr, 1, x, y_cr - cr.m3.bottom, 0, flip=flip)
         lines += group.exits(rt, rb, reach)
     for net, x, y in lines:
-        if net in field.x:
-            field.via3(net, y, 600)
+        field.via3(net, y, 600)
 
     # zero resistors under the Miller groups, pads joined to the strip and to the output
     res = layout.cell("res_zero")
-    for group, zero_net, out in ((miller_p, "zp", "OUTP"), (miller_n, "zn", "OUTN")):
+    for group, out in ((miller_p, "OUTP"), (miller_n, "OUTN")):
         strip = group.boxes["strip"]
         xr = strip.center().x
         yr = group.boxes["m3"].bottom - 9500
@@ -1121,7 +1114,7 @@ def ota1(layout):
     x = field.x["tail"]
     c.label(M3, x, (lo + hi) / 2, "tail")
     top.ports = {net: (field.x[net], bottom - 200, field.width[net]) for net in OTA1_PORTS}
-    return top, field
+    return top
 
 
 def stack(c, x, y, low, high):
@@ -1631,7 +1624,7 @@ def main():
     layout.dbu = 0.001
     for name in DEVICE_CELLS:
         layout.read(os.path.join(args.devices, name + ".gds"))
-    ota, _ = ota1(layout)
+    ota = ota1(layout)
     integrator1(layout, ota)
     layout.write(args.out)
 
