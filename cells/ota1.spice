@@ -43,6 +43,7 @@ XMC2 an VSS dn tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=29 pd=102
 * loads, 2.5 uA copies of NBIAS
 * Their flicker noise dominates the OTA's, so they are long and wide: 232 um2
 * each. W = 14.5 at L = 16 carries 2.3 to 2.8 uA at NBIAS over the corners.
+* Two fingers each, so that the layout can cross-couple them in two rows.
 XMN3 ap NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=14.5 l=16 nf=2 ad=4.205 as=2.1025 pd=30.16 ps=15.08
 XMN4 an NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=14.5 l=16 nf=2 ad=4.205 as=2.1025 pd=30.16 ps=15.08
 
