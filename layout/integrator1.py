@@ -669,7 +669,8 @@ def nfet_block(layout):
     mnb = FingerRow("n", 2, 2, ["pb", "VSS"], ["NBIAS"], {"NBIAS": 1})
     x = 0
     for row in (m7, mnc, mnb):
-        row.draw(c, x, 0)
+        # mnc sits 0.6 um up, so that its CMFB strap leaves beside NBIAS's, not on it
+        row.draw(c, x, 600 if row is mnc else 0)
         x += row.width + 1200
     small_right = x - 1200
 
@@ -694,7 +695,7 @@ def nfet_block(layout):
     for net, y in (("OUTP", -700), ("OUTN", -1600), ("VSS", -2500), ("pc", -3400), ("pb", -4300)):
         for row in (m7, mnc, mnb):
             if net in row.stripes:
-                row.bus(c, net, y, 600)
+                row.bus(c, net, y - row.y0, 600)
         first = min(r.x0 for r in (m7, mnc, mnb) if net in r.stripes)
         c.box(M2, first, y - 300, edge, y + 300)
         exits.append((net, y, 600))
