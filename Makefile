@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT
 
-.PHONY: all kit rtl layout layout-png sim test unit signoff swings logic-bench logic-reset plots clean crossings modulator-runs
+.PHONY: all kit rtl layout pex layout-png sim test unit signoff swings logic-bench logic-reset plots clean crossings modulator-runs
 
 all: rtl
 
@@ -34,6 +34,16 @@ build/layout/devices/.done: layout/devices.tcl
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $(@D)/magic.log 2>&1
 	@touch $@
 
+# extracted netlists that the benches simulate
+pex: build/layout/integrator1.pex.spice
+
+build/layout/integrator1.pex.spice: build/layout/integrator1.gds layout/extract.tcl layout/pex.py cells/ota1.spice cells/integrator1.spice
+	@mkdir -p build/layout/pex
+	GDS=$(abspath $<) OUT=$(abspath build/layout/pex) magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl > build/layout/pex/magic.log 2>&1
+	$(PYTHON) layout/pex.py build/layout/pex/ota1.magic.spice --cell ota1 --schematic cells/ota1.spice --out build/layout/ota1.pex.spice
+	$(PYTHON) layout/pex.py build/layout/pex/integrator1.magic.spice --cell integrator1 --schematic cells/integrator1.spice --out $@
+
 # picture of the layout for the documents
 layout-png: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/integrator1.gds -rd out=doc/integrator1_layout.png
@@ -45,13 +55,13 @@ sim: rtl
 unit: kit
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout pex
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: rtl layout unit signoff
+test: rtl layout pex unit signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 # ideal loop swings at -1 dBFS and over DC inputs

@@ -217,7 +217,9 @@ foreach phase 2 1
   let tph = 180/pi*cph(t)
   meas ac dm_crossover when tdb=0 fall=1
   meas ac dm_phase find tph at=$&dm_crossover
-  let pm = 180 + dm_phase
+  * The unwrapped phase can start a turn off, as it does on the extracted netlist, so the
+  * phase at crossover is taken into (-360, 0] before the margin.
+  let pm = 180 + dm_phase - 360*(floor(dm_phase/360) + 1)
   let fc = dm_crossover/1e6
   set ugf_ph{$phase} = "$&fc"
   let best = $dm_margin
@@ -263,7 +265,7 @@ foreach phase 2 1
   let tcmph = 180/pi*cph(tcm)
   meas ac cm_crossover when tcmdb=0 fall=1
   meas ac cm_phase find tcmph at=$&cm_crossover
-  let pmcm = 180 + cm_phase
+  let pmcm = 180 + cm_phase - 360*(floor(cm_phase/360) + 1)
   let best = $cm_margin
   if pmcm < best
     set cm_margin = "$&pmcm"

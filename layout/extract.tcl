@@ -1,0 +1,26 @@
+# Capacitance-only extraction of ota1 and integrator1 for simulation, run by `make pex`.
+# Parallel fingers of one device are merged into one instance with a multiplier, which
+# simulates the same circuit with a fraction of the device evaluations.
+
+crashbackups stop
+drc off
+gds read $env(GDS)
+foreach cell {ota1 integrator1} {
+    load $cell
+    select top cell
+    expand
+    flatten ${cell}_flat
+    load ${cell}_flat
+    select top cell
+    extract do local
+    extract no resistance
+    extract do aliases
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice merge aggressive
+    ext2spice cthresh 0
+    ext2spice -o $env(OUT)/${cell}.magic.spice
+}
+quit -noprompt
