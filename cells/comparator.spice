@@ -2,7 +2,8 @@
 .subckt comparator INP INN D DB PH1 VDD VSS
 
 * reset delay
-* pendingb follows PH1 up only once the 50 fF has discharged through the long nfet, a few ns
+* pendingb follows PH1 up only once the 50 fF has discharged through the long nfet, so the
+* reset starts 10 to 18 ns after PH1 rises
 XMPENDP pending PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPENDN pending PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCPEND pending VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
