@@ -43,8 +43,8 @@ XCLAMPP clampp inp ph2 ph2b vdd 0 tgate_lvt
 XCLAMPN clampn inn ph2 ph2b vdd 0 tgate_lvt
 RPLATEP cm sourcep 1k
 RPLATEN cm sourcen 1k
-XPLATEP sourcep platep vdd 0 vdd 0 tgate_lvt wn=2 wp=4
-XPLATEN sourcen platen vdd 0 vdd 0 tgate_lvt wn=2 wp=4
+XPLATEP sourcep platep vdd 0 vdd 0 tgate_lvt wn=4 wp=8
+XPLATEN sourcen platen vdd 0 vdd 0 tgate_lvt wn=4 wp=8
 XCSUMP platep inp sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
 XCSUMN platen inn sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
 
