@@ -22,7 +22,9 @@ Myschop modulator and demodulator at a DC input
 .param vicm=0.9 rsource=1000 tclk_s=3.906u
 
 * simulator settings, chosen against a tight run on the loop's decisions
-.param sim_reltol=2e-3 sim_chgtol=1e-13 sim_bypass=1 sim_step=250n
+* chgtol stays at its default: at 1e-13 the truncation-error test cannot see a latch node
+* of a few fF, and a latch could land in its other state within one long step.
+.param sim_reltol=1e-3 sim_chgtol=1e-14 sim_bypass=1 sim_step=250n
 
 * supplies and bench references
 * The references and common-mode levels come through 1 kOhm with 100 pF of

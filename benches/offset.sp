@@ -89,7 +89,7 @@ RCMFB xdut.ota_cmfb nbias 1g
 
 .control
 set num_threads=1
-option reltol=1e-3 trtol=20
+option klu reltol=1e-3 trtol=20
 
 * The window runs from the gap before PH1 of cycle 4 to the same point 192
 * cycles later. The loose tolerances and steps of up to 1 us between the clock

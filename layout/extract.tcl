@@ -1,6 +1,7 @@
 # Capacitance-only extraction of ota1 and integrator1 for simulation, run by `make pex`.
 # Parallel fingers of one device are merged into one instance with a multiplier, which
-# simulates the same circuit with a fraction of the device evaluations.
+# simulates the same circuit with a fraction of the device evaluations. Coupling below
+# 0.1 fF is left out: it is 1.4 % of the capacitance and half of the capacitors.
 
 crashbackups stop
 drc off
@@ -20,7 +21,7 @@ foreach cell {ota1 integrator1} {
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice merge aggressive
-    ext2spice cthresh 0
+    ext2spice cthresh 0.1
     ext2spice -o $env(OUT)/${cell}.magic.spice
 }
 quit -noprompt
