@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who saw only
 the requirements and the plan and worked concrete cases through it. A second
-review of the plan added the cases S1 and S2. Each line gives the failing case,
-how bad it is, what was changed, and the test or run that now covers it.
+review of the plan added the cases S1 and S2, and a review of the first cut,
+which reran the whole modulator with the comparator's inputs saved, added M1 to
+M6. Each line gives the failing case, how bad it is, what was changed, and the
+test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -80,3 +82,33 @@ how bad it is, what was changed, and the test or run that now covers it.
      - high
      - Bottom-plate sampling: the VCMI and summing-node switches open first, and the top plates follow on locally delayed phases.
      - The packet bench measures integrator1's charge packet at five DC inputs from -200 to 200 mV: its deviation from a line is 0.0007 % FS at tt and 0.005 % FS at ss_cold. Carrying that curve into the model comes with the model.
+   * - M1
+     - At ff_hot near +0.8 FS, D moved to the wrong value 24 to 37 ns after PH1 fell, as the summer's plate phase ended, against comparator inputs of up to 360 mV; at tt and ss_cold decisions went against 12 to 17 mV.
+     - high
+     - Four causes were seen in the waveforms: a clock that reached 1.1 V only 5 ns after PH1 fell and a starved tail, so a decision took 10 to 28 ns; plate injection of up to 31 mV when the summer's plates open; integrator2's hold also floating Cint2 after PH1 fell (x2 moved 5 to 6 mV during the decision); and an SR latch that followed the StrongARM for as long as it moved. The clock is now NAND(PH1, delayed PH1), the tail and reset devices are shorter and the pair is lvt, so D settles in 4.5 to 7.9 ns; the SR latch locks once D and DB show the decision, about 2 ns later, until the next reset; integrator2 holds only after PH2.
+     - The decision bench (summer and comparator with real loads and timing, 19 decisions over the loop's range, late steps to the opposite overload) and its rows decision_errors (0) and decision_time (at most 15 ns), at every corner and both temperature ends.
+   * - M2
+     - The 100 mV function row passed while the loop left its equations: at the bench's settings (reltol 2e-3, chgtol 1e-13, bypass) 21 to 53 decisions went against the comparator's input in a sine run, and at ff_hot near +0.8 FS the integrators saturated.
+     - high
+     - The loose settings were the cause as well as the comparator: with chgtol at 1e-13 the step control cannot see a latch node of a few fF, and latches landed in their other state within one step. The bench now runs at reltol 1e-3 with the default chgtol, and the comparator's lock waits until the decision is complete, so no step spans both. The bench saves the comparator's inputs and D and prints wrong_decisions, the last move of D and the peak states at the decisions.
+     - The row loop_decisions holds the count at 0 at every corner. The settings were chosen against tight runs (reltol 1e-4, no bypass, 100 ns steps) at every corner, at 100 mV and on a near-full-scale sine, recorded in the design notes; the DC ends of full scale and an overload run at every corner are recorded runs outside CI (`make modulator-runs`, doc/modulator_runs.md).
+   * - M3
+     - Benches read device internals (@m...[vdsat]) and nets inside subcells, which an extracted netlist does not have.
+     - high
+     - Figures come from node voltages on bench nets and on nets that the layout labels in its top cell (tail in ota1; sump, sumn and ota_cmfb in integrator1, with ota1's common-mode node brought out as port CMFB). The tail headroom is taken against a replica's 1 % current knee. Wire loads stay only on the wires between blocks.
+     - The ota1, settling, offset, startup, packet and modulator benches run on the extracted netlists; the ota_gain and settling rows print as met on the extracted layout.
+   * - M4
+     - Start-up applied .ic of up to VDD while VDD was 0, so neither start was physical.
+     - medium
+     - The start-up bench ramps the supply, references and bias from every node at 0 V, and again with each OTA's common-mode node held at either rail by a kit switch that lets go at the end of the ramp. It exposed ota1's output common mode 47 mV from VCMO at ss, 1.62 V and -40 C, at the edge of the 50 mV band; the CMFB steering device is now the 2/2 bias unit, which centres the error at -25 to +20 mV.
+     - The startup row at every corner and both temperature ends, worst of three starts.
+   * - M5
+     - The offset deck read up to four times low against a full-accuracy deck and left out the next stage's load.
+     - medium
+     - The deck carries the summer's u and x1 branches and Cs2 with its switches, and runs on the extracted netlist. With no mismatch it reads near zero at every corner because the circuit is symmetric, so its resolution was taken from three seeds at each corner against a deck at reltol 1e-4 with 100 ns steps: within 1.2 uV.
+     - The offset row, 20 seeds at each of three corners; the seed comparison is recorded in the design notes.
+   * - M6
+     - References and common-mode levels were ideal in the modulator bench; the 0.3 to 1.5 V input common mode and sources other than 1 kOhm were never run.
+     - medium
+     - The modulator bench feeds REFP, REFN, VCMI and VCMO through 1 kOhm with 100 pF of decoupling each, as the datasheet requires. integrator2's comment now says what its hold does, and "CHOP_SYS within 8 ns of PH1 rising" is listed for the logic flow's constraints.
+     - Recorded runs at 0.3 and 1.5 V input common mode at ss_cold and ff_hot and with a 10 kOhm source at tt (`make modulator-runs`, doc/modulator_runs.md).

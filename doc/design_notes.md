@@ -1,6 +1,6 @@
 # Design notes
 
-Each note records a failure met while the first cut was designed, with its cause and the fix now in the cells, benches or logic. All runs are on schematic transistors unless a note says otherwise.
+Each note records a failure met while the design was built, with its cause and the fix now in the cells, benches, layout or logic. The notes of the first cut were met on schematic transistors. Since the first integrator was drawn, every bench that holds integrator1 or ota1 simulates its extracted netlist, and a note says where a figure comes from.
 
 ## Loop and logic
 
@@ -8,7 +8,7 @@ Each note records a failure met while the first cut was designed, with its cause
 
 **x2 swing near full scale.** The ideal model (`make swings`) peaks at 0.54 V for x1 and 0.27 V for x2 at -1 dBFS, and at 0.53 V and 0.35 V over DC inputs from -199 to 199 mV. The x2 figure is slightly above the 0.33 V of the architecture's Loop section, and ota2 is linear to 1.45 V differential, so no change was needed.
 
-**Modulator run time.** The first whole-modulator run took about 10 s a cycle, 37 minutes for the 224 cycles. ngspice lowers trtol from 7 to 1 whenever an XSPICE device is present, and the 20 ns step limit forced a point every 20 ns. With `xtrtol=7`, a 100 ns step limit, KLU and device bypass a run of the final cells took 9.5 minutes on an idle machine. The bench now also sets reltol = 2e-3, chgtol = 1e-13 and a 250 ns step limit, which takes 5.3 minutes. At tt the tighter settings decoded 100.13 mV (0.064 % FS) and the looser ones 99.94 mV (0.032 % FS). The two bitstreams part after a few cycles, as any two runs of a chaotic loop do, so only the decoded value is compared.
+**Modulator run time.** The first whole-modulator run took about 10 s a cycle, 37 minutes for the 224 cycles. ngspice lowers trtol from 7 to 1 whenever an XSPICE device is present, and the 20 ns step limit forced a point every 20 ns. With `xtrtol=7`, a 100 ns step limit, KLU and device bypass a run took 9.5 minutes on an idle machine, and the first cut then loosened reltol to 2e-3 and chgtol to 1e-13 for 5.3 minutes a run. Those loose settings turned out to change the loop's decisions, which the decoded value alone did not show (see "Decisions that depend on the simulator" below).
 
 **PH1 counted twice at ss_cold.** In the first run at all corners CHOP_SYS moved one cycle early at ss_cold. The bench's bridge into the logic had an unknown band between 0.4 and 0.6 VDD, and when a time step landed in it the input went 0, X, 1; Icarus takes both steps as rising edges. A small deck with a slow ramp counted eight edges for four. The bridge now has one threshold at VDD/2, and the chop switches move 103 ns after PH2 falls at every corner.
 
@@ -42,7 +42,11 @@ Each note records a failure met while the first cut was designed, with its cause
 
 **Cref gates nearly off.** Standard-Vt Cref top-plate gates barely conducted at 0.9 V at ss and -40 C, and the packet read 0.4 % low. They are lvt.
 
-**Offset bench run time.** With reltol = 1e-4 and the next-stage loads a run took 5 minutes. The deck now simulates the integrator alone at the default reltol with steps of up to 1 us between edges, about 90 s. That leaves out the next stage's load and loosens the accuracy, so three seeds at tt were run both ways: the CI deck gave 0.10 to 0.20 uV, and the same deck with the next-stage loads, reltol = 1e-4 and 100 ns steps gave 0.08 to 0.89 uV in 8 minutes a run. The CI deck therefore reads up to about four times low, against a margin of more than a hundred to the 100 uV row. The full deck is not part of CI.
+**Offset bench run time.** With reltol = 1e-4 and the next-stage loads a run took 5 minutes, so the first cut simulated the integrator alone at the default reltol with steps of up to 1 us between edges. That left out the next stage's load. The deck now carries the summer's u and x1 branches and Cs2 with its switches, at reltol = 1e-3 with KLU. With no mismatch it reads near zero at any tolerance, because the circuit is symmetric (4e-8, 0.005 and 0.001 uV at tt, ss_cold and ff_hot on the schematic), so its resolution was taken from three seeds at each corner against the same deck at reltol = 1e-4 with 100 ns steps. On the schematic before the CMFB change below the two agreed within 1.2 uV in all nine seeds, with the CI deck reading high in eight. The error comes from x1 ramping about 365 uV a cycle and reversing at each inner-chop edge; at reltol = 1e-3 every cycle carries a 3 to 4.5 uV numerical bias that the system chop mostly cancels.
+
+**Output common mode at the edge of the start-up band.** The start-up bench now ramps the supply, references and bias from every node at 0 V, and repeats the ramp with each OTA's common-mode node held at either rail through the ramp. At ss, 1.62 V and -40 C the switched-capacitor CMFB of ota1 needed its control node 47 mV above NBIAS, so x1's common mode sat 46 to 48 mV from VCMO and its ripple crossed the 50 mV band up to 105 us after the ramp, missing the 100 us row. The steering device MNC is now the 2/2 bias unit, which centres the error at -25 to +20 mV over the corners. It costs sampling linearity at ss_cold (0.0050 to 0.0094 % FS on the schematic), and a CMFB with more static gain would remove that trade-off.
+
+**Tail headroom from node voltages.** Vdsat cannot be read on a layout, so the ota1 bench compares the tail's Vsd with the Vsd at which a replica of the fixed tail loses 1 % of its current. At ss_cold and -40 C that gives 31 mV of margin (172 mV against 140 mV), where Vdsat had suggested 93 mV.
 
 ## OTA2 and the second integrator
 
@@ -59,6 +63,10 @@ Each note records a failure met while the first cut was designed, with its cause
 **Wandering input common mode at ff_hot.** The Cint2 plates floated at t = 0 and leakage set their start, which pushed the summing nodes to 2 V where standard-Vt switches barely conduct. The benches set the plates with .ic, and every summing-node switch is lvt so that the refresh also works after power-up.
 
 **Simulator accuracy.** At the default reltol the summing nodes carried sub-millivolt steps, and the settling time at ff read 1.8 us instead of 0.6 us. The integrator2 bench sets reltol = 1e-4.
+
+**integrator2's summing nodes after a held start.** With ota2's common-mode node held at a rail through the ramp, Cint2 carries integrator2's summing nodes to 0.1 or 1.7 V while the outputs leave the rail, and only Cs2 brings them back, about a fifth of the error a cycle, in close to 100 us. ota2's own common mode is inside the band well before that, and no row reads the summing nodes.
+
+**Options lost on reset.** ngspice's `reset` drops options set with `option` in a control block, so the start-up bench sets KLU and bypass again after each `reset`.
 
 **Start-up read on switch spikes.** The common mode leaves the 50 mV band for a few tens of picoseconds at each PH2 fall. The start-up bench samples the common modes at the end of every phase.
 
@@ -78,6 +86,63 @@ Each note records a failure met while the first cut was designed, with its cause
 
 **Latch offset.** 0.42/0.15 latch nfets added to the offset; at 0.5 um length six samples gave a sigma of 6.0 mV against the 10 mV budget.
 
-**Comparator resolution in ngspice.** At the default reltol the node voltages near 0.9 V resolve to about 1 mV and the 1 mV decisions came out random. The comparator and summer benches set reltol = 1e-5 with gear integration. The modulator bench does not, because the loop shapes such errors like comparator noise.
+**Comparator resolution in ngspice.** At the default reltol the node voltages near 0.9 V resolve to about 1 mV and the 1 mV decisions came out random. The comparator and summer benches set reltol = 1e-5 with gear integration, and the decision bench reltol = 1e-4.
 
-**Open: kickback of a near-metastable decision at ss_cold.** A decision from a few microvolts takes about 20 ns at ss_cold and kicks the summer output by 3.1 mV, against the 1 mV budget (0.86 mV for decisive inputs). A longer neutralizing device gave 1.7 mV but 1.2 mV at tt. PH2 resets the output, so the loop should not see it. A full fix needs an input stage that isolates the summer during regeneration.
+**Late decisions behind a slow clock and a starved tail.** In the first cut the comparator's clock reached only 1.1 V 5 ns after PH1 fell at tt, its turn-off kick lifted the drains to 2.3 V, and the 0.42/4 limiter stretched a 2.5 mV decision to 10 to 28 ns. An opposite overload arriving 5 ns after PH1 fell was followed rather than ignored. The clock is now NAND(PH1, pendingb), the reset pfets are 0.5 um long, the limiter is 0.42/1.5 and the pair is lvt, so D settles in 4.5 to 7.9 ns at every corner and both temperature ends (decision bench).
+
+**Plate injection reverses small inputs.** When the summer's plates open (17.7 ns after PH1 falls at ff, -40 C) their switches inject in proportion to u + x1 + x2, not to the weighted sum, and moved the floating outputs by up to 31 mV. The NAND latch now locks once D and DB show the decision and stays locked until the next reset.
+
+**Cint2 floating after PH1.** hold = NOR(PH2, ph1_slow) also floated Cint2 in the gap after PH1 fell, which moved x2 by 5 to 6 mV while the comparator decided. A latch set by PH2 and cleared by ph1_slow now limits the hold to the gap after PH2, and x2 moves by less than 0.05 mV after PH1 falls.
+
+**Both detectors firing.** In a slow decision both StrongARM outputs fell to about 1 V together, and with VDD/2 detectors the lock closed on the old D. The detectors now switch at 0.36 to 0.39 of VDD.
+
+**Summer common mode after a jump.** The summer's plates lose only about 3 % of a common-mode offset each cycle, so a 1.2 V jump of u leaves the comparator's inputs near 0.7 V for tens of cycles, where a standard-Vt pair took 15 ns at ss, -40 C. The lvt pair takes 7.9 ns.
+
+**Kickback of a fast comparator.** The faster comparator first raised the kick at the summer's output from 0.67 to 1.27 mV at tt. A 16 um reset nfet, 0.42/1.8 neutralisers (1.2 um gave 2.3 mV) and 4/8 um plate switches bring it to 0.77, 0.76 and 0.94 mV at tt, ss_cold and ff_hot. The 3.1 mV kick of a near-metastable decision at ss_cold that the first cut left open is gone.
+
+## Decisions that depend on the simulator
+
+**Latches that land in their other state.** The first cut's modulator bench ran at reltol = 2e-3, chgtol = 1e-13 with device bypass. At ff_hot and 160 mV it made 23 to 40 decisions of 192 against the comparator's input, up to 1.46 V, and the integrators saturated, while the decoded value still passed. In the waveforms the comparator decided correctly, and a few nanoseconds later the NAND latch or the lock latch was in its other state after one time step, with none of its inputs moving. The truncation-error test that limits the step compares a node's charge error with trtol times the larger of reltol times its charge and chgtol. At chgtol = 1e-13 C, and with trtol = 7 for the bridges, that tolerance exceeds the whole charge of a latch node of a few fF, so nothing stops a step that spans the latch's regeneration, and the implicit solution can land in either stable state. On the decision bench at ff_hot and 105 C the first cut's settings gave 6 wrong decisions of 19 (up to 168 mV), and reltol = 1e-3 at the default chgtol still gave 6 (up to 590 mV) before the change below. Gear integration at reltol = 2e-3 left a latch stuck halfway for a whole cycle, because a backward-difference step much longer than the latch's time constant damps its regeneration.
+
+**The lock loop inside one step.** The comparator's lock, its gated inputs and the NAND latch form a loop that closes within a few hundred ps after the decision. A step longer than that solves the decision and the lock at once, and the lock latch could land set before D had moved. The lock now waits about 2 ns after completion (20 kOhm into 100 fF and two inverters), still well before the summer's plates open at 17.7 ns. With it the decision bench gives 0 wrong decisions at reltol = 1e-3 with the default chgtol, at reltol = 2e-3 with chgtol = 1e-16, and at the bench's own reltol = 1e-4.
+
+**Bench settings.** The modulator bench runs at reltol = 1e-3 with the default chgtol, trapezoidal integration, KLU, device bypass and 250 ns steps. At ff_hot and 160 mV on the schematic it gave 0 wrong decisions, peak states of 0.52 V (x1) and 0.25 V (x2) and 159.92 mV decoded, against 0, 0.42 V, 0.17 V and 159.99 mV for the tight run (reltol = 1e-4, no bypass, 100 ns steps, 41 minutes). The two runs made the same first 18 decisions and parted at one taken against 0.99 mV, within the comparator's resolution, where either outcome is right.
+
+**Gear and the logic's cosimulation.** Runs with gear integration, or at chgtol = 1e-17, ended with "time reversal in Icarus Shim VPI": ngspice backed up about 1 ns after the logic had advanced at a PH1 edge, and the Icarus shim tolerates only one tick of the 1 ns time unit. Such a run is void. The chosen settings have not met it in the runs recorded here.
+
+## Noise estimate
+
+The first integrator's in-band input-referred noise was estimated at both temperature ends of every corner before it was drawn (worst 6.72 uVrms on the schematic), and again on the extracted ota1 (`signoff sim signoff/myschop.toml noise --corner CORNER --at temp=-40,105`), which gives the table below. benches/noise.sp holds ota1 in the integrating phase with its real switches and capacitors, in both chop states, and takes `.noise` of the voltage across Cs and Cref in x1 terms, (Cs v(Cs) + Cref v(Cref))/Cint1, since that charge is what stays in Cint1 when the bottom plates open. The white part is integrated to 100 GHz and sampled once a cycle, so its in-band share is 1/213 of it. The flicker noise that the inner chopper leaves in band is the sum over odd k of (2/(pi k))^2 times the excess over white at k fs/48. The PH1 sampling of Cs and Cref adds 2kT Cs/Cint1^2 and 2kT Cref/Cint1^2. The bench's source resistors are noiseless, because their noise is the source's. Quantization is the ideal loop's at -1 dBFS with chopping, 2.17 uVrms, from a 2^16-point run of the loop equations with a Hann window; that run was a scratch script, and the project's own spectrum code comes with the model. Both chop states gave the same figures. All figures are uVrms in the 600 Hz band.
+
+| Corner | Temperature | OTA and switches, PH2 | Flicker left by the chopper | Cs, PH1 | Cref, PH1 | Quantization | Sum |
+|---|---|---|---|---|---|---|---|
+| tt | -40 C | 3.90 | 0.39 | 1.94 | 1.37 | 2.17 | 5.08 |
+| tt | 105 C | 5.12 | 0.34 | 2.47 | 1.75 | 2.17 | 6.34 |
+| ss_cold | -40 C | 3.32 | 0.39 | 1.94 | 1.37 | 2.17 | 4.64 |
+| ss_cold | 105 C | 4.64 | 0.34 | 2.47 | 1.75 | 2.17 | 5.96 |
+| ff_hot | -40 C | 4.22 | 0.40 | 1.94 | 1.37 | 2.17 | 5.32 |
+| ff_hot | 105 C | 5.50 | 0.35 | 2.47 | 1.75 | 2.17 | 6.65 |
+
+The worst sum, 6.7 uVrms at ff_hot and 105 C, is under the 7 uVrms at which ota1 would have been resized, under the plan's 6.8 uVrms and the specification's 8 uVrms. It leaves out integrator2, the summer and the comparator, whose noise the loop shapes, and it is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient. The PH2 figure integrates the full bandwidth of the switch and OTA noise, where a real switch turning off over a nanosecond filters the highest frequencies, so it reads somewhat high.
+
+## Layout and extraction
+
+**Diffusion read as tap.** Magic types diffusion cell by cell, so p-diffusion in a cell whose n-well sat in the parent read as p-tap and gave dozens of errors. Each row is now flattened into the cell that holds its well and tap strip.
+
+**MIM spacing.** At an 18.0 um unit pitch Magic flagged capm.11, because it wants any other metal3 at least 1.34 um from a capm, where the KLayout deck asks less. The pitch is 18.7 um and the array's tracks sit 1.4 um from the capm.
+
+**Stale device cells.** Magic's `load` reused an old .mag in the devices folder, so a regenerated resistor extracted at 199 um. The make target empties the folder first.
+
+**Snake resistor length.** Magic counts each bend short, so eight legs of 48.25 um extracted at 382.75 um. Nine legs of 43.24 um give 386.04 um and put the two ends at opposite corners.
+
+**Capacitor ratios.** Each capacitor's two plate tracks, laid side by side, added about 60 fF whatever its size, so x1 read 0.5245 V instead of 0.500 V after a full-scale step (Cref/Cint1 4.2 % high). A VSS shield now separates any two tracks or trunks of capacitor nets, and x1 reads 0.5002 V.
+
+**Inversion error from clock tracks.** Clock tracks beside the floating Cint1 plates (5.9 fF from a summing-side plate to its switch's inverted gate) gave an inversion error of 1.7 %. VSS shields between clock and plate tracks bring it to 0.1 % at worst.
+
+**Residual offset from unequal neighbours.** The summing nodes had unequal neighbours (VDD against VCMO or VCMI, and one node beside ota1's first-stage output), which gave a nominal residual offset of 22.5 uV. VSS shields on both sides of the summing nodes and the pair gates, and a fixed order for ota1's port lines, bring it to about 1 uV.
+
+**A wider steering device.** Widening MNC from 1.5 to 2 um moved its CMFB strap to the height of the NBIAS strap beside it, and their metal2 exits shorted the two ports. The MNC row now sits 0.6 um higher.
+
+**Extraction that lists every finger.** The kit's extraction lists each finger of a multi-finger device as its own instance, 80 for the input pair alone, which made the settling bench 4 times and the offset deck 3.5 times slower than on the schematic. `make pex` extracts with Magic itself, merges parallel fingers into one instance with a multiplier and gives it mult, so that the kit's mismatch scales with the finger count as before, and leaves out coupling below 0.1 fF (1.4 % of the capacitance, half of the capacitors). With KLU the offset deck then takes about the schematic's time.
+
+**Phase a turn off.** On the extracted ota1 the unwrapped common-mode loop phase started a turn high and the margin read 436 degrees. The bench now takes the phase at crossover into (-360, 0] before it forms the margin.
