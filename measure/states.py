@@ -8,7 +8,8 @@ import sys
 
 import numpy as np
 
-from measure.waveform import MeasureError, cycle_number, column, falling_edges, read_wrdata, sample
+from measure.waveform import (MeasureError, add_window_arguments, column, falling_edges, first_fall,
+                              read_wrdata, sample)
 
 BEFORE_FALL = 20e-9
 
@@ -32,19 +33,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("table", help="wrdata table with time, v(ph1) and the state nodes")
     parser.add_argument("--vdd", type=float, required=True)
-    edge = parser.add_mutually_exclusive_group(required=True)
-    edge.add_argument("--first-edge", type=cycle_number,
-                      help="first PH1 fall of the window, counted from 1")
-    edge.add_argument("--window-rise", type=cycle_number,
-                      help="the PH1 rise that registers the window's first bit; its decision "
-                           "was made at the fall before it")
-    parser.add_argument("--count", type=int, default=192)
+    add_window_arguments(parser)
     parser.add_argument("--state", action="append", required=True, metavar="NAME=POS,NEG",
                         help="a state and its two columns, for example x1=v(x1p),v(x1n)")
     args = parser.parse_args(argv)
-    first_edge = args.first_edge if args.first_edge is not None else args.window_rise - 1
-    if first_edge < 1:
-        parser.error("the window's first bit needs a PH1 fall before it")
+    first_edge = first_fall(parser, args)
     try:
         table = read_wrdata(args.table)
         peaks = {}

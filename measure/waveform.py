@@ -19,6 +19,24 @@ def cycle_number(text):
     return int(value)
 
 
+def add_window_arguments(parser):
+    """The window's start, as its first PH1 fall or as the PH1 rise that registers its first bit."""
+    edge = parser.add_mutually_exclusive_group(required=True)
+    edge.add_argument("--first-edge", type=cycle_number,
+                      help="first PH1 fall of the window, counted from 1")
+    edge.add_argument("--window-rise", type=cycle_number,
+                      help="the PH1 rise that registers the window's first bit; its decision "
+                           "was made at the fall before it")
+    parser.add_argument("--count", type=int, default=192)
+
+
+def first_fall(parser, args):
+    first_edge = args.first_edge if args.first_edge is not None else args.window_rise - 1
+    if first_edge < 1:
+        parser.error("the window's first bit needs a PH1 fall before it")
+    return first_edge
+
+
 def read_wrdata(path):
     """Columns of a table written with wr_singlescale and wr_vecnames."""
     try:
