@@ -24,7 +24,7 @@ Myschop modulator and demodulator at a DC input
 * simulator settings, chosen against a tight run on the loop's decisions
 * chgtol stays at its default: at 1e-13 the truncation-error test cannot see a latch node
 * of a few fF, and a latch could land in its other state within one long step.
-.param sim_reltol=1e-3 sim_chgtol=1e-14 sim_bypass=1 sim_step=250n
+.param sim_reltol=5e-4 sim_chgtol=1e-14 sim_bypass=1 sim_step=250n
 
 * supplies and bench references
 * The references and common-mode levels come through 1 kOhm with 100 pF of

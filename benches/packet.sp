@@ -22,11 +22,22 @@ IBIAS 0 nbias 2u
 XBIAS nbias 0 bias
 
 * input through 1 kOhm a line, common mode 0.9 V
-* u steps in the gaps before PH1: 0 for the first cycle, then +200, -200, +100,
-* -100 and 0 mV, so x1 stays between 0 and 0.2 V.
-.param t1={tclk+30n} t2={2*tclk+30n} t3={3*tclk+30n} t4={4*tclk+30n} t5={5*tclk+30n}
-VINP inp_source 0 PWL(0 0.9 {t1} 0.9 {t1+10n} 1.0 {t2} 1.0 {t2+10n} 0.8 {t3} 0.8 {t3+10n} 0.95 {t4} 0.95 {t4+10n} 0.85 {t5} 0.85 {t5+10n} 0.9)
-VINN inn_source 0 PWL(0 0.9 {t1} 0.9 {t1+10n} 0.8 {t2} 0.8 {t2+10n} 1.0 {t3} 1.0 {t3+10n} 0.85 {t4} 0.85 {t4+10n} 0.95 {t5} 0.95 {t5+10n} 0.9)
+* u steps in the gaps before PH1: 0 for the idle cycles, then +200, -200, -200,
+* +200, +100, -100, -100, +100 and 0 mV. The odd packets (+200, -200, +100, -100
+* and 0 mV) each start from x1 near 0 and make the fit; the even ones bring x1
+* back. Any part of a packet that follows x1 (coupling from the outputs onto Cs,
+* finite gain) then stays out of the fit and is printed on its own.
+* The operating point leaves the switched-capacitor CMFB open, so the outputs
+* start off VCMO, and the CMFB's stored level then closes about a third of the
+* remaining error a cycle (Cr against Cf); the idle cycles let it settle.
+.param idle=12
+.csparam idle={idle}
+.param t1={idle*tclk+30n} t2={t1+tclk} t3={t2+tclk} t4={t3+tclk} t5={t4+tclk}
+.param t6={t5+tclk} t7={t6+tclk} t8={t7+tclk} t9={t8+tclk}
+VINP inp_source 0 PWL(0 0.9 {t1} 0.9 {t1+10n} 1.0 {t2} 1.0 {t2+10n} 0.8 {t4} 0.8 {t4+10n} 1.0
++ {t5} 1.0 {t5+10n} 0.95 {t6} 0.95 {t6+10n} 0.85 {t8} 0.85 {t8+10n} 0.95 {t9} 0.95 {t9+10n} 0.9)
+VINN inn_source 0 PWL(0 0.9 {t1} 0.9 {t1+10n} 0.8 {t2} 0.8 {t2+10n} 1.0 {t4} 1.0 {t4+10n} 0.8
++ {t5} 0.8 {t5+10n} 0.85 {t6} 0.85 {t6+10n} 0.95 {t8} 0.95 {t8+10n} 0.85 {t9} 0.85 {t9+10n} 0.9)
 RINP inp_source inp 1k
 RINN inn_source inn 1k
 
@@ -92,42 +103,53 @@ set num_threads=1
 option reltol=1e-4
 
 save v(outp) v(outn)
-tran 50n 23.5u 0 200n
+let tclk = 3.906u
+let t_stop = (idle + 9)*tclk + 200n
+tran 50n $&t_stop 0 200n
 let x1 = v(outp) - v(outn)
 
 * packets, each x1 in the gap before PH1 less the one a cycle earlier
-let tclk = 3.906u
-let t_1 = 1*tclk + 50n
-meas tran x1_1 find x1 at=t_1
-let t_2 = 2*tclk + 50n
-meas tran x1_2 find x1 at=t_2
-let t_3 = 3*tclk + 50n
-meas tran x1_3 find x1 at=t_3
-let t_4 = 4*tclk + 50n
-meas tran x1_4 find x1 at=t_4
-let t_5 = 5*tclk + 50n
-meas tran x1_5 find x1 at=t_5
-let t_6 = 6*tclk + 50n
-meas tran x1_6 find x1 at=t_6
-let p1 = x1_2 - x1_1
-let p2 = x1_3 - x1_2
-let p3 = x1_4 - x1_3
-let p4 = x1_5 - x1_4
-let p5 = x1_6 - x1_5
+let t_0 = idle*tclk + 50n
+meas tran x1_0 find x1 at=t_0
+let x1_last = x1_0
+let packets = vector(9)
+let k = 1
+while k le 9
+  let t_k = t_0 + k*tclk
+  meas tran x1_k find x1 at=t_k
+  let packets[k - 1] = x1_k - x1_last
+  let x1_last = x1_k
+  let k = k + 1
+end
+let f1 = packets[0]
+let f2 = packets[2]
+let f3 = packets[4]
+let f4 = packets[6]
+let f5 = packets[8]
+let r1 = packets[1]
+let r2 = packets[3]
+let r3 = packets[5]
+let r4 = packets[7]
 
 * straight-line fit over u = 0.2, -0.2, 0.1, -0.1 and 0 V, whose mean is 0
-let p_mean = (p1 + p2 + p3 + p4 + p5)/5
-let slope = (0.2*p1 - 0.2*p2 + 0.1*p3 - 0.1*p4)/0.1
-let d1 = abs(p1 - p_mean - 0.2*slope)
-let d2 = abs(p2 - p_mean + 0.2*slope)
-let d3 = abs(p3 - p_mean - 0.1*slope)
-let d4 = abs(p4 - p_mean + 0.1*slope)
-let d5 = abs(p5 - p_mean)
+let p_mean = (f1 + f2 + f3 + f4 + f5)/5
+let slope = (0.2*f1 - 0.2*f2 + 0.1*f3 - 0.1*f4)/0.1
+let d1 = abs(f1 - p_mean - 0.2*slope)
+let d2 = abs(f2 - p_mean + 0.2*slope)
+let d3 = abs(f3 - p_mean - 0.1*slope)
+let d4 = abs(f4 - p_mean + 0.1*slope)
+let d5 = abs(f5 - p_mean)
 let deviation = max(max(max(d1, d2), max(d3, d4)), d5)
 let inl = deviation/0.2*100
 let gain_error = (slope - 1)*100
-echo "note: packets $&p1 $&p2 $&p3 $&p4 $&p5 V for u = 0.2 -0.2 0.1 -0.1 0 V"
+
+* the part of a packet that follows x1: the same u from x1 = +0.2 and -0.2 V
+* against x1 near 0, in parts per million of x1 a cycle
+let state_ppm = ((r1 - f2) - (r2 - f1))/0.4*1e6
+echo "note: fitted packets $&f1 $&f2 $&f3 $&f4 $&f5 V for u = 0.2 -0.2 0.1 -0.1 0 V"
+echo "note: returning packets $&r1 $&r2 $&r3 $&r4 V"
 echo "packet_inl_pct_fs = $&inl"
 echo "packet_gain_err_pct = $&gain_error"
+echo "packet_state_ppm = $&state_ppm"
 .endc
 .end

@@ -3,24 +3,27 @@
 .subckt ota1 INP INN OUTP OUTN VCMO NBIAS CHOP CHOPB PH1 PH1B PH2 PH2B CMFB VDD VSS
 
 * bias
-* 2 uA copy of NBIAS into the pfet diode that feeds the tail and the output stage
-XMNB pb NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pfet unit W/L = 8/1 per 2 uA, wide for a small tail Vdsat
+* A copy of one first-stage load (two 7.25/16 fingers, 2.6 to 3.4 uA) into the pfet
+* diode that feeds the tail and the output stage, so that the fixed tail follows the
+* loads over process and temperature rather than the 2/2 bias unit.
+XMNB pb NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=14.5 l=16 nf=2 ad=4.205 as=2.1025 pd=30.16 ps=15.08
+* pfet unit W/L = 8/1 per load current, wide for a small tail Vdsat
 XMPB pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=1.16 pd=16.58 ps=8.29
 
 * tail
-* fixed part, 2 uA
+* fixed part, one load current
 XMT1 tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=1.16 pd=16.58 ps=8.29
-* Common-mode part, 3 uA at nominal, steered by the CMFB through MNC and MPC.
-* The loads take 4.6 to 5.6 uA over the corners; the 1:2 mirror halves the
-* CMFB swing, and so the output common-mode error, needed to cover that.
+* Common-mode part, one load current at nominal, steered by the CMFB through MNC
+* and MPC (1:2).
 XMTC tail pc VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=2.61 pd=12.58 ps=18.87
 XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=0.87 pd=12.58 ps=6.29
-* The bias unit: CMFB sits at NBIAS when the tail takes 4 uA of steered current,
-* which centres the output common-mode error over the corners (-25 to +20 mV).
-* At 1.5 um it reached +47 mV at ss, 1.62 V and -40 C, at the edge of the 50 mV
-* start-up band.
-XMNC pc CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The switched-capacitor CMFB holds CMFB - NBIAS at the output's common-mode error, so
+* that error is the gate drive MNC needs beyond NBIAS. MNC is one load finger (7.25/16),
+* half a load at NBIAS, so the tail's two parts and the loads are all copies of the same
+* device and the error stays within about 10 mV at every corner. A 2/2-unit MNC had to
+* cover the loads' drift against the unit and left +30 to -56 mV. Its 1 pF of gate on
+* CMFB also damps the switches' charge on that node.
+XMNC pc CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=7.25 l=16 ad=2.1025 as=2.1025 pd=15.08 ps=15.08
 
 * input chopper
 * lvt, 2.5 kOhm at 0.6 V, ss and -40 C, into 0.45 pF of gate: a pole near
@@ -43,9 +46,10 @@ XMP2 dn gn tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=40 ad=87 as=87 pd=6
 XMC1 ap VSS dp tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=29 pd=102.9 ps=205.8
 XMC2 an VSS dn tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=29 pd=102.9 ps=205.8
 
-* loads, 2.5 uA copies of NBIAS
+* loads, copies of NBIAS
 * Their flicker noise dominates the OTA's, so they are long and wide: 232 um2
-* each. W = 14.5 at L = 16 carries 2.3 to 2.8 uA at NBIAS over the corners.
+* each. W = 14.5 at L = 16 carries 2.6 to 3.4 uA at NBIAS over the corners and
+* temperatures, against 2 uA in the 2/2 unit (from the ota1 bench's supply current).
 * Two fingers each, so that the layout can cross-couple them in two rows.
 XMN3 ap NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=14.5 l=16 nf=2 ad=4.205 as=2.1025 pd=30.16 ps=15.08
 XMN4 an NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=14.5 l=16 nf=2 ad=4.205 as=2.1025 pd=30.16 ps=15.08
@@ -57,9 +61,9 @@ XCO2 an g2 CHOPB CHOP VDD VSS tgate_lvt wn=0.84 wp=1.68
 XCO3 ap g2 CHOP CHOPB VDD VSS tgate_lvt wn=0.84 wp=1.68
 XCO4 an g1 CHOP CHOPB VDD VSS tgate_lvt wn=0.84 wp=1.68
 
-* output stage, 7 uA a side
-* Weak inversion at 6 uA: M5's Vgs sets the first stage's output level, 0.53 to
-* 0.66 V over the corners, and its gm the second pole.
+* output stage, 3.5 load currents a side (9 to 12 uA)
+* Weak inversion at 8 to 11 uA: M5's Vgs sets the first stage's output level,
+* and its gm the second pole.
 XM5P OUTP g1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58
 XM5N OUTN g2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 1 uA at CMFB = NBIAS. Part of the output current follows the CMFB directly: if

@@ -4,6 +4,8 @@
 # 0.1 fF is left out: it is 1.4 % of the capacitance and half of the capacitors.
 
 crashbackups stop
+# the flattened cells' .ext files go beside the netlists, not in the working folder
+cd $env(OUT)
 drc off
 gds read $env(GDS)
 foreach cell {ota1 integrator1} {

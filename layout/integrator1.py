@@ -663,16 +663,10 @@ def nfet_block(layout):
     c = block.canvas
     exits = []
 
-    # output-stage pulls and bias nfets, buses below them
+    # output-stage pulls, buses below them
     m7 = FingerRow("n", 1, 2, ["OUTP", "VSS", "OUTN"], ["CMFB", "CMFB"], {"CMFB": 1})
-    mnc = FingerRow("n", 2, 2, ["pc", "VSS"], ["CMFB"], {"CMFB": 1})
-    mnb = FingerRow("n", 2, 2, ["pb", "VSS"], ["NBIAS"], {"NBIAS": 1})
-    x = 0
-    for row in (m7, mnc, mnb):
-        # mnc sits 0.6 um up, so that its CMFB strap leaves beside NBIAS's, not on it
-        row.draw(c, x, 600 if row is mnc else 0)
-        x += row.width + 1200
-    small_right = x - 1200
+    m7.draw(c, 0, 0)
+    small_right = m7.width
 
     # output stage, ABBA
     m5 = FingerRow("n", 10, 1, ["OUTP", "VSS", "OUTN", "VSS", "OUTP"], ["g1", "g2", "g2", "g1"],
@@ -688,20 +682,24 @@ def nfet_block(layout):
     yq2 = yq + 7250 + 2 * BAR_GAP + BAR_H
     quad_high.draw(c, 0, yq2)
 
-    width = max(quad_low.width, small_right, m5.width)
+    # bias copy of a load and the CMFB steering finger, the same 7.25/16 fingers as the
+    # loads, above them past a p-tap strip
+    mnb = FingerRow("n", 7.25, 16, ["pb", "VSS", "pb"], ["NBIAS", "NBIAS"], {"NBIAS": 1})
+    yb = yq2 + 7250 + 2400
+    mnb.draw(c, 0, yb)
+    mnc = FingerRow("n", 7.25, 16, ["pc", "VSS"], ["CMFB"], {"CMFB": 1})
+    yc = yb + 7250 + 2 * BAR_GAP + BAR_H
+    mnc.draw(c, 0, yc)
+
+    width = max(quad_low.width, small_right, m5.width, mnb.width)
     right = width + 1500      # ring inner edge
     edge = right + 410 + 300  # exits end here
 
-    for net, y in (("OUTP", -700), ("OUTN", -1600), ("VSS", -2500), ("pc", -3400), ("pb", -4300)):
-        for row in (m7, mnc, mnb):
-            if net in row.stripes:
-                row.bus(c, net, y - row.y0, 600)
-        first = min(r.x0 for r in (m7, mnc, mnb) if net in r.stripes)
-        c.box(M2, first, y - 300, edge, y + 300)
+    for net, y in (("OUTP", -700), ("OUTN", -1600), ("VSS", -2500)):
+        m7.bus(c, net, y, 600)
+        c.box(M2, m7.x0, y - 300, edge, y + 300)
         exits.append((net, y, 600))
     strap_exit(c, m7.bars["CMFB"], edge, exits, "CMFB")
-    strap_exit(c, mnc.bars["CMFB"], edge, exits, "CMFB")
-    strap_exit(c, mnb.bars["NBIAS"], edge, exits, "NBIAS")
 
     for net, y in (("OUTP", 1700), ("VSS", 5000), ("OUTN", 8300)):
         m5.bus(c, net, y, 1200, extend=(0, edge - m5.width))
@@ -715,14 +713,23 @@ def nfet_block(layout):
             exits.append((net, y0 + y, 1000))
     strap_exit(c, quad_low.bars["NBIAS"], edge, exits, "NBIAS")
 
-    bottom = -4300 - 300 - 700
-    top = yq2 + 7250 + 1000
+    for row, y0, buses in ((mnb, yb, (("pb", 1300), ("VSS", 3625), ("pb", 5950))),
+                           (mnc, yc, (("pc", 1300), ("VSS", 3625)))):
+        for net, y in buses:
+            row.bus(c, net, y, 1000, extend=(0, edge - row.width))
+            exits.append((net, y0 + y, 1000))
+    strap_exit(c, mnb.bars["NBIAS"], edge, exits, "NBIAS")
+    strap_exit(c, mnc.bars["CMFB"], edge, exits, "CMFB")
+
+    bottom = -2500 - 300 - 700
+    top = yc + 7250 + BAR_GAP + BAR_H + 1000
     guard_ring(c, "n", -1500, bottom, right, top)
     for net, y, height in exits:
         if net == "VSS":
             c.vias1(right, y - height / 2 + 100, right + 410, y + height / 2 - 100)
     # p-tap between the output stage and the loads, for the 15 um latch-up rule
     body_strip(c, "n", -1500, right, yq - 1200)
+    body_strip(c, "n", -1500, right, yb - 1200)
     block.exits = exits
     block.edge = edge
     return block
