@@ -90,7 +90,7 @@ test or run that now covers it.
    * - M2
      - The 100 mV function row passed while the loop left its equations: at the bench's settings (reltol 2e-3, chgtol 1e-13, bypass) 21 to 53 decisions went against the comparator's input in a sine run, and at ff_hot near +0.8 FS the integrators saturated.
      - high
-     - The loose settings were the cause as well as the comparator: with chgtol at 1e-13 the step control cannot see a latch node of a few fF, and latches landed in their other state within one step. The bench now runs at reltol 1e-3 with the default chgtol, and the comparator's lock waits until the decision is complete, so no step spans both. The bench saves the comparator's inputs and D and prints wrong_decisions, the last move of D and the peak states at the decisions.
+     - The loose settings were the cause as well as the comparator: with chgtol at 1e-13 the step control cannot see a latch node of a few fF, and latches landed in their other state within one step. The bench now runs at reltol 5e-4 with the default chgtol, and the comparator's lock waits until the decision is complete, so no step spans both; reltol 1e-3 still left two decisions against 2.0 and 2.3 mV at ff_hot on the extracted layout. The bench saves the comparator's inputs and D and prints wrong_decisions, the last move of D and the peak states at the decisions.
      - The row loop_decisions holds the count at 0 at every corner. The settings were chosen against tight runs (reltol 1e-4, no bypass, 100 ns steps) at every corner, at 100 mV and on a near-full-scale sine, recorded in the design notes; the DC ends of full scale and an overload run at every corner are recorded runs outside CI (`make modulator-runs`, doc/modulator_runs.md).
    * - M3
      - Benches read device internals (@m...[vdsat]) and nets inside subcells, which an extracted netlist does not have.
@@ -100,7 +100,7 @@ test or run that now covers it.
    * - M4
      - Start-up applied .ic of up to VDD while VDD was 0, so neither start was physical.
      - medium
-     - The start-up bench ramps the supply, references and bias from every node at 0 V, and again with each OTA's common-mode node held at either rail by a kit switch that lets go at the end of the ramp. It exposed ota1's output common mode 47 mV from VCMO at ss, 1.62 V and -40 C, at the edge of the 50 mV band; the CMFB steering device is now the 2/2 bias unit, which centres the error at -25 to +20 mV.
+     - The start-up bench ramps the supply, references and bias from every node at 0 V, and again with each OTA's common-mode node held at either rail by a kit switch that lets go at the end of the ramp. It exposed ota1's output common mode 47 mV from VCMO at ss, 1.62 V and -40 C, and resizing the CMFB steering device only moved the miss to 105 C (54 to 56 mV low). The switched-capacitor CMFB holds the common-mode error at the gate drive that the steering device needs beyond NBIAS, and the loads drifted against the 2/2 bias unit that set the fixed tail and the steering device. Both are now copies of the load finger, and the error is under 10 mV at every corner.
      - The startup row at every corner and both temperature ends, worst of three starts.
    * - M5
      - The offset deck read up to four times low against a full-accuracy deck and left out the next stage's load.

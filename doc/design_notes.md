@@ -32,7 +32,7 @@ Each note records a failure met while the design was built, with its cause and t
 
 **Net name collision.** An internal net named chop_ota was the port CHOP_OTA, since SPICE names are case-insensitive, and a local inverter fought the bench's buffer. The internal nets were renamed.
 
-**Flicker corner of 80 kHz.** The small nfet loads (W/L = 2.5/2) set almost all of the 1/f noise. They are now 14.5/16, and `.noise` puts the corner at 1.8 to 5.2 kHz, below fs/48. Their current tracks NBIAS less closely, so the tail is 2 uA fixed plus 3 uA steered.
+**Flicker corner of 80 kHz.** The small nfet loads (W/L = 2.5/2) set almost all of the 1/f noise. They are now 14.5/16, and `.noise` puts the corner at 1.8 to 5.2 kHz, below fs/48. Their current tracks NBIAS less closely, so the tail became 2 uA fixed plus 3 uA steered (the fixed part now copies a load; see the note on the output common mode below).
 
 **Tail headroom.** The pfet unit W/L = 4/2 left 48 mV of tail margin at ss, 1.62 V, -40 C. With 8/1 the margin is 93 mV.
 
@@ -44,7 +44,11 @@ Each note records a failure met while the design was built, with its cause and t
 
 **Offset bench run time.** With reltol = 1e-4 and the next-stage loads a run took 5 minutes, so the first cut simulated the integrator alone at the default reltol with steps of up to 1 us between edges. That left out the next stage's load. The deck now carries the summer's u and x1 branches and Cs2 with its switches, at reltol = 1e-3 with KLU. With no mismatch it reads near zero at any tolerance, because the circuit is symmetric (4e-8, 0.005 and 0.001 uV at tt, ss_cold and ff_hot on the schematic), so its resolution was taken from three seeds at each corner against the same deck at reltol = 1e-4 with 100 ns steps. On the schematic before the CMFB change below the two agreed within 1.2 uV in all nine seeds, with the CI deck reading high in eight. The error comes from x1 ramping about 365 uV a cycle and reversing at each inner-chop edge; at reltol = 1e-3 every cycle carries a 3 to 4.5 uV numerical bias that the system chop mostly cancels.
 
-**Output common mode at the edge of the start-up band.** The start-up bench now ramps the supply, references and bias from every node at 0 V, and repeats the ramp with each OTA's common-mode node held at either rail through the ramp. At ss, 1.62 V and -40 C the switched-capacitor CMFB of ota1 needed its control node 47 mV above NBIAS, so x1's common mode sat 46 to 48 mV from VCMO and its ripple crossed the 50 mV band up to 105 us after the ramp, missing the 100 us row. The steering device MNC is now the 2/2 bias unit, which centres the error at -25 to +20 mV over the corners. It costs sampling linearity at ss_cold (0.0050 to 0.0094 % FS on the schematic), and a CMFB with more static gain would remove that trade-off.
+**Output common mode at the edge of the start-up band.** The start-up bench now ramps the supply, references and bias from every node at 0 V, and repeats the ramp with each OTA's common-mode node held at either rail through the ramp. At ss, 1.62 V and -40 C the switched-capacitor CMFB of ota1 needed its control node 47 mV above NBIAS, so x1's common mode sat 46 to 48 mV from VCMO and its ripple crossed the 50 mV band up to 105 us after the ramp, missing the 100 us row. Resizing the steering device MNC only moved the error about: at 2/2 um the first CI run on the extracted layout found no settling at tt and at ff_hot, 105 C, and the crossing at ff, 1.62 V, 105 C left x1's common mode 54 mV low; at 1.75/2 um it settled 56 mV low at ff_hot, 105 C. The cause is in the CMFB's structure. The switched-capacitor network holds CMFB - NBIAS at the output's common-mode error, so that error is the gate drive that MNC needs beyond NBIAS to carry the steered current, which is the loads' current less the fixed tail. The loads (14.5/16 um) carry 2.6 to 3.4 uA at NBIAS over the corners and temperatures, while the fixed tail and MNC were copies of the 2/2 unit at 2 uA, and the difference moved with temperature by more than the band. In the ota1 bench's operating point CMFB - NBIAS ran from -16 mV (ff_hot, 105 C) to +31 mV (ss_cold, -40 C), and in the transient the switches' charge on the 60 fF CMFB node added about -40 mV at ff_hot, 105 C. MNB, which sets the fixed tail through the pfet diode, is now a copy of a load (two 7.25/16 um fingers) and MNC one such finger, so the loads and both parts of the tail are copies of one device: CMFB - NBIAS is -3 to +10 mV in the operating point at every corner and both temperature ends, and the settled error in the start-up bench is under 10 mV (schematic runs at ss_cold and ff_hot, both ends). The output stage, 3.5 load currents a side, takes ota1 from 23 to 25 uA to 27 to 35 uA, and the 1 pF of MNC's gate on CMFB, which also damps the switches' charge there, lowers the common-mode crossover from 1.0 to 2.1 MHz to 0.32 to 0.68 MHz at 83 to 85 degrees of margin. A narrower output stage (2.5 load currents) was tried on the schematic and gave the same start-up times with 6 degrees less differential margin, so it was not taken. The 2/2-unit MNC had also cost sampling linearity at ss_cold (0.0050 to 0.0094 % FS on the schematic); with the copies it reads 0.003 % FS there on the schematic.
+
+**Packet bench start.** With the slower common-mode loop the packet bench read 0.29 % FS at ss_cold on the extracted layout. Its operating point leaves the switched-capacitor CMFB open, the outputs started at 1.3 V, stayed near 1.45 V for a cycle and a half and undershot to 0.62 V at the first packet, so the packets were taken with the common mode 60 to 280 mV off. The CMFB's stored level closes about a third of its error a cycle (Cr against Cf), so the bench now gives it 12 idle cycles. The packets also depended on where x1 started, so each fitted packet now starts from x1 near 0 and the next brings it back; the part that follows x1 is printed on its own as packet_state_ppm (18 to 56 ppm of x1 a cycle on the extracted layout).
+
+**Even-order term of the drawn input side.** On the extracted layout the packet row reads 0.017 % FS at ff_hot, 0.009 at tt and 0.005 at ss_cold, against 0.001 to 0.003 on the schematic, and misses 0.01 % FS at ff_hot. The deviation is even-order: at ff_hot p(+200 mV) + p(-200 mV) is 76 uV while p(+100 mV) + p(-100 mV) is 0 uV, so it grows with u squared, and only a difference between the drawn P and N sides of the input can give it (a voltage-dependent capacitance on one side is the likely form). The same runs at reltol 1e-5 gave the same figures, so it is not numerical. The system chopper inverts the input every 96 cycles and the demodulator undoes it, which moves an even-order term of the sampling to fs/192, out of the band; the row takes its packets in one chop state and is kept as it is. The previous layout read 0.006 to 0.009 % FS with one idle cycle only because the common-mode transient covered the term, and 0.011 to 0.020 % FS with twelve. The asymmetry has not been found, and the miss is listed in signoff/pending.
 
 **Tail headroom from node voltages.** Vdsat cannot be read on a layout, so the ota1 bench compares the tail's Vsd with the Vsd at which a replica of the fixed tail loses 1 % of its current. At ss_cold and -40 C that gives 31 mV of margin (172 mV against 140 mV), where Vdsat had suggested 93 mV.
 
@@ -106,7 +110,20 @@ Each note records a failure met while the design was built, with its cause and t
 
 **The lock loop inside one step.** The comparator's lock, its gated inputs and the NAND latch form a loop that closes within a few hundred ps after the decision. A step longer than that solves the decision and the lock at once, and the lock latch could land set before D had moved. The lock now waits about 2 ns after completion (20 kOhm into 100 fF and two inverters), still well before the summer's plates open at 17.7 ns. With it the decision bench gives 0 wrong decisions at reltol = 1e-3 with the default chgtol, at reltol = 2e-3 with chgtol = 1e-16, and at the bench's own reltol = 1e-4.
 
-**Bench settings.** The modulator bench runs at reltol = 1e-3 with the default chgtol, trapezoidal integration, KLU, device bypass and 250 ns steps. At ff_hot and 160 mV on the schematic it gave 0 wrong decisions, peak states of 0.52 V (x1) and 0.25 V (x2) and 159.92 mV decoded, against 0, 0.42 V, 0.17 V and 159.99 mV for the tight run (reltol = 1e-4, no bypass, 100 ns steps, 41 minutes). The two runs made the same first 18 decisions and parted at one taken against 0.99 mV, within the comparator's resolution, where either outcome is right.
+**Bench settings.** The modulator bench runs at reltol = 5e-4 with the default chgtol, trapezoidal integration, KLU, device bypass and 250 ns steps. On the schematic at ff_hot and 160 mV, reltol = 1e-3 gave 0 wrong decisions and 159.92 mV decoded against 0 and 159.99 mV for the tight run (reltol = 1e-4, no bypass, 100 ns steps, 41 minutes); the two made the same first 18 decisions and parted at one taken against 0.99 mV, where either outcome is right. On the extracted layout (with MNC at 2/2 um) the tight run at 100 mV took 52 minutes a corner and gave 0 wrong decisions at tt, ss_cold and ff_hot, peak x1 0.41 V and x2 0.12 V; reltol = 1e-3 gave 0, 0 and 2 (at 2.03 and 2.34 mV, just beyond the 2 mV resolution, at ff_hot), and reltol = 5e-4 gave 0 at all three with peak x1 0.41 V, x2 0.12 to 0.13 V and 100.00 to 100.13 mV decoded, in 22 minutes a run. The 5e-4 and tight runs made the same decisions for 57 to 66 cycles and then parted where a numerical difference of about 30 uV a cycle in x1, integrated into x2, moved a decision taken within a few mV; each run is right against its own comparator input. A sine of 178 mV about 100 mV (its peaks overload) gave 0 wrong decisions in both the tight runs and at 1e-3. On the layout with MNC at 1.75/2 um, a -0.9 dBFS sine (178 mV about 0) at 5e-4 gave 0 wrong decisions at every corner, peak x1 0.44 to 0.47 V and x2 0.13 to 0.18 V, in 29 to 30 minutes beside five other runs; the tight runs of that sine are in the table below.
+
+Wrong decisions beyond 2 mV, peak x1 and peak x2 at the decisions (V), on the extracted layout; each run is one `signoff sim signoff/myschop.toml modulator` at the corner, the tight ones with `--at sim_reltol=1e-4 --at sim_bypass=0 --at sim_step=100n` run to completion outside the bench's time limit:
+
+| Input | MNC | Settings | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| 100 mV DC | 2/2 | tight | 0; 0.41; 0.12 | 0; 0.41; 0.12 | 0; 0.41; 0.12 |
+| 100 mV DC | 2/2 | reltol 1e-3 | 0; 0.41; 0.12 | 0; 0.40; 0.12 | 2; 0.41; 0.13 |
+| 100 mV DC | 2/2 | reltol 5e-4 | 0; 0.41; 0.13 | 0; 0.41; 0.13 | 0; 0.41; 0.12 |
+| 178 mV sine about 100 mV | 2/2 | tight | 0; 0.48; 0.19 | 0; 0.50; 0.27 | 0; 0.48; 0.19 |
+| 178 mV sine about 100 mV | 2/2 | reltol 1e-3 | 0; 0.43; 0.20 | 0; 0.39; 0.35 | 0; 0.48; 0.36 |
+| 178 mV sine about 0 | 1.75/2 | reltol 5e-4 | 0; 0.47; 0.16 | 0; 0.47; 0.18 | 0; 0.44; 0.13 |
+| 178 mV sine about 0 | 1.75/2 | tight | TIGHT_TT | TIGHT_SS | TIGHT_FF |
+
 
 **Gear and the logic's cosimulation.** Runs with gear integration, or at chgtol = 1e-17, ended with "time reversal in Icarus Shim VPI": ngspice backed up about 1 ns after the logic had advanced at a PH1 edge, and the Icarus shim tolerates only one tick of the 1 ns time unit. Such a run is void. The chosen settings have not met it in the runs recorded here.
 
@@ -141,7 +158,9 @@ The worst sum, 6.7 uVrms at ff_hot and 105 C, is under the 7 uVrms at which ota1
 
 **Residual offset from unequal neighbours.** The summing nodes had unequal neighbours (VDD against VCMO or VCMI, and one node beside ota1's first-stage output), which gave a nominal residual offset of 22.5 uV. VSS shields on both sides of the summing nodes and the pair gates, and a fixed order for ota1's port lines, bring it to about 1 uV.
 
-**A wider steering device.** Widening MNC from 1.5 to 2 um moved its CMFB strap to the height of the NBIAS strap beside it, and their metal2 exits shorted the two ports. The MNC row now sits 0.6 um higher.
+**A wider steering device.** Widening MNC from 1.5 to 2 um moved its CMFB strap to the height of the NBIAS strap beside it, and their metal2 exits shorted the two ports. The MNC row was moved 0.6 um up.
+
+**Rows of load fingers.** When MNB and MNC became 7.25/16 um fingers they left the row of small devices for two rows of their own above the loads. Magic's LU.2 rule (n-diffusion within 15 um of a p-tap) then flagged the middle of the upper load row, 17 um from the side rings and from the strap below the loads; a p-tap strip between the loads and the new rows clears it.
 
 **Extraction that lists every finger.** The kit's extraction lists each finger of a multi-finger device as its own instance, 80 for the input pair alone, which made the settling bench 4 times and the offset deck 3.5 times slower than on the schematic. `make pex` extracts with Magic itself, merges parallel fingers into one instance with a multiplier and gives it mult, so that the kit's mismatch scales with the finger count as before, and leaves out coupling below 0.1 fF (1.4 % of the capacitance, half of the capacitors). With KLU the offset deck then takes about the schematic's time.
 
