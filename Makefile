@@ -49,7 +49,7 @@ layout-png: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/integrator1.gds -rd out=doc/integrator1_layout.png
 
 # whole modulator at the typical corner, 100 mV DC input
-sim: rtl
+sim: rtl pex
 	signoff sim signoff/myschop.toml modulator --corner tt
 
 unit: kit

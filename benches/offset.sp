@@ -89,13 +89,15 @@ RCMFB xdut.ota_cmfb nbias 1g
 
 .control
 set num_threads=1
-option klu reltol=1e-3 trtol=20
+option klu reltol=3e-4 trtol=20
 
 * The window runs from the gap before PH1 of cycle 4 to the same point 192
-* cycles later. The loose tolerances and steps of up to 1 us between the clock
-* edges keep the run near two minutes. They resolve the figure to about 1.2 uV,
-* against a run at reltol = 1e-4 with 100 ns steps over three samples at each
-* corner, and leave under 0.01 uV with no mismatch.
+* cycles later. The loose truncation tolerance and steps of up to 1 us between
+* the clock edges keep the run to a few minutes. With the load-copy CMFB of ota1,
+* whose common mode settles more slowly, reltol = 1e-3 read 9.5 uV with no
+* mismatch at tt where a run at reltol = 1e-4 with 100 ns steps reads 1.7 uV;
+* reltol = 3e-4 reads 1.1 uV there and 2.6 uV at ff_hot. Its agreement with the
+* full-accuracy run over three samples at each corner is in the design notes.
 save v(outp) v(outn)
 tran 50n 765.8u 0 1u
 let x1 = v(outp) - v(outn)

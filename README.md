@@ -16,66 +16,72 @@ The loop is x1[n+1] = x1[n] + u[n] - 0.3 V v[n], x2[n+1] = x2[n] + 0.25 x1[n], v
 
 ## Results
 
-Every figure is from schematic transistors with junction areas and estimated wire loads, simulated by `.ci/run` (which calls `make test`) on a clean clone on 2026-12-20; the commit after that run changed only the README. No layout is drawn yet, so the rows that the specification takes from an extracted layout are met on the schematic only, and the model rows wait for the real-number model.
+Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit e6eee3c on 2026-12-21, on this machine's 8 cores while recorded runs outside CI ran beside it at the lowest priority. ota1 and integrator1 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them; the other blocks are schematic transistors with junction areas and estimated wire loads on the nets between blocks. The rows that the specification takes from the real-number model wait for it.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| DC gain of the chopped OTA (ota_gain) | at least 60 dB | 95.1 dB | ff_hot, -40 C |
-| First integrator settling to 0.1 % after a full-scale step | at most 1.8 us | 0.79 us | ss_cold, -40 C |
-| Residual input-referred offset, 20 seeds at each corner | at most 100 uV (stretch 30 uV) | 4.5 uV | ss_cold, seed 17 |
-| OTA1 differential / common-mode phase margin | at least 45 deg | 65.7 / 78.6 deg | ff_hot, 105 C |
-| OTA2 differential / common-mode phase margin | at least 45 deg | 82.1 / 104.2 deg | ff_hot |
-| Start-up of both common-mode loops | at most 100 us | 34.9 us | ss_cold, -40 C |
-| Decoded error at 100 mV, typical corner (function_typical) | at most 1.5 % FS | 0.032 % FS | tt |
-| Decoded error at 100 mV, every corner (function) | at most 1.5 % FS | 0.032 % FS | tt and ff_hot (0.000 at ss_cold) |
-| Supply current | at most 100 uA | 37.9 uA | tt |
-| Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | Icarus |
-| Sampling linearity of integrator1 (the project's own row) | at most 0.01 % FS | 0.0049 % FS | ss_cold |
-| SNDR at -1 dBFS, noise, model agreement | 82 dB, 8 uVrms, 1 % FS | not built | signoff/pending |
-| Setup and hold slack, routing of the logic | 0 ns, 0 ns, 0 | not built | signoff/pending |
+| Row | Limit | Worst figure | Where | Netlist |
+|---|---|---|---|---|
+| DC gain of the chopped OTA (ota_gain) | at least 60 dB | 96.1 dB | ff_hot, -40 C | ota1 extracted |
+| First integrator settling to 0.1 % after a full-scale step | at most 1.8 us | 1.33 us | ss_cold, -40 C | integrator1 extracted |
+| Residual input-referred offset, 20 seeds at each corner | at most 100 uV (stretch 30 uV) | 12.4 uV | ff_hot, seed 3 | integrator1 extracted, next-stage load schematic |
+| OTA1 differential / common-mode phase margin | at least 45 deg | 67.2 / 82.9 deg | ff_hot, 105 C / ss_cold, -40 C | ota1 extracted |
+| OTA2 differential / common-mode phase margin | at least 45 deg | 82.1 / 104.2 deg | ff_hot, -40 C / ff_hot, 105 C | schematic |
+| Start-up of both common-mode loops, worst of three starts | at most 100 us | 75.9 us | ff_hot, 105 C, CMFB nodes held high | integrator1 extracted, the rest schematic |
+| Decoded error at 100 mV, typical corner (function_typical) | at most 1.5 % FS | 0.032 % FS | tt | integrator1 extracted, the rest schematic |
+| Decoded error at 100 mV, every corner (function) | at most 1.5 % FS | 0.032 % FS | tt (0.000 at ss_cold and ff_hot) | integrator1 extracted, the rest schematic |
+| Supply current | at most 100 uA | 45.2 uA | tt | integrator1 extracted, the rest schematic |
+| Loop decisions against the comparator's input beyond 2 mV at 100 mV (loop_decisions, own row) | 0 | 0 | every corner | integrator1 extracted, the rest schematic |
+| Comparator decisions against the input, last move of D after PH1 falls (decision_errors, decision_time, own rows) | 0, at most 15 ns | 0, 7.86 ns | every corner and both temperature ends; ss_cold, 105 C | schematic |
+| Sampling linearity of integrator1 (sampling_linearity, own row) | at most 0.01 % FS | 0.0171 % FS, missed and listed in signoff/pending | ff_hot (0.0051 at ss_cold, 0.0093 at tt) | integrator1 extracted |
+| Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | Icarus | RTL |
+| SNDR at -1 dBFS, noise, model agreement | 82 dB, 8 uVrms, 1 % FS | not built | signoff/pending | model |
+| Setup and hold slack, routing of the logic | 0 ns, 0 ns, 0 | not built | signoff/pending | flow |
 
-At the typical corner the modulator draws 37.9 uA: OTA1 about 25 uA, OTA2 about 12.5 uA, the comparator and summer well under 1 uA. The chop switches first move 103 ns after PH2 falls, and the state inversion about 0.4 us after it.
+At the typical corner the modulator draws 45.2 uA: ota1 about 32 uA, ota2 about 12.5 uA, the comparator and summer well under 1 uA. In the 100 mV runs x1 peaked at 0.407 to 0.410 V and x2 at 0.128 to 0.130 V at the comparator's decisions. `signoff run signoff/ota1.toml` and `signoff run signoff/integrator1.toml` pass Magic and KLayout DRC, netgen LVS and their own rows on the extracted layout (ota1's DC gain 96.1 dB; integrator1's settling 1.33 us), and the planted layout fault (one Cint1 unit wired to the Cs net) is caught by LVS.
+
+Runs outside CI: doc/crossings.md holds each block's shortest bench at the four crossings of the specification's ranges (`make crossings`), and doc/modulator_runs.md the whole modulator at ±190 mV, through a 1.25 FS overload, at 0.3 and 1.5 V input common mode and from a 10 kOhm source (`make modulator-runs`). doc/design_notes.md records the comparison that chose the modulator bench's simulator settings.
 
 ## Using it
 
-Two commands do everything on a machine with the tools below:
-
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic and runs the whole modulator at the typical corner on the 100 mV DC input; it prints the decoded value (`decoded_mv`), the error in percent of full scale and the supply current |
-| `make test` | builds everything from source, runs the measurement code's tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending |
+| `make sim` | builds the logic and the layout's extraction and runs the whole modulator at the typical corner on the 100 mV DC input; it prints the decoded value (`decoded_mv`), the error in percent of full scale, the supply current, the wrong decisions and the peak states |
+| `make test` | builds everything from source, runs the measurement code's tests, runs `signoff run` whole on each configuration in signoff/ (myschop, ota1, integrator1), and prints signoff/pending |
 
-The project needs `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. At present the last line is `SIGNOFF OPEN`: every check that fails is listed in signoff/pending with its reason, and the items that are not built yet are listed there too. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy (pytest for the tests), and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). `make KIT=nokit sim`, or any kit other than sky130, stops with a clear error.
+The project needs `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. At present the last line for myschop is `SIGNOFF OPEN`: every check that fails is listed in signoff/pending with its reason, and the items that are not built yet are listed there too. ota1 and integrator1 end in `SIGNOFF PASS`. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout and netgen, Python 3 with NumPy (pytest for the tests), and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). `make KIT=nokit sim`, or any kit other than sky130, stops with a clear error.
 
-Other targets: `make swings` runs the ideal loop model at -1 dBFS and over DC inputs and prints the peak states, `make logic-bench` and `make logic-reset` run the logic's own benches in Icarus, and `make plots` redraws the datasheet plot from the last typical modulator run. `signoff sim signoff/myschop.toml BENCH --corner tt` runs one bench at one corner.
+Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator1.gds), `make pex` extracts them for the benches, `make layout-png` redraws doc/integrator1_layout.png, `make crossings` and `make modulator-runs` make the recorded runs outside CI (about ⟨CROSSTIME⟩ and ⟨MODTIME⟩ on 8 cores; `JOBS=N` runs N at a time), `make swings` runs the ideal loop model at -1 dBFS and over DC inputs and prints the peak states, `make logic-bench` and `make logic-reset` run the logic's own benches in Icarus, and `make plots` redraws the datasheet plot from the last typical modulator run. `signoff sim signoff/myschop.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per file: ota1, integrator1, ota2, integrator2, summer, comparator, the modulator top cell, and the shared switch, inverter, break-before-make and bias cells |
-| benches/ | ngspice decks, one per bench, and the shared clock definition in benches/lib |
+| layout/ | the klayout.db script that draws ota1 and integrator1, Magic scripts for the kit's device cells and the extraction, the extraction's post-processing and the layout picture |
+| benches/ | ngspice decks, one per bench, the shared clock definition in benches/lib, and benches/recorded.py for the runs outside CI |
+| crossings/ | the configuration of the crossing corners, which includes the modulator's |
 | rtl/ | the chop timing and demodulator, its d_cosim wrapper, and the real-number loop model |
 | tb/ | the logic bench, the reset test and the model's swing bench |
-| measure/ | the sinc2 decoding and the loop-state measurement, with tests in tests/ |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| doc/ | datasheet, design review, design notes and the plot script |
+| measure/ | the sinc2 decoding, the loop-state and decision measurements and the run comparison, with tests in tests/ |
+| signoff/ | the configurations (myschop, ota1, integrator1), the copy of the locked limits, and the pending list |
+| tests/ | the measurement code's tests and the planted faults |
+| doc/ | datasheet, design review, design notes, the recorded runs and the plot scripts |
 
 ## CI
 
 `.ci/run` installs what it needs and calls `make test`.
 
-The times below are from the same CI run on this machine (8 cores), where signoff runs the benches in parallel. The whole of `.ci/run` took 25 minutes (24 min 58 s).
+The times below are from the CI run named under Results (8 cores, signoff running benches in parallel beside the recorded runs at the lowest priority). The whole of `.ci/run` took 55 min 46 s and 315 core-minutes of user and system time, over the 120 core-minutes that the step aimed at: the offset row's 60 runs on the extracted integrator and the modulator bench at reltol 5e-4 take most of it.
 
-| Bench | Runs | Time per run (median, longest) | Time budget |
+| Bench | Runs | Time per run (median, longest) | Note |
 |---|---|---|---|
-| ota1 | 6 | 7 s, 8 s | 1 minute |
-| ota2 | 6 | 2 s, 3 s | 1 minute |
-| settling | 6 | 41 s, 48 s | 1 minute |
-| offset | 60 | 130 s, 163 s | 1 minute, missed: the integrator alone still needs about 100 time points a cycle at the clock edges |
-| startup | 6 | 99 s, 158 s | 1 minute, missed: at ff and -40 C ngspice needs about 8.5 iterations a time point while Cint2 floats |
-| packet | 3 | 24 s, 26 s | none |
-| modulator | 3 | 366 s, 414 s | 6 minutes, missed by up to 54 s on the loaded machine; alone at tt a run takes 5.3 minutes |
-| logic_bench, logic_reset | 1 each | under 1 s | none |
+| ota1 | 6, and 6 each in ota1.toml and in the ota1 fault | 13 s, 14 s | |
+| ota2 | 6 | 2 s, 2 s | |
+| settling | 6, and 6 in integrator1.toml | 61 s, 69 s | |
+| offset | 60 | 245 s, 295 s | three quarters of the CI's core time |
+| startup | 6 | 200 s, 274 s | three starts a run |
+| packet | 3 | 103 s, 118 s | |
+| decision | 6 | 40 s, 44 s | |
+| modulator | 3 | 1282 s, 1284 s | reltol 5e-4 |
+| logic_bench, logic_reset | 1 each | under 1 s | |
 
-The two planted faults (`tests/faults/`) rerun their rows: the ota1 fault at every corner and both temperature ends, the logic fault once.
+The planted faults (`tests/faults/`) rerun their rows: the ota1 Miller fault at every corner and both temperature ends, the logic fault once, and the layout fault through LVS.

@@ -44,7 +44,7 @@ Each note records a failure met while the design was built, with its cause and t
 
 **Offset bench run time.** With reltol = 1e-4 and the next-stage loads a run took 5 minutes, so the first cut simulated the integrator alone at the default reltol with steps of up to 1 us between edges. That left out the next stage's load. The deck now carries the summer's u and x1 branches and Cs2 with its switches, at reltol = 1e-3 with KLU. With no mismatch it reads near zero at any tolerance, because the circuit is symmetric (4e-8, 0.005 and 0.001 uV at tt, ss_cold and ff_hot on the schematic), so its resolution was taken from three seeds at each corner against the same deck at reltol = 1e-4 with 100 ns steps. On the schematic before the CMFB change below the two agreed within 1.2 uV in all nine seeds, with the CI deck reading high in eight. The error comes from x1 ramping about 365 uV a cycle and reversing at each inner-chop edge; at reltol = 1e-3 every cycle carries a 3 to 4.5 uV numerical bias that the system chop mostly cancels.
 
-**Output common mode at the edge of the start-up band.** The start-up bench now ramps the supply, references and bias from every node at 0 V, and repeats the ramp with each OTA's common-mode node held at either rail through the ramp. At ss, 1.62 V and -40 C the switched-capacitor CMFB of ota1 needed its control node 47 mV above NBIAS, so x1's common mode sat 46 to 48 mV from VCMO and its ripple crossed the 50 mV band up to 105 us after the ramp, missing the 100 us row. Resizing the steering device MNC only moved the error about: at 2/2 um the first CI run on the extracted layout found no settling at tt and at ff_hot, 105 C, and the crossing at ff, 1.62 V, 105 C left x1's common mode 54 mV low; at 1.75/2 um it settled 56 mV low at ff_hot, 105 C. The cause is in the CMFB's structure. The switched-capacitor network holds CMFB - NBIAS at the output's common-mode error, so that error is the gate drive that MNC needs beyond NBIAS to carry the steered current, which is the loads' current less the fixed tail. The loads (14.5/16 um) carry 2.6 to 3.4 uA at NBIAS over the corners and temperatures, while the fixed tail and MNC were copies of the 2/2 unit at 2 uA, and the difference moved with temperature by more than the band. In the ota1 bench's operating point CMFB - NBIAS ran from -16 mV (ff_hot, 105 C) to +31 mV (ss_cold, -40 C), and in the transient the switches' charge on the 60 fF CMFB node added about -40 mV at ff_hot, 105 C. MNB, which sets the fixed tail through the pfet diode, is now a copy of a load (two 7.25/16 um fingers) and MNC one such finger, so the loads and both parts of the tail are copies of one device: CMFB - NBIAS is -3 to +10 mV in the operating point at every corner and both temperature ends, and the settled error in the start-up bench is under 10 mV (schematic runs at ss_cold and ff_hot, both ends). The output stage, 3.5 load currents a side, takes ota1 from 23 to 25 uA to 27 to 35 uA, and the 1 pF of MNC's gate on CMFB, which also damps the switches' charge there, lowers the common-mode crossover from 1.0 to 2.1 MHz to 0.32 to 0.68 MHz at 83 to 85 degrees of margin. A narrower output stage (2.5 load currents) was tried on the schematic and gave the same start-up times with 6 degrees less differential margin, so it was not taken. The 2/2-unit MNC had also cost sampling linearity at ss_cold (0.0050 to 0.0094 % FS on the schematic); with the copies it reads 0.003 % FS there on the schematic.
+**Output common mode at the edge of the start-up band.** The start-up bench now ramps the supply, references and bias from every node at 0 V, and repeats the ramp with each OTA's common-mode node held at either rail through the ramp. At ss, 1.62 V and -40 C the switched-capacitor CMFB of ota1 needed its control node 47 mV above NBIAS, so x1's common mode sat 46 to 48 mV from VCMO and its ripple crossed the 50 mV band up to 105 us after the ramp, missing the 100 us row. Resizing the steering device MNC only moved the error about: at 2/2 um the first CI run on the extracted layout found no settling at tt and at ff_hot, 105 C, and the crossing at ff, 1.62 V, 105 C left x1's common mode 54 mV low; at 1.75/2 um it settled 56 mV low at ff_hot, 105 C. The cause is in the CMFB's structure. The switched-capacitor network holds CMFB - NBIAS at the output's common-mode error, so that error is the gate drive that MNC needs beyond NBIAS to carry the steered current, which is the loads' current less the fixed tail. The loads (14.5/16 um) carry 2.6 to 3.4 uA at NBIAS over the corners and temperatures, while the fixed tail and MNC were copies of the 2/2 unit at 2 uA, and the difference moved with temperature by more than the band. In the ota1 bench's operating point CMFB - NBIAS ran from -16 mV (ff_hot, 105 C) to +31 mV (ss_cold, -40 C), and in the transient the switches' charge on the 60 fF CMFB node added about -40 mV at ff_hot, 105 C. MNB, which sets the fixed tail through the pfet diode, is now a copy of a load (two 7.25/16 um fingers) and MNC one such finger, so the loads and both parts of the tail are copies of one device: CMFB - NBIAS is -3 to +10 mV in the operating point at every corner and both temperature ends, and the settled error in the start-up bench is under 10 mV (schematic runs at ss_cold and ff_hot, both ends). The output stage, 3.5 load currents a side, takes ota1 from 23 to 25 uA to 27 to 35 uA, and the 1 pF of MNC's gate on CMFB, which also damps the switches' charge there, lowers the common-mode crossover from 1.0 to 2.1 MHz to 0.32 to 0.68 MHz at 83 to 85 degrees of margin. On the extracted layout the settling bench at ss_cold, -40 C went from 0.81 to 1.33 us (the row allows 1.8 us), while the other corners and temperatures settled up to 0.16 us faster than before; the slower common-mode loop is the likely cause, which has not been traced in the waveforms. A narrower output stage (2.5 load currents) was tried on the schematic and gave the same start-up times with 6 degrees less differential margin, so it was not taken. The 2/2-unit MNC had also cost sampling linearity at ss_cold (0.0050 to 0.0094 % FS on the schematic); with the copies it reads 0.003 % FS there on the schematic.
 
 **Packet bench start.** With the slower common-mode loop the packet bench read 0.29 % FS at ss_cold on the extracted layout. Its operating point leaves the switched-capacitor CMFB open, the outputs started at 1.3 V, stayed near 1.45 V for a cycle and a half and undershot to 0.62 V at the first packet, so the packets were taken with the common mode 60 to 280 mV off. The CMFB's stored level closes about a third of its error a cycle (Cr against Cf), so the bench now gives it 12 idle cycles. The packets also depended on where x1 started, so each fitted packet now starts from x1 near 0 and the next brings it back; the part that follows x1 is printed on its own as packet_state_ppm (18 to 56 ppm of x1 a cycle on the extracted layout).
 
@@ -110,7 +110,7 @@ Each note records a failure met while the design was built, with its cause and t
 
 **The lock loop inside one step.** The comparator's lock, its gated inputs and the NAND latch form a loop that closes within a few hundred ps after the decision. A step longer than that solves the decision and the lock at once, and the lock latch could land set before D had moved. The lock now waits about 2 ns after completion (20 kOhm into 100 fF and two inverters), still well before the summer's plates open at 17.7 ns. With it the decision bench gives 0 wrong decisions at reltol = 1e-3 with the default chgtol, at reltol = 2e-3 with chgtol = 1e-16, and at the bench's own reltol = 1e-4.
 
-**Bench settings.** The modulator bench runs at reltol = 5e-4 with the default chgtol, trapezoidal integration, KLU, device bypass and 250 ns steps. On the schematic at ff_hot and 160 mV, reltol = 1e-3 gave 0 wrong decisions and 159.92 mV decoded against 0 and 159.99 mV for the tight run (reltol = 1e-4, no bypass, 100 ns steps, 41 minutes); the two made the same first 18 decisions and parted at one taken against 0.99 mV, where either outcome is right. On the extracted layout (with MNC at 2/2 um) the tight run at 100 mV took 52 minutes a corner and gave 0 wrong decisions at tt, ss_cold and ff_hot, peak x1 0.41 V and x2 0.12 V; reltol = 1e-3 gave 0, 0 and 2 (at 2.03 and 2.34 mV, just beyond the 2 mV resolution, at ff_hot), and reltol = 5e-4 gave 0 at all three with peak x1 0.41 V, x2 0.12 to 0.13 V and 100.00 to 100.13 mV decoded, in 22 minutes a run. The 5e-4 and tight runs made the same decisions for 57 to 66 cycles and then parted where a numerical difference of about 30 uV a cycle in x1, integrated into x2, moved a decision taken within a few mV; each run is right against its own comparator input. A sine of 178 mV about 100 mV (its peaks overload) gave 0 wrong decisions in both the tight runs and at 1e-3. On the layout with MNC at 1.75/2 um, a -0.9 dBFS sine (178 mV about 0) at 5e-4 gave 0 wrong decisions at every corner, peak x1 0.44 to 0.47 V and x2 0.13 to 0.18 V, in 29 to 30 minutes beside five other runs; the tight runs of that sine are in the table below.
+**Bench settings.** The modulator bench runs at reltol = 5e-4 with the default chgtol, trapezoidal integration, KLU, device bypass and 250 ns steps. On the schematic at ff_hot and 160 mV, reltol = 1e-3 gave 0 wrong decisions and 159.92 mV decoded against 0 and 159.99 mV for the tight run (reltol = 1e-4, no bypass, 100 ns steps, 41 minutes); the two made the same first 18 decisions and parted at one taken against 0.99 mV, where either outcome is right. On the extracted layout (with MNC at 2/2 um) the tight run at 100 mV took 52 minutes a corner and gave 0 wrong decisions at tt, ss_cold and ff_hot, peak x1 0.41 V and x2 0.12 V; reltol = 1e-3 gave 0, 0 and 2 (at 2.03 and 2.34 mV, just beyond the 2 mV resolution, at ff_hot), and reltol = 5e-4 gave 0 at all three with peak x1 0.41 V, x2 0.12 to 0.13 V and 100.00 to 100.13 mV decoded, in 22 minutes a run. The 5e-4 and tight runs made the same decisions for 57 to 66 cycles and then parted where a numerical difference of about 30 uV a cycle in x1, integrated into x2, moved a decision taken within a few mV; each run is right against its own comparator input. A sine of 178 mV about 100 mV (its peaks overload) gave 0 wrong decisions in both the tight runs and at 1e-3. On the layout with MNC at 1.75/2 um, a -0.9 dBFS sine (178 mV about 0) at 5e-4 gave 0 wrong decisions at every corner, peak x1 0.44 to 0.47 V and x2 0.13 to 0.18 V, in 29 to 30 minutes beside five other runs, and the tight runs of that sine gave 0 wrong decisions too.
 
 Wrong decisions beyond 2 mV, peak x1 and peak x2 at the decisions (V), on the extracted layout; each run is one `signoff sim signoff/myschop.toml modulator` at the corner, the tight ones with `--at sim_reltol=1e-4 --at sim_bypass=0 --at sim_step=100n` run to completion outside the bench's time limit:
 
@@ -122,7 +122,7 @@ Wrong decisions beyond 2 mV, peak x1 and peak x2 at the decisions (V), on the ex
 | 178 mV sine about 100 mV | 2/2 | tight | 0; 0.48; 0.19 | 0; 0.50; 0.27 | 0; 0.48; 0.19 |
 | 178 mV sine about 100 mV | 2/2 | reltol 1e-3 | 0; 0.43; 0.20 | 0; 0.39; 0.35 | 0; 0.48; 0.36 |
 | 178 mV sine about 0 | 1.75/2 | reltol 5e-4 | 0; 0.47; 0.16 | 0; 0.47; 0.18 | 0; 0.44; 0.13 |
-| 178 mV sine about 0 | 1.75/2 | tight | TIGHT_TT | TIGHT_SS | TIGHT_FF |
+| 178 mV sine about 0 | 1.75/2 | tight | 0; 0.47; 0.16 | 0; 0.47; 0.17 | 0; 0.47; 0.16 |
 
 
 **Gear and the logic's cosimulation.** Runs with gear integration, or at chgtol = 1e-17, ended with "time reversal in Icarus Shim VPI": ngspice backed up about 1 ns after the logic had advanced at a PH1 edge, and the Icarus shim tolerates only one tick of the 1 ns time unit. Such a run is void. The chosen settings have not met it in the runs recorded here.
