@@ -56,7 +56,7 @@ test or run that now covers it.
      - Each input line is a 977 kOhm switched-capacitor load, so a 10 kOhm source with a large filter capacitor reads 2 % low.
      - medium, partly accepted
      - With a resistive source each phase settles fully and no DC error results. Benches drive each line through 1 kOhm and the datasheet states the load.
-     - The function rows at 1 kOhm. The recorded run at 10 kOhm is not made yet.
+     - The function rows at 1 kOhm. The recorded run with a 10 kOhm source at tt decoded 100.00 mV with no wrong decisions (doc/modulator_runs.md).
    * - R9
      - With 60 degrees of phase margin the first integrator needs 1.41 us to settle, and at 55 degrees it misses the 1.8 us row.
      - medium
@@ -91,7 +91,7 @@ test or run that now covers it.
      - The 100 mV function row passed while the loop left its equations: at the bench's settings (reltol 2e-3, chgtol 1e-13, bypass) 21 to 53 decisions went against the comparator's input in a sine run, and at ff_hot near +0.8 FS the integrators saturated.
      - high
      - The loose settings were the cause as well as the comparator: with chgtol at 1e-13 the step control cannot see a latch node of a few fF, and latches landed in their other state within one step. The bench now runs at reltol 5e-4 with the default chgtol, and the comparator's lock waits until the decision is complete, so no step spans both; reltol 1e-3 still left two decisions against 2.0 and 2.3 mV at ff_hot on the extracted layout. The bench saves the comparator's inputs and D and prints wrong_decisions, the last move of D and the peak states at the decisions.
-     - The row loop_decisions holds the count at 0 at every corner. The settings were chosen against tight runs (reltol 1e-4, no bypass, 100 ns steps) at every corner, at 100 mV and on a near-full-scale sine, recorded in the design notes; the DC ends of full scale and an overload run at every corner are recorded runs outside CI (`make modulator-runs`, doc/modulator_runs.md).
+     - The row loop_decisions holds the count at 0 at every corner. The settings were chosen against tight runs (reltol 1e-4, no bypass, 100 ns steps) at every corner, at 100 mV and on a near-full-scale sine, recorded in the design notes; the DC ends of full scale (0 wrong decisions at every corner) and an overload run at every corner are recorded runs outside CI (`make modulator-runs`, doc/modulator_runs.md); the overload runs did not finish in this step and are listed in signoff/pending.
    * - M3
      - Benches read device internals (@m...[vdsat]) and nets inside subcells, which an extracted netlist does not have.
      - high
@@ -105,10 +105,10 @@ test or run that now covers it.
    * - M5
      - The offset deck read up to four times low against a full-accuracy deck and left out the next stage's load.
      - medium
-     - The deck carries the summer's u and x1 branches and Cs2 with its switches, and runs on the extracted netlist. With no mismatch it reads near zero at every corner because the circuit is symmetric, so its resolution was taken from three seeds at each corner against a deck at reltol 1e-4 with 100 ns steps: within 1.2 uV.
+     - The deck carries the summer's u and x1 branches and Cs2 with its switches, and runs on the extracted netlist. With the load-copy CMFB its floor at reltol 1e-3 rose to 9.5 uV at tt, so it now runs at reltol 3e-4: with no mismatch it reads 1.1, 1.2 and 2.6 uV at tt, ss_cold and ff_hot, and over three seeds at each corner it agrees with a deck at reltol 1e-4 and 100 ns steps within 3.2 uV.
      - The offset row, 20 seeds at each of three corners; the seed comparison is recorded in the design notes.
    * - M6
      - References and common-mode levels were ideal in the modulator bench; the 0.3 to 1.5 V input common mode and sources other than 1 kOhm were never run.
      - medium
      - The modulator bench feeds REFP, REFN, VCMI and VCMO through 1 kOhm with 100 pF of decoupling each, as the datasheet requires. integrator2's comment now says what its hold does, and "CHOP_SYS within 8 ns of PH1 rising" is listed for the logic flow's constraints.
-     - Recorded runs at 0.3 and 1.5 V input common mode at ss_cold and ff_hot and with a 10 kOhm source at tt (`make modulator-runs`, doc/modulator_runs.md).
+     - Recorded runs at 0.3 and 1.5 V input common mode at ss_cold and ff_hot and with a 10 kOhm source at tt (`make modulator-runs`, doc/modulator_runs.md): 0 wrong decisions and 100.00 to 100.06 mV decoded in all five.

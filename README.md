@@ -16,20 +16,20 @@ The loop is x1[n+1] = x1[n] + u[n] - 0.3 V v[n], x2[n+1] = x2[n] + 0.25 x1[n], v
 
 ## Results
 
-Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit e6eee3c on 2026-12-21, on this machine's 8 cores while recorded runs outside CI ran beside it at the lowest priority. ota1 and integrator1 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them; the other blocks are schematic transistors with junction areas and estimated wire loads on the nets between blocks. The rows that the specification takes from the real-number model wait for it.
+Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit e812067 on 2026-12-21, which exited with SIGNOFF FAIL on one row, loop_decisions (below); that row is now listed in signoff/pending, and the commits after that run changed only the pending list and the documents. The run was made on this machine's 8 cores, with recorded and diagnostic runs outside CI beside it for most of its length. ota1 and integrator1 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them; the other blocks are schematic transistors with junction areas and estimated wire loads on the nets between blocks. The rows that the specification takes from the real-number model wait for it.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
 | DC gain of the chopped OTA (ota_gain) | at least 60 dB | 96.1 dB | ff_hot, -40 C | ota1 extracted |
 | First integrator settling to 0.1 % after a full-scale step | at most 1.8 us | 1.33 us | ss_cold, -40 C | integrator1 extracted |
-| Residual input-referred offset, 20 seeds at each corner | at most 100 uV (stretch 30 uV) | 12.4 uV | ff_hot, seed 3 | integrator1 extracted, next-stage load schematic |
+| Residual input-referred offset, 20 seeds at each corner | at most 100 uV (stretch 30 uV) | 5.05 uV | ff_hot, seed 5 | integrator1 extracted, next-stage load schematic |
 | OTA1 differential / common-mode phase margin | at least 45 deg | 67.2 / 82.9 deg | ff_hot, 105 C / ss_cold, -40 C | ota1 extracted |
 | OTA2 differential / common-mode phase margin | at least 45 deg | 82.1 / 104.2 deg | ff_hot, -40 C / ff_hot, 105 C | schematic |
 | Start-up of both common-mode loops, worst of three starts | at most 100 us | 75.9 us | ff_hot, 105 C, CMFB nodes held high | integrator1 extracted, the rest schematic |
 | Decoded error at 100 mV, typical corner (function_typical) | at most 1.5 % FS | 0.032 % FS | tt | integrator1 extracted, the rest schematic |
 | Decoded error at 100 mV, every corner (function) | at most 1.5 % FS | 0.032 % FS | tt (0.000 at ss_cold and ff_hot) | integrator1 extracted, the rest schematic |
 | Supply current | at most 100 uA | 45.2 uA | tt | integrator1 extracted, the rest schematic |
-| Loop decisions against the comparator's input beyond 2 mV at 100 mV (loop_decisions, own row) | 0 | 0 | every corner | integrator1 extracted, the rest schematic |
+| Loop decisions against the comparator's input beyond 2 mV at 100 mV (loop_decisions, own row) | 0 | 1, against 2.02 mV, missed and listed in signoff/pending (0 at every corner in the CI run of e6eee3c) | ff_hot | integrator1 extracted, the rest schematic |
 | Comparator decisions against the input, last move of D after PH1 falls (decision_errors, decision_time, own rows) | 0, at most 15 ns | 0, 7.86 ns | every corner and both temperature ends; ss_cold, 105 C | schematic |
 | Sampling linearity of integrator1 (sampling_linearity, own row) | at most 0.01 % FS | 0.0171 % FS, missed and listed in signoff/pending | ff_hot (0.0051 at ss_cold, 0.0093 at tt) | integrator1 extracted |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | Icarus | RTL |
@@ -38,7 +38,7 @@ Every figure below is from `.ci/run` (which calls `make test`) on a clean clone 
 
 At the typical corner the modulator draws 45.2 uA: ota1 about 32 uA, ota2 about 12.5 uA, the comparator and summer well under 1 uA. In the 100 mV runs x1 peaked at 0.407 to 0.410 V and x2 at 0.128 to 0.130 V at the comparator's decisions. `signoff run signoff/ota1.toml` and `signoff run signoff/integrator1.toml` pass Magic and KLayout DRC, netgen LVS and their own rows on the extracted layout (ota1's DC gain 96.1 dB; integrator1's settling 1.33 us), and the planted layout fault (one Cint1 unit wired to the Cs net) is caught by LVS.
 
-Runs outside CI: doc/crossings.md holds each block's shortest bench at the four crossings of the specification's ranges (`make crossings`), and doc/modulator_runs.md the whole modulator at ±190 mV, through a 1.25 FS overload, at 0.3 and 1.5 V input common mode and from a 10 kOhm source (`make modulator-runs`). doc/design_notes.md records the comparison that chose the modulator bench's simulator settings.
+Runs outside CI: doc/crossings.md holds each block's shortest bench at the four crossings of the specification's ranges (`make crossings`), and doc/modulator_runs.md the whole modulator at ±190 mV, through a 1.25 FS overload, at 0.3 and 1.5 V input common mode and from a 10 kOhm source (`make modulator-runs`). Runs that did not finish within the bench's time limit are listed there as failed and in signoff/pending; the crossings show decisions against the comparator's input at the two hot, fast crossings (signoff/pending, design notes). doc/design_notes.md records the comparison that chose the modulator bench's simulator settings.
 
 ## Using it
 
@@ -49,7 +49,7 @@ Runs outside CI: doc/crossings.md holds each block's shortest bench at the four 
 
 The project needs `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. At present the last line for myschop is `SIGNOFF OPEN`: every check that fails is listed in signoff/pending with its reason, and the items that are not built yet are listed there too. ota1 and integrator1 end in `SIGNOFF PASS`. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout and netgen, Python 3 with NumPy (pytest for the tests), and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). `make KIT=nokit sim`, or any kit other than sky130, stops with a clear error.
 
-Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator1.gds), `make pex` extracts them for the benches, `make layout-png` redraws doc/integrator1_layout.png, `make crossings` and `make modulator-runs` make the recorded runs outside CI (about ⟨CROSSTIME⟩ and ⟨MODTIME⟩ on 8 cores; `JOBS=N` runs N at a time), `make swings` runs the ideal loop model at -1 dBFS and over DC inputs and prints the peak states, `make logic-bench` and `make logic-reset` run the logic's own benches in Icarus, and `make plots` redraws the datasheet plot from the last typical modulator run. `signoff sim signoff/myschop.toml BENCH --corner tt` runs one bench at one corner.
+Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator1.gds), `make pex` extracts them for the benches, `make layout-png` redraws doc/integrator1_layout.png, `make crossings` and `make modulator-runs` make the recorded runs outside CI (about 2 and 6 core-hours; `JOBS=N` runs N at a time, and a run stops at the bench's time limit, 75 minutes for the modulator, whatever the load), `make swings` runs the ideal loop model at -1 dBFS and over DC inputs and prints the peak states, `make logic-bench` and `make logic-reset` run the logic's own benches in Icarus, and `make plots` redraws the datasheet plot from the last typical modulator run. `signoff sim signoff/myschop.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Files
 
@@ -70,18 +70,18 @@ Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator
 
 `.ci/run` installs what it needs and calls `make test`.
 
-The times below are from the CI run named under Results (8 cores, signoff running benches in parallel beside the recorded runs at the lowest priority). The whole of `.ci/run` took 55 min 46 s and 315 core-minutes of user and system time, over the 120 core-minutes that the step aimed at: the offset row's 60 runs on the extracted integrator and the modulator bench at reltol 5e-4 take most of it.
+The times below are from the CI run named under Results (8 cores, signoff running benches in parallel, with up to six runs outside CI beside it). The whole of `.ci/run` took 77 min 38 s and 402 core-minutes of user and system time, over the 120 core-minutes that the step aimed at: the offset row's 60 runs on the extracted integrator take most of it, and the modulator bench at reltol 5e-4 most of the rest. The CI run of e6eee3c, with the offset deck at reltol 1e-3, took 55 min 46 s and 315 core-minutes.
 
 | Bench | Runs | Time per run (median, longest) | Note |
 |---|---|---|---|
-| ota1 | 6, and 6 each in ota1.toml and in the ota1 fault | 13 s, 14 s | |
-| ota2 | 6 | 2 s, 2 s | |
-| settling | 6, and 6 in integrator1.toml | 61 s, 69 s | |
-| offset | 60 | 245 s, 295 s | three quarters of the CI's core time |
-| startup | 6 | 200 s, 274 s | three starts a run |
-| packet | 3 | 103 s, 118 s | |
-| decision | 6 | 40 s, 44 s | |
-| modulator | 3 | 1282 s, 1284 s | reltol 5e-4 |
+| ota1 | 6, and 6 each in ota1.toml and in the ota1 fault | 10 s, 12 s | |
+| ota2 | 6 | 2 s, 4 s | |
+| settling | 6, and 6 in integrator1.toml | 58 s, 66 s | |
+| offset | 60 | 349 s, 633 s | about 87 % of the CI's core time, at reltol 3e-4 |
+| startup | 6 | 348 s, 530 s | three starts a run |
+| packet | 3 | 176 s, 209 s | |
+| decision | 6 | 68 s, 93 s | |
+| modulator | 3 | 1213 s, 1243 s | reltol 5e-4 |
 | logic_bench, logic_reset | 1 each | under 1 s | |
 
 The planted faults (`tests/faults/`) rerun their rows: the ota1 Miller fault at every corner and both temperature ends, the logic fault once, and the layout fault through LVS.

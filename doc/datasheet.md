@@ -11,9 +11,9 @@ Conditions: VDD 1.62 to 1.98 V, -40 to 105 C, tt, ss and ff corners as in the sp
 | Parameter | Specification | Figure | Where | Source |
 |---|---|---|---|---|
 | Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.032 % FS | tt (0.000 at ss_cold and ff_hot) | extracted integrator1 |
-| Decisions against the comparator's input beyond 2 mV, 192 cycles at 100 mV | 0 (own row) | 0 | every corner | extracted integrator1 |
+| Decisions against the comparator's input beyond 2 mV, 192 cycles at 100 mV | 0 (own row) | 1, against 2.02 mV (0 in the previous CI run); open, see signoff/pending | ff_hot | extracted integrator1 |
 | Supply current from VDD | at most 100 uA | 45.2 uA (48.9 at ss_cold, 47.5 at ff_hot) | tt | extracted integrator1 |
-| Residual input-referred offset, no trim | at most 100 uV | 12.4 uV worst of 60 seeds | ff_hot | extracted integrator1 |
+| Residual input-referred offset, no trim | at most 100 uV | 5.05 uV worst of 60 seeds | ff_hot | extracted integrator1 |
 | First integrator settling to 0.1 % | at most 1.8 us | 1.33 us | ss_cold, -40 C | extracted |
 | OTA1 DC gain, both chop states | at least 60 dB | 96.1 dB | ff_hot, -40 C | extracted |
 | OTA1 phase margin, differential / common mode | at least 45 deg | 67.2 / 82.9 deg | ff_hot, 105 C / ss_cold, -40 C | extracted |

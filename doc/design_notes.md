@@ -44,6 +44,8 @@ Each note records a failure met while the design was built, with its cause and t
 
 **Offset bench run time.** With reltol = 1e-4 and the next-stage loads a run took 5 minutes, so the first cut simulated the integrator alone at the default reltol with steps of up to 1 us between edges. That left out the next stage's load. The deck now carries the summer's u and x1 branches and Cs2 with its switches, at reltol = 1e-3 with KLU. With no mismatch it reads near zero at any tolerance, because the circuit is symmetric (4e-8, 0.005 and 0.001 uV at tt, ss_cold and ff_hot on the schematic), so its resolution was taken from three seeds at each corner against the same deck at reltol = 1e-4 with 100 ns steps. On the schematic before the CMFB change below the two agreed within 1.2 uV in all nine seeds, with the CI deck reading high in eight. The error comes from x1 ramping about 365 uV a cycle and reversing at each inner-chop edge; at reltol = 1e-3 every cycle carries a 3 to 4.5 uV numerical bias that the system chop mostly cancels.
 
+**Offset deck floor with the load-copy CMFB.** On the extracted layout with the load-copy CMFB, the deck at reltol = 1e-3 read 9.5, 1.0 and 6.3 uV with no mismatch at tt, ss_cold and ff_hot, where the same deck at reltol = 1e-4 with 100 ns steps reads 1.7 uV at tt, and over three samples at ff_hot it read 4.8 to 12.4 uV against 2.9 to 3.8 uV. The slower common-mode loop leaves a common-mode tail at each clock edge that the loose steps resolve poorly, and the drawn layout turns part of it into x1. Steps of at most 250 ns did not help (8.8 and 6.3 uV); trtol = 7 did (1.4 and 2.8 uV, at 1.6 times the run time), and reltol = 3e-4 with trtol = 20 did at 1.3 times the run time (1.1, 1.2 and 2.6 uV), so the deck now runs at reltol = 3e-4. Over the three samples at each corner it reads, against the full-accuracy deck: tt 0.79, 1.21, 0.92 uV against 1.41 and 1.61 uV (the third full-accuracy run at tt did not finish in this step); ss_cold 4.12, 1.31, 1.69 uV against 0.94, 0.82, 0.86 uV; ff_hot 1.87, 3.47, 2.78 uV against 2.93, 3.77, 3.10 uV. The worst disagreement is 3.2 uV (ss_cold, sample 1), against a limit of 100 uV and a stretch of 30 uV. These runs are scratch runs of `signoff sim signoff/myschop.toml offset --samples 3` and the same decks edited to reltol = 1e-4, trtol = 7 and 100 ns steps.
+
 **Output common mode at the edge of the start-up band.** The start-up bench now ramps the supply, references and bias from every node at 0 V, and repeats the ramp with each OTA's common-mode node held at either rail through the ramp. At ss, 1.62 V and -40 C the switched-capacitor CMFB of ota1 needed its control node 47 mV above NBIAS, so x1's common mode sat 46 to 48 mV from VCMO and its ripple crossed the 50 mV band up to 105 us after the ramp, missing the 100 us row. Resizing the steering device MNC only moved the error about: at 2/2 um the first CI run on the extracted layout found no settling at tt and at ff_hot, 105 C, and the crossing at ff, 1.62 V, 105 C left x1's common mode 54 mV low; at 1.75/2 um it settled 56 mV low at ff_hot, 105 C. The cause is in the CMFB's structure. The switched-capacitor network holds CMFB - NBIAS at the output's common-mode error, so that error is the gate drive that MNC needs beyond NBIAS to carry the steered current, which is the loads' current less the fixed tail. The loads (14.5/16 um) carry 2.6 to 3.4 uA at NBIAS over the corners and temperatures, while the fixed tail and MNC were copies of the 2/2 unit at 2 uA, and the difference moved with temperature by more than the band. In the ota1 bench's operating point CMFB - NBIAS ran from -16 mV (ff_hot, 105 C) to +31 mV (ss_cold, -40 C), and in the transient the switches' charge on the 60 fF CMFB node added about -40 mV at ff_hot, 105 C. MNB, which sets the fixed tail through the pfet diode, is now a copy of a load (two 7.25/16 um fingers) and MNC one such finger, so the loads and both parts of the tail are copies of one device: CMFB - NBIAS is -3 to +10 mV in the operating point at every corner and both temperature ends, and the settled error in the start-up bench is under 10 mV (schematic runs at ss_cold and ff_hot, both ends). The output stage, 3.5 load currents a side, takes ota1 from 23 to 25 uA to 27 to 35 uA, and the 1 pF of MNC's gate on CMFB, which also damps the switches' charge there, lowers the common-mode crossover from 1.0 to 2.1 MHz to 0.32 to 0.68 MHz at 83 to 85 degrees of margin. On the extracted layout the settling bench at ss_cold, -40 C went from 0.81 to 1.33 us (the row allows 1.8 us), while the other corners and temperatures settled up to 0.16 us faster than before; the slower common-mode loop is the likely cause, which has not been traced in the waveforms. A narrower output stage (2.5 load currents) was tried on the schematic and gave the same start-up times with 6 degrees less differential margin, so it was not taken. The 2/2-unit MNC had also cost sampling linearity at ss_cold (0.0050 to 0.0094 % FS on the schematic); with the copies it reads 0.003 % FS there on the schematic.
 
 **Packet bench start.** With the slower common-mode loop the packet bench read 0.29 % FS at ss_cold on the extracted layout. Its operating point leaves the switched-capacitor CMFB open, the outputs started at 1.3 V, stayed near 1.45 V for a cycle and a half and undershot to 0.62 V at the first packet, so the packets were taken with the common mode 60 to 280 mV off. The CMFB's stored level closes about a third of its error a cycle (Cr against Cf), so the bench now gives it 12 idle cycles. The packets also depended on where x1 started, so each fitted packet now starts from x1 near 0 and the next brings it back; the part that follows x1 is printed on its own as packet_state_ppm (18 to 56 ppm of x1 a cycle on the extracted layout).
@@ -125,6 +127,10 @@ Wrong decisions beyond 2 mV, peak x1 and peak x2 at the decisions (V), on the ex
 | 178 mV sine about 0 | 1.75/2 | tight | 0; 0.47; 0.16 | 0; 0.47; 0.17 | 0; 0.47; 0.16 |
 
 
+**Latches flipped at the hot fast crossings.** The recorded crossing runs at the bench's settings made decisions against the comparator's input at ff, 1.62 V, 105 C (two: against 49.9 mV and against 2.23 mV) and at ff, 1.98 V, 105 C with high passives (one, against 12.8 mV), while the three corners of CI gave none. A rerun of the first with the comparator's nodes saved shows the 49.9 mV case: the StrongARM decided correctly within 4 ns, the lock closed at 6.5 ns, and then a single 2.9 ns time step, from 31.5 to 34.4 ns after PH1 fell, just before the summer's plates opened, carried the regenerated StrongARM latch and the locked NAND latch into their other states together, with the clock still high and the lock still set. No path in the circuit moves a locked, regenerated latch, so this is the simulator landing in the other solution over a long step, as in the first cut, here with device bypass at reltol 5e-4. The 2.23 mV case is an ordinary decision 0.23 mV beyond the stated resolution, with the input moving by about 1 mV of kickback while the comparator decided. The same crossing run again without device bypass (reltol 5e-4, 26 minutes beside the CI run) made no late move of D, and its only wrong decision was against 2.03 mV, at the edge of the resolution like the 2.23 mV one. Device bypass, which reuses a device's last linearisation while its terminals move little, is the likely cause: it can let Newton converge to the other state of a latch that sits quiet for tens of nanoseconds. The bench's settings are therefore not proven at these crossings, and the item is listed in signoff/pending.
+
+**Two builds, two loops.** The CI run of one commit gave 0 wrong decisions at ff_hot, and the next CI run, whose modulator bench and cells were the same, gave one against 2.02 mV (ones fraction 0.6667 against 0.6615). Magic lists the extracted capacitors in a different order on each build, so the two runs solved the same circuit with a different matrix order; the loop is chaotic, so the difference grows until a decision taken within a few tenths of a millivolt of the 2 mV resolution goes the other way. The loop_decisions row is listed in signoff/pending until the comparator's resolution at ff and 105 C is settled. Sorting the extracted netlist would make the builds repeatable, but it would not make such a decision right.
+
 **Gear and the logic's cosimulation.** Runs with gear integration, or at chgtol = 1e-17, ended with "time reversal in Icarus Shim VPI": ngspice backed up about 1 ns after the logic had advanced at a PH1 edge, and the Icarus shim tolerates only one tick of the 1 ns time unit. Such a run is void. The chosen settings have not met it in the runs recorded here.
 
 ## Noise estimate
@@ -140,7 +146,7 @@ The first integrator's in-band input-referred noise was estimated at both temper
 | ff_hot | -40 C | 4.22 | 0.40 | 1.94 | 1.37 | 2.17 | 5.32 |
 | ff_hot | 105 C | 5.50 | 0.35 | 2.47 | 1.75 | 2.17 | 6.65 |
 
-The worst sum, 6.7 uVrms at ff_hot and 105 C, is under the 7 uVrms at which ota1 would have been resized, under the plan's 6.8 uVrms and the specification's 8 uVrms. It leaves out integrator2, the summer and the comparator, whose noise the loop shapes, and it is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient. The PH2 figure integrates the full bandwidth of the switch and OTA noise, where a real switch turning off over a nanosecond filters the highest frequencies, so it reads somewhat high.
+These runs were made before ota1's load-copy CMFB; that change moved only common-mode and second-stage devices, and the estimate was not rerun. The worst sum, 6.7 uVrms at ff_hot and 105 C, is under the 7 uVrms at which ota1 would have been resized, under the plan's 6.8 uVrms and the specification's 8 uVrms. It leaves out integrator2, the summer and the comparator, whose noise the loop shapes, and it is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient. The PH2 figure integrates the full bandwidth of the switch and OTA noise, where a real switch turning off over a nanosecond filters the highest frequencies, so it reads somewhat high.
 
 ## Layout and extraction
 
