@@ -24,6 +24,8 @@ Myschop modulator and demodulator at a DC input
 * simulator settings, chosen against a tight run on the loop's decisions
 * chgtol stays at its default: at 1e-13 the truncation-error test cannot see a latch node
 * of a few fF, and a latch could land in its other state within one long step.
+* Device bypass is still on: at the hot, fast crossings one long step with bypassed devices
+* flipped the locked latches; the CI corners have not shown it (open in signoff/pending).
 .param sim_reltol=5e-4 sim_chgtol=1e-14 sim_bypass=1 sim_step=250n
 
 * supplies and bench references

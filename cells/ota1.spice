@@ -16,13 +16,16 @@ XMT1 tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=1.16 pd=16.58 ps
 * Common-mode part, one load current at nominal, steered by the CMFB through MNC
 * and MPC (1:2).
 XMTC tail pc VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=2.61 pd=12.58 ps=18.87
+* diode of the steering mirror: half of XMTC's width, for the 1:2 ratio
 XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=0.87 pd=12.58 ps=6.29
 * The switched-capacitor CMFB holds CMFB - NBIAS at the output's common-mode error, so
 * that error is the gate drive MNC needs beyond NBIAS. MNC is one load finger (7.25/16),
 * half a load at NBIAS, so the tail's two parts and the loads are all copies of the same
 * device and the error stays within about 10 mV at every corner. A 2/2-unit MNC had to
 * cover the loads' drift against the unit and left +30 to -56 mV. Its 1 pF of gate on
-* CMFB also damps the switches' charge on that node.
+* CMFB damps the switches' charge on that node, but it also slows the common-mode loop
+* (crossover 0.32 to 0.68 MHz, from 1.0 to 2.1 MHz), which the settling, packet and
+* offset benches feel.
 XMNC pc CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=7.25 l=16 ad=2.1025 as=2.1025 pd=15.08 ps=15.08
 
 * input chopper

@@ -36,7 +36,7 @@ Every figure below is from `.ci/run` (which calls `make test`) on a clean clone 
 | SNDR at -1 dBFS, noise, model agreement | 82 dB, 8 uVrms, 1 % FS | not built | signoff/pending | model |
 | Setup and hold slack, routing of the logic | 0 ns, 0 ns, 0 | not built | signoff/pending | flow |
 
-At the typical corner the modulator draws 45.2 uA: ota1 about 32 uA, ota2 about 12.5 uA, the comparator and summer well under 1 uA. In the 100 mV runs x1 peaked at 0.407 to 0.410 V and x2 at 0.128 to 0.130 V at the comparator's decisions. `signoff run signoff/ota1.toml` and `signoff run signoff/integrator1.toml` pass Magic and KLayout DRC, netgen LVS and their own rows on the extracted layout (ota1's DC gain 96.1 dB; integrator1's settling 1.33 us), and the planted layout fault (one Cint1 unit wired to the Cs net) is caught by LVS.
+At the typical corner the modulator draws 45.2 uA: ota1 about 32 uA, ota2 about 12.5 uA, the comparator and summer well under 1 uA. In the 100 mV runs x1 peaked at 0.405 to 0.410 V and x2 at 0.121 to 0.127 V at the comparator's decisions. `signoff run signoff/ota1.toml` and `signoff run signoff/integrator1.toml` pass Magic and KLayout DRC, netgen LVS and their own rows on the extracted layout (ota1's DC gain 96.1 dB; integrator1's settling 1.33 us), and the planted layout fault (one Cint1 unit wired to the Cs net) is caught by LVS.
 
 Runs outside CI: doc/crossings.md holds each block's shortest bench at the four crossings of the specification's ranges (`make crossings`), and doc/modulator_runs.md the whole modulator at ±190 mV, through a 1.25 FS overload, at 0.3 and 1.5 V input common mode and from a 10 kOhm source (`make modulator-runs`). Runs that did not finish within the bench's time limit are listed there as failed and in signoff/pending; the crossings show decisions against the comparator's input at the two hot, fast crossings (signoff/pending, design notes). doc/design_notes.md records the comparison that chose the modulator bench's simulator settings.
 

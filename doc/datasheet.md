@@ -25,7 +25,7 @@ Conditions: VDD 1.62 to 1.98 V, -40 to 105 C, tt, ss and ff corners as in the sp
 | SNDR at -1 dBFS, 600 Hz | at least 82 dB | not yet characterised | | model |
 | Input-referred noise in band, 105 C | at most 8 uVrms | not yet characterised | | model |
 
-The ideal loop model (`make swings`) keeps x1 within 0.54 V and x2 within 0.35 V differential at -1 dBFS and over DC inputs to full scale. On transistors at 100 mV, read as the comparator decides, x1 reached 0.407 to 0.410 V and x2 0.128 to 0.130 V over the corners (CI run), and a -0.9 dBFS sine reached 0.44 to 0.47 V and 0.13 to 0.18 V (design notes, settings comparison). The runs at ±190 mV, through an overload and at the input common-mode ends are in doc/modulator_runs.md.
+The ideal loop model (`make swings`) keeps x1 within 0.54 V and x2 within 0.35 V differential at -1 dBFS and over DC inputs to full scale. On transistors at 100 mV, read as the comparator decides, x1 reached 0.405 to 0.410 V and x2 0.121 to 0.127 V over the corners (CI run of e812067), and a -0.9 dBFS sine reached 0.44 to 0.47 V and 0.13 to 0.18 V (design notes, settings comparison). The runs at ±190 mV, through an overload and at the input common-mode ends are in doc/modulator_runs.md.
 
 ## Ports
 
