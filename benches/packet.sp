@@ -27,17 +27,26 @@ XBIAS nbias 0 bias
 * and 0 mV) each start from x1 near 0 and make the fit; the even ones bring x1
 * back. Any part of a packet that follows x1 (coupling from the outputs onto Cs,
 * finite gain) then stays out of the fit and is printed on its own.
+* Eight more packets of +-200 mV then take x1 out to +-0.4 V and back, so that the
+* model can tell a packet's dependence on u from its dependence on x1: +200, +200,
+* -200, -200, -200, -200, +200, +200 mV, then 0.
+* The input steps 70 ns into the gap before PH1, after x1 has been read at 50 ns:
+* an input step couples into x1 for some tens of ns, and a reading inside that
+* kick put up to 50 uV of the next step into each packet.
 * The operating point leaves the switched-capacitor CMFB open, so the outputs
 * start off VCMO, and the CMFB's stored level then closes about a third of the
 * remaining error a cycle (Cr against Cf); the idle cycles let it settle.
 .param idle=12
 .csparam idle={idle}
-.param t1={idle*tclk+30n} t2={t1+tclk} t3={t2+tclk} t4={t3+tclk} t5={t4+tclk}
+.param t1={idle*tclk+70n} t2={t1+tclk} t3={t2+tclk} t4={t3+tclk} t5={t4+tclk}
 .param t6={t5+tclk} t7={t6+tclk} t8={t7+tclk} t9={t8+tclk}
+.param t10={t9+tclk} t12={t10+2*tclk} t16={t12+4*tclk} t18={t16+2*tclk}
 VINP inp_source 0 PWL(0 0.9 {t1} 0.9 {t1+10n} 1.0 {t2} 1.0 {t2+10n} 0.8 {t4} 0.8 {t4+10n} 1.0
-+ {t5} 1.0 {t5+10n} 0.95 {t6} 0.95 {t6+10n} 0.85 {t8} 0.85 {t8+10n} 0.95 {t9} 0.95 {t9+10n} 0.9)
++ {t5} 1.0 {t5+10n} 0.95 {t6} 0.95 {t6+10n} 0.85 {t8} 0.85 {t8+10n} 0.95 {t9} 0.95 {t9+10n} 0.9
++ {t10} 0.9 {t10+10n} 1.0 {t12} 1.0 {t12+10n} 0.8 {t16} 0.8 {t16+10n} 1.0 {t18} 1.0 {t18+10n} 0.9)
 VINN inn_source 0 PWL(0 0.9 {t1} 0.9 {t1+10n} 0.8 {t2} 0.8 {t2+10n} 1.0 {t4} 1.0 {t4+10n} 0.8
-+ {t5} 0.8 {t5+10n} 0.85 {t6} 0.85 {t6+10n} 0.95 {t8} 0.95 {t8+10n} 0.85 {t9} 0.85 {t9+10n} 0.9)
++ {t5} 0.8 {t5+10n} 0.85 {t6} 0.85 {t6+10n} 0.95 {t8} 0.95 {t8+10n} 0.85 {t9} 0.85 {t9+10n} 0.9
++ {t10} 0.9 {t10+10n} 0.8 {t12} 0.8 {t12+10n} 1.0 {t16} 1.0 {t16+10n} 0.8 {t18} 0.8 {t18+10n} 0.9)
 RINP inp_source inp 1k
 RINN inn_source inn 1k
 
@@ -104,7 +113,7 @@ option reltol=1e-4
 
 save v(outp) v(outn)
 let tclk = 3.906u
-let t_stop = (idle + 9)*tclk + 200n
+let t_stop = (idle + 17)*tclk + 200n
 tran 50n $&t_stop 0 200n
 let x1 = v(outp) - v(outn)
 
@@ -112,9 +121,9 @@ let x1 = v(outp) - v(outn)
 let t_0 = idle*tclk + 50n
 meas tran x1_0 find x1 at=t_0
 let x1_last = x1_0
-let packets = vector(9)
+let packets = vector(17)
 let k = 1
-while k le 9
+while k le 17
   let t_k = t_0 + k*tclk
   meas tran x1_k find x1 at=t_k
   let packets[k - 1] = x1_k - x1_last
@@ -148,6 +157,27 @@ let gain_error = (slope - 1)*100
 let state_ppm = ((r1 - f2) - (r2 - f1))/0.4*1e6
 echo "note: fitted packets $&f1 $&f2 $&f3 $&f4 $&f5 V for u = 0.2 -0.2 0.1 -0.1 0 V"
 echo "note: returning packets $&r1 $&r2 $&r3 $&r4 V"
+
+* every packet's error against its input, in uV, for the model
+let u_steps = packets*0
+let u_steps[0] = 0.2
+let u_steps[1] = -0.2
+let u_steps[2] = -0.2
+let u_steps[3] = 0.2
+let u_steps[4] = 0.1
+let u_steps[5] = -0.1
+let u_steps[6] = -0.1
+let u_steps[7] = 0.1
+let u_steps[9] = 0.2
+let u_steps[10] = 0.2
+let u_steps[11] = -0.2
+let u_steps[12] = -0.2
+let u_steps[13] = -0.2
+let u_steps[14] = -0.2
+let u_steps[15] = 0.2
+let u_steps[16] = 0.2
+let errors_uv = (packets - u_steps)*1e6
+echo "note: packet errors $&errors_uv uV"
 echo "packet_inl_pct_fs = $&inl"
 echo "packet_gain_err_pct = $&gain_error"
 echo "packet_state_ppm = $&state_ppm"

@@ -118,6 +118,15 @@ let x1_error = abs(x1 - x1_final)
 meas tran t_settled when x1_error=0.5m fall=last from=t_ph2_rise to=t_end
 let settle = (t_settled - t_ph2_rise)*1e6
 
+* slope half-way through the step, which the model takes as the slew rate
+* The peak slope is the switches' charge kick at the phase edge, not the OTA.
+meas tran x1_begin find x1 at=t_ph2_rise
+let x1_half = 0.5*(x1_begin + x1_final)
+meas tran t_half when x1=$&x1_half cross=1 from=t_ph2_rise to=t_end
+let x1_slope = abs(deriv(x1))
+meas tran slope_half find x1_slope at=t_half
+let slew = slope_half*1e-6
+
 * inversion in the third PH1
 meas tran t_ph1_rise when v(ph1)=0.9 rise=3
 let t_before = t_ph1_rise - 30n
@@ -141,5 +150,6 @@ echo "note: x1 after the step $&x1_final V, before inversion $&x1_before V, afte
 echo "settle_us = $&settle"
 echo "inversion_error_pct = $&inversion_error"
 echo "ron_kohm = $&ron_max"
+echo "slew_v_per_us = $&slew"
 .endc
 .end

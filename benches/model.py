@@ -1,0 +1,338 @@
+#!/usr/bin/env python3
+"""Model benches: the block decks at this corner, then the loop model in Icarus.
+
+    python3 benches/model.py sndr|noise|agreement
+
+Run by signoff as a command bench. The block decks are this project's own
+benches, simulated here on signoff's header and netlist at the bench's corner
+and temperature; their figures set the model's parameters, and nothing is read
+from another bench's run.
+"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import sinc2, spectrum  # noqa: E402
+from measure.waveform import MeasureError, read_wrdata  # noqa: E402
+
+# design values
+FS_HZ = 256e3
+BAND_HZ = 600.0
+OSR = FS_HZ / (2 * BAND_HZ)
+CS, CREF, CINT1 = 2e-12, 1e-12, 4e-12
+CS2, CINT2 = 0.25e-12, 1e-12
+FULL_SCALE_MV = 200.0
+SINE_DBFS = -1.0
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def subckt_names(path):
+    names = set()
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            names.add(match.group(1).lower())
+    return names
+
+
+def prepare_deck(name, rundir, header, netlist, overrides=None):
+    """The block deck on signoff's header and netlist, with its own copies of those cells dropped."""
+    deck = ROOT / "benches" / f"{name}.sp"
+    lines = deck.read_text().splitlines()
+    given = subckt_names(netlist)
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        include = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if include:
+            path = Path(os.path.expandvars(include.group(1)))
+            if not path.is_absolute():
+                path = ROOT / path
+            if not path.exists():
+                raise BenchError(f"{name}: {path} is missing")
+            names = subckt_names(path)
+            if names and names <= given:
+                continue
+            if names & given:
+                raise BenchError(f"{name}: {path} holds cells that the netlist also holds")
+            out.append(f".include {path}")
+            continue
+        for key, value in (overrides or {}).items():
+            if re.match(r"\s*\.param\b", line, re.IGNORECASE):
+                line = re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
+        out.append(line.replace("$ROOT", str(ROOT)))
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / ".spiceinit").write_text(SPICEINIT)
+    path = rundir / f"{name}.sp"
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+def run_deck(name, rundir, header, netlist, wanted, overrides=None):
+    """Simulate one block deck and return its figures and note lines."""
+    path = prepare_deck(name, rundir, header, netlist, overrides)
+    log = rundir / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=rundir, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    figures = {}
+    notes = []
+    for line in text.splitlines():
+        # ngspice quotes an echo that expands a vector
+        line = line.strip().strip('"')
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+        elif line.startswith("note:"):
+            notes.append(line)
+    missing = [key for key in wanted if key not in figures or not math.isfinite(figures[key])]
+    if missing:
+        raise BenchError(f"{name}: no figure {', '.join(missing)} in {log}")
+    return figures, notes
+
+
+def numbers_after(notes, prefix, count):
+    for note in notes:
+        if note.startswith(prefix):
+            values = re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", note[len(prefix):])
+            if len(values) >= count:
+                return [float(value) for value in values[:count]]
+    raise BenchError(f"no note line '{prefix}' with {count} numbers")
+
+
+# the packet bench's inputs, in order
+PACKET_INPUTS = [0.2, -0.2, -0.2, 0.2, 0.1, -0.1, -0.1, 0.1, 0.0,
+                 0.2, 0.2, -0.2, -0.2, -0.2, -0.2, 0.2, 0.2]
+
+
+def packet_fit(inputs, errors):
+    """Packet error as a quartic in u plus terms in x1 at the packet's start and end.
+
+    x1 starts each packet where the previous ones left it. The linear term in x1
+    at the end is u plus the one at the start, so only the start's is fitted.
+    """
+    packets = inputs + errors
+    start = np.concatenate(([0.0], np.cumsum(packets)[:-1]))
+    end = start + packets
+    basis = np.column_stack([np.ones_like(inputs), inputs, inputs ** 2, inputs ** 3, inputs ** 4,
+                             start, start ** 2, start ** 3, end ** 2, end ** 3])
+    solution, _, rank, _ = np.linalg.lstsq(basis, errors, rcond=None)
+    if rank < basis.shape[1]:
+        raise BenchError("the packet bench's inputs do not separate u from x1")
+    names = ["P0", "P1", "P2", "P3", "P4", "S1", "S2_START", "S3_START", "S2_END", "S3_END"]
+    fit = dict(zip(names, (float(value) for value in solution)))
+    fit["P1"] += 1.0
+    return fit
+
+
+def settling_tau_ns(settle_us, slew_v_per_us, step_v):
+    """Time constant that, after slewing at the measured rate, meets the bench's 0.1 % time."""
+    def settle_time(tau_us):
+        linear = slew_v_per_us * tau_us
+        if step_v <= linear:
+            return tau_us * math.log(1000)
+        return (step_v - linear) / slew_v_per_us + tau_us * math.log(linear / (1e-3 * step_v))
+
+    low, high = 1e-6, settle_us / math.log(1000)
+    if settle_time(high) < settle_us:
+        return high * 1e3
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if settle_time(middle) < settle_us:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high) * 1e3
+
+
+def block_parameters(workdir, header, netlist):
+    """Model parameters from the block benches of this corner."""
+    def deck(name, wanted):
+        return run_deck(name, workdir / name, header, netlist, wanted)
+
+    params = {}
+    notes = []
+
+    # integrator leakage from the OTAs' DC gain: the charge that Cs and Cref
+    # leave behind on the virtual ground each cycle
+    ota1, _ = deck("ota1", ["gain_db"])
+    ota2, _ = deck("ota2", ["gain_db"])
+    gain1 = 10 ** (ota1["gain_db"] / 20)
+    gain2 = 10 ** (ota2["gain_db"] / 20)
+    params["LEAK1"] = (CS + CREF) / (gain1 * CINT1)
+    params["LEAK2"] = CS2 / (gain2 * CINT2)
+    notes.append(f"ota1 {ota1['gain_db']:.2f} dB, ota2 {ota2['gain_db']:.2f} dB")
+
+    # first integrator: slewing, settling and state inversion
+    settling, settling_notes = deck("settling", ["settle_us", "inversion_error_pct", "slew_v_per_us",
+                                                 "x1_final"])
+    step = abs(settling["x1_final"])
+    params["SLEW1"] = settling["slew_v_per_us"]
+    params["TAU1_NS"] = settling_tau_ns(settling["settle_us"], settling["slew_v_per_us"], step)
+    params["EPS1"] = settling["inversion_error_pct"] / 100
+    notes.append(f"settling {settling['settle_us']:.3f} us for {step:.3f} V, slew "
+                 f"{settling['slew_v_per_us']:.2f} V/us")
+
+    # second integrator: coefficient, swing, inversion and settling
+    integrator2, _ = deck("integrator2", ["a2", "x2_swing_v", "x2_inversion_error_pct",
+                                          "x2_settle_us"])
+    params["A2"] = integrator2["a2"]
+    params["X2_CLIP"] = integrator2["x2_swing_v"]
+
+    # linear swing of the first integrator
+    swing1, _ = deck("swing1", ["x1_swing_v"])
+    params["X1_CLIP"] = swing1["x1_swing_v"]
+    params["EPS2"] = integrator2["x2_inversion_error_pct"] / 100
+    params["TAU2_NS"] = integrator2["x2_settle_us"] * 1e3 / math.log(1000)
+
+    # charge packet of the first integrator against u and against x1 at the start
+    # and end of the packet, least squares over the bench's seventeen packets
+    _, packet_notes = deck("packet", ["packet_gain_err_pct"])
+    errors = np.array(numbers_after(packet_notes, "note: packet errors", len(PACKET_INPUTS))) * 1e-6
+    fit = packet_fit(np.array(PACKET_INPUTS), errors)
+    params.update(fit)
+    params["S1"] += params["LEAK1"]
+    notes.append("packet fit " + " ".join(f"{key}={value:.4g}" for key, value in fit.items()))
+
+    # summer weights, and its gain from u to the comparator
+    summer, _ = deck("summer", ["weight_u", "weight_x1", "weight_x2", "sum_gain"])
+    params["C1"] = summer["weight_x1"] / summer["weight_u"]
+    params["C2"] = summer["weight_x2"] / summer["weight_u"]
+    sum_gain = summer["sum_gain"]
+
+    # comparator, referred to u through the summer. The bench decides +-1 mV steps
+    # in alternation, so offset and hysteresis together stay inside that step where
+    # it makes no sign error; the model decides at random inside the band.
+    comparator, _ = deck("comparator", ["offset_mv", "sign_errors"])
+    band_mv = 1.0 if comparator["sign_errors"] == 0 else 2.0
+    params["CMP_OFFSET"] = -comparator["offset_mv"] * 1e-3 / sum_gain
+    params["CMP_HYST"] = 0.0
+    params["CMP_BAND"] = band_mv * 1e-3 / sum_gain
+    notes.append(f"comparator offset {comparator['offset_mv']:.2f} mV, "
+                 f"{comparator['sign_errors']:.0f} sign errors at 1 mV, summer gain {sum_gain:.4f}")
+
+    # noise in band, as white draws per sample: sigma = in-band rms * sqrt(OSR)
+    noise, _ = deck("noise", ["ph2_inband_uv", "flicker_inband_uv", "cs_ph1_inband_uv",
+                              "cref_ph1_inband_uv"])
+    params["SIGMA_CS"] = noise["cs_ph1_inband_uv"] * 1e-6 * math.sqrt(OSR)
+    params["SIGMA_CREF"] = noise["cref_ph1_inband_uv"] * 1e-6 * math.sqrt(OSR)
+    params["SIGMA_OTA"] = noise["ph2_inband_uv"] * 1e-6 * math.sqrt(OSR)
+    params["SIGMA_FLICKER"] = noise["flicker_inband_uv"] * 1e-6 * math.sqrt(OSR)
+
+    # The residual offset after both choppers comes from mismatch. These benches
+    # run without mismatch, where it is zero by symmetry and the offset deck reads
+    # only its numerical floor, so VOS_RESIDUAL keeps its default of 0 here.
+    return params, notes
+
+
+def run_model(workdir, params, dc_mv, amplitude_mv, record, first_edge, seed):
+    build = workdir / "model"
+    build.mkdir(parents=True, exist_ok=True)
+    binary = build / "model.vvp"
+    options = [f"-Pmodel_tb.{key}={value!r}" for key, value in params.items()]
+    options += [f"-Pmodel_tb.DC_MV={dc_mv!r}", f"-Pmodel_tb.AMPLITUDE_MV={amplitude_mv!r}",
+                f"-Pmodel_tb.RECORD={record}", f"-Pmodel_tb.FIRST_EDGE={first_edge}",
+                f"-Pmodel_tb.SEED={seed}"]
+    sources = [ROOT / "tb/model_tb.sv", ROOT / "rtl/myschop_model.sv", ROOT / "rtl/chop_timing.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + options + [str(s) for s in sources],
+                   check=True)
+    dout = build / "dout.txt"
+    result = subprocess.run(["vvp", "-n", str(binary), f"+out={dout}"], capture_output=True,
+                            text=True, check=True)
+    peaks = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            peaks[match.group(1)] = float(match.group(2))
+    if set(peaks) != {"x1_peak_v", "x2_peak_v"}:
+        raise BenchError(f"model run printed no peak states:\n{result.stdout}")
+    bits = spectrum.read_record(dout)
+    if len(bits) != record:
+        raise BenchError(f"model wrote {len(bits)} bits, not {record}")
+    return bits, peaks
+
+
+def transistor_decoded_mv(workdir, header, netlist, vin_mv, vdd):
+    rundir = workdir / "modulator"
+    figures, _ = run_deck("modulator", rundir, header, netlist, ["supply_ua"],
+                          overrides={"vin_mv": f"{vin_mv:g}"})
+    table = read_wrdata(rundir / "modulator_dout.txt")
+    bits = sinc2.bits_from_waveform(table, vdd, first_edge=33)
+    return sinc2.decode(bits) * 1e3
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("kind", choices=["sndr", "noise", "agreement"])
+    args = parser.parse_args(argv)
+
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model bench: signoff's environment is incomplete ({error})", file=sys.stderr)
+        return 2
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    try:
+        params, notes = block_parameters(workdir / "blocks", header, netlist)
+        for note in notes:
+            print(f"note: {note}")
+        print("note: model parameters " + " ".join(f"{key}={value:.6g}"
+                                                   for key, value in sorted(params.items())))
+
+        if args.kind == "sndr":
+            amplitude = FULL_SCALE_MV * 10 ** (SINE_DBFS / 20)
+            bits, peaks = run_model(workdir, params, 0.0, amplitude, spectrum.POINTS, 513, seed)
+            sndr, signal_dbfs = spectrum.sndr_db(bits)
+            print(f"signal_dbfs = {signal_dbfs:.2f}")
+            print(f"sndr_db = {sndr:.2f}")
+        elif args.kind == "noise":
+            bits, peaks = run_model(workdir, params, 0.0, 0.0, spectrum.POINTS, 513, seed)
+            print(f"noise_uvrms = {spectrum.noise_uvrms(bits):.3f}")
+        else:
+            vin_mv = float(os.environ["SIGNOFF_VIN_MV"])
+            bits, peaks = run_model(workdir, params, vin_mv, 0.0, sinc2.WINDOW, 33, seed)
+            model_mv = sinc2.decode(((np.asarray(bits) + 1) // 2).astype(int)) * 1e3
+            transistor_mv = transistor_decoded_mv(workdir, header, netlist, vin_mv, vdd)
+            print(f"model_decoded_mv = {model_mv:.4f}")
+            print(f"transistor_decoded_mv = {transistor_mv:.4f}")
+            print(f"error_pct_fs = {abs(model_mv - transistor_mv) / FULL_SCALE_MV * 100:.4f}")
+        for key, value in peaks.items():
+            print(f"{key} = {value}")
+    except (BenchError, MeasureError, subprocess.CalledProcessError, KeyError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
