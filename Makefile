@@ -16,11 +16,17 @@ kit:
 	@if [ ! -d "$(PDK_ROOT)/sky130A/libs.tech/combined" ]; then \
 	  echo "error: sky130A not found under PDK_ROOT=$(PDK_ROOT)" >&2; exit 2; fi
 
-rtl: kit build/rtl/chop_timing.vvp
+LOGIC_RTL := rtl/myschop_logic.sv rtl/chop_timing.sv rtl/sinc3.sv rtl/mux_select.sv
+
+rtl: kit build/rtl/chop_timing.vvp build/rtl/myschop_logic.vvp
 
 build/rtl/chop_timing.vvp: rtl/chop_timing_cosim.sv rtl/chop_timing.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+build/rtl/myschop_logic.vvp: $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s myschop_logic -o $@ $^
 
 # ota1 and integrator1, device cells from Magic's generators
 layout: kit build/layout/integrator1.gds
@@ -73,15 +79,23 @@ swings: kit
 clean:
 	rm -rf build
 
-# logic benches in Icarus
+# logic benches in Icarus; logic-bench prints one failures figure for its three benches
+LOGIC_BENCHES := logic_tb sinc3_tb mux_select_tb
+
 logic-bench: kit
 	@mkdir -p build/rtl
 	@iverilog -g2012 -o build/rtl/logic_tb.vvp tb/logic_tb.sv rtl/myschop_model.sv rtl/chop_timing.sv
-	@vvp -n build/rtl/logic_tb.vvp | grep -v '\$$finish'
+	@iverilog -g2012 -o build/rtl/sinc3_tb.vvp tb/sinc3_tb.sv rtl/myschop_model.sv $(LOGIC_RTL)
+	@iverilog -g2012 -o build/rtl/mux_select_tb.vvp tb/mux_select_tb.sv $(LOGIC_RTL)
+	@for bench in $(LOGIC_BENCHES); do vvp -n build/rtl/$$bench.vvp; done | grep -v '\$$finish' | \
+	  awk -v benches=$(words $(LOGIC_BENCHES)) \
+	    '/^failures = [0-9]+$$/ { total += $$3; seen++; next } { print } \
+	     END { if (seen != benches) { print "error: " seen " of " benches " benches finished" > "/dev/stderr"; exit 1 } \
+	           print "failures = " total }'
 
 logic-reset: kit
 	@mkdir -p build/rtl
-	@iverilog -g2012 -o build/rtl/logic_reset.vvp tb/logic_reset_tb.sv rtl/chop_timing.sv
+	@iverilog -g2012 -o build/rtl/logic_reset.vvp tb/logic_reset_tb.sv $(LOGIC_RTL)
 	@vvp -n build/rtl/logic_reset.vvp | grep -v '\$$finish'
 
 # datasheet plot from the typical modulator run of the last signoff run (needs matplotlib)
