@@ -2,11 +2,12 @@
 KIT      ?= sky130
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
+FLOW_HOME ?= /opt/orfs/flow
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-export PDK_ROOT
+export PDK_ROOT FLOW_HOME
 
-.PHONY: all kit rtl layout pex layout-png sim test unit signoff swings logic-bench logic-reset plots clean crossings modulator-runs
+.PHONY: all kit rtl layout pex layout-png sim test unit signoff swings logic-bench logic-reset flow plots clean crossings modulator-runs
 
 all: rtl
 
@@ -97,6 +98,10 @@ logic-reset: kit
 	@mkdir -p build/rtl
 	@iverilog -g2012 -o build/rtl/logic_reset.vvp tb/logic_reset_tb.sv $(LOGIC_RTL)
 	@vvp -n build/rtl/logic_reset.vvp | grep -v '\$$finish'
+
+# logic through the OpenROAD flow into build/flow; signoff runs it as the bench logic_flow
+flow: kit
+	@flow/run.sh
 
 # datasheet plot from the typical modulator run of the last signoff run (needs matplotlib)
 plots:
