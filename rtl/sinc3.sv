@@ -1,9 +1,9 @@
 // Sinc3 decimator of the demodulated bitstream, by 192 on PH1.
-// Three integrators take DOUT as +1 or -1 at every PH1 rise, and every 192nd
-// rise three combs difference the last integrator. The registers wrap around
-// in two's complement, which is harmless because the combs' result always fits.
-// WORD is Vr times 192^3 (+7077888 for DOUT held at 1, -7077888 for DOUT held
-// at 0), and STROBE is high for the one PH1 cycle in which a new WORD appears.
+// Three integrators take DOUT as +1 or -1 at every PH1 rise, and on every
+// 192nd rise three combs difference the last integrator. The registers wrap
+// around in two's complement, which is harmless because the combs' result
+// always fits. Vr is 192^3 = 7077888 LSB of WORD, and STROBE is high for the
+// PH1 cycle in which a new WORD appears.
 module sinc3 #(
     parameter int unsigned RATIO = 192,
     parameter int unsigned WIDTH = 3 * $clog2(RATIO) + 1,
@@ -66,7 +66,7 @@ module sinc3 #(
                 comb1_delay <= integrator3;
                 comb2_delay <= comb1;
                 comb3_delay <= comb2;
-                if (skipped == SKIPPED) begin
+                if (skipped == 2'(SKIPPED)) begin
                     word   <= WORD_WIDTH'(comb3);
                     strobe <= 1'b1;
                 end else begin
