@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all kit rtl layout pex layout-png sim test unit signoff swings logic-bench logic-reset flow plots clean crossings modulator-runs
+.PHONY: all kit rtl layout pex layout-png sim test unit signoff swings logic-bench logic-reset flow plots clean crossings modulator-runs model-plots
 
 all: rtl
 
@@ -116,3 +116,8 @@ crossings: rtl
 modulator-runs: rtl
 	$(PYTHON) benches/recorded.py modulator --jobs $(JOBS) > build/modulator_runs.md; \
 	  status=$$?; cp build/modulator_runs.md doc/modulator_runs.md; exit $$status
+
+# datasheet plots of the model from the last whole signoff run (needs matplotlib)
+PLOT_CORNER ?= ff_hot_temp_105.0
+model-plots:
+	$(PYTHON) doc/plot_model.py build/signoff/myschop $(PLOT_CORNER) doc

@@ -3,6 +3,10 @@
 The subcircuit takes the cell's own name and the schematic's port order. Magic merges
 parallel fingers into one instance with M=N; such an instance also gets mult=N, which
 the kit's models use to scale the mismatch of a device made of N fingers.
+
+Magic lists the same devices and capacitors in a different order on each build,
+and the order changes a simulation's rounding, so the elements are sorted by
+their nodes and values and numbered afresh: one layout gives one netlist.
 """
 import argparse
 import re
@@ -28,8 +32,15 @@ def schematic_ports(path, cell):
     raise SystemExit(f"pex: no .subckt {cell} in {path}")
 
 
+def numbered(elements):
+    """Elements in a fixed order, each named by its kind letter and its place."""
+    keyed = sorted((line.split(None, 1)[0][0].upper(), line.split(None, 1)[1]) for line in elements)
+    return [f"{kind}{index} {rest}" for index, (kind, rest) in enumerate(keyed)]
+
+
 def convert(text, cell, ports):
     out = [f"* {cell}, extracted by Magic (capacitance only), written by layout/pex.py"]
+    elements = []
     found = False
     for line in joined_lines(text):
         words = line.split()
@@ -43,6 +54,7 @@ def convert(text, cell, ports):
                                  f"schematic's {' '.join(ports)}")
             out.append(f".subckt {cell} {' '.join(ports)}")
         elif words[0].lower() == ".ends":
+            out.extend(numbered(elements))
             out.append(f".ends {cell}")
         elif words[0].startswith("*"):
             continue
@@ -50,7 +62,7 @@ def convert(text, cell, ports):
             match = re.search(r"\bM=(\d+)\b", line)
             if words[0][0] in "Xx" and "fet" in line and match:
                 line += f" mult={match.group(1)}"
-            out.append(line)
+            elements.append(line)
     if not found:
         raise SystemExit("pex: the extraction holds no subcircuit")
     return "\n".join(out) + "\n"

@@ -50,7 +50,7 @@ Each note records a failure met while the design was built, with its cause and t
 
 **Packet bench start.** With the slower common-mode loop the packet bench read 0.29 % FS at ss_cold on the extracted layout. Its operating point leaves the switched-capacitor CMFB open, the outputs started at 1.3 V, stayed near 1.45 V for a cycle and a half and undershot to 0.62 V at the first packet, so the packets were taken with the common mode 60 to 280 mV off. The CMFB's stored level closes about a third of its error a cycle (Cr against Cf), so the bench now gives it 12 idle cycles. The packets also depended on where x1 started, so each fitted packet now starts from x1 near 0 and the next brings it back; the part that follows x1 is printed on its own as packet_state_ppm (18 to 56 ppm of x1 a cycle on the extracted layout).
 
-**Even-order term of the drawn input side.** On the extracted layout the packet row reads 0.017 % FS at ff_hot, 0.009 at tt and 0.005 at ss_cold, against 0.001 to 0.003 on the schematic, and misses 0.01 % FS at ff_hot. The deviation is even-order: at ff_hot p(+200 mV) + p(-200 mV) is 76 uV while p(+100 mV) + p(-100 mV) is 0 uV, so it grows with u squared, and only a difference between the drawn P and N sides of the input can give it (a voltage-dependent capacitance on one side is the likely form). The same runs at reltol 1e-5 gave the same figures, so it is not numerical. The system chopper inverts the input every 96 cycles and the demodulator undoes it, which moves an even-order term of the sampling to fs/192, out of the band; the row takes its packets in one chop state and is kept as it is. The previous layout read 0.006 to 0.009 % FS with one idle cycle only because the common-mode transient covered the term, and 0.011 to 0.020 % FS with twelve. The asymmetry has not been found, and the miss is listed in signoff/pending.
+**Packets read inside the next input step.** On the extracted layout the packet row read 0.017 % FS at ff_hot, 0.009 at tt and 0.005 at ss_cold, against 0.001 to 0.003 on the schematic, and missed 0.01 % FS at ff_hot. The deviation looked even-order (p(+200 mV) + p(-200 mV) was 76 uV at ff_hot) and did not move at reltol 1e-5 or 1e-6, so it was taken for a P/N asymmetry of the drawn input side. The model found the cause. With the packet curve fitted from those packets it carried a cubic of 0.008 V^-2, which alone held its SNDR at 83.7 dB, and the packets that return x1 to zero gave a cubic of -0.002 V^-2 for the same inputs. The bench stepped the input 30 ns into the gap before PH1 and read x1 at 50 ns, 20 ns after the step, while the step's coupling onto the outputs was still decaying; the last packet of the sequence, with no step after it, moved by 53 uV when a step was added behind it. Each packet therefore carried about 2.6e-4 of the next step less 2.6e-4 of its own, which is not a function of u. The input now steps at 70 ns, after x1 is read, and the row reads 0.0003 % FS at tt, 0.0053 at ss_cold and 0.0004 at ff_hot (`signoff sim signoff/myschop.toml packet`, extracted integrator1). The cubic fitted to the seventeen packets at ff_hot is now 9e-5 V^-2.
 
 **Tail headroom from node voltages.** Vdsat cannot be read on a layout, so the ota1 bench compares the tail's Vsd with the Vsd at which a replica of the fixed tail loses 1 % of its current. At ss_cold and -40 C that gives 31 mV of margin (172 mV against 140 mV), where Vdsat had suggested 93 mV.
 
