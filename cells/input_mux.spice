@@ -13,7 +13,7 @@ XSI3 SEL3 sel_b3 VDD VSS inverter
 * the SEL lines. Two selects raised together make a latch that keeps one.
 * nfets minimum: they open the channel within a gate delay.
 * pfets 0.42/1 in a stack of four with 55 fF on the output: the slow pull-up
-* holds the closing edge 5 to 30 ns behind the other channels' opening.
+* holds the closing edge 13 to 43 ns behind the other channels' opening.
 XN0S on0 sel_b0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN0A on0 en1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN0B on0 en2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -141,14 +141,14 @@ XEDB3 enx3 end3 VDD VSS inverter
 
 * channel switches, a T on each line with a shunt across the pair
 * lvt, as in the system chopper behind them, because the common mode spans
-* 0.3 to 1.5 V. Two 8/16 gates in series give 3.4 kOhm at worst (0.85 V, ss,
-* 1.62 V, -40 C), inside the 5 kOhm that the input's 40 ns time constant
-* leaves the mux.
+* 0.3 to 1.5 V. Two 8/16 gates in series give 3.1 kOhm at worst (ss, 1.62 V,
+* -40 C), inside the 5 kOhm that the input's 40 ns time constant leaves the
+* mux.
 * An off channel's inner nodes are shorted together, so its P and N inputs
 * leak into one node and the output-side gates of both lines see the same
 * voltage. At 1.62 V a single lvt gate from an input at 1.5 V has its pfet
 * only 0.12 V beyond off, and the off channels' leakage made 52 uV across
-* 10 kOhm at 105 C. Shunt 1/2: it carries only leakage.
+* 10 kOhm at ss and 105 C. Shunt 1/2: it carries only leakage.
 XIP0 INP0 midp0 en0 enb0 VDD VSS tgate_lvt wn=8 wp=16
 XOP0 midp0 INP en0 enb0 VDD VSS tgate_lvt wn=8 wp=16
 XIN0 INN0 midn0 en0 enb0 VDD VSS tgate_lvt wn=8 wp=16
