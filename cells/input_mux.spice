@@ -10,7 +10,7 @@ XSI3 SEL3 sel_b3 VDD VSS inverter
 * interlock
 * A channel may close only once SEL is high and the nfet gates of the three
 * others are low, so two sources are never joined whatever the skew between
-* the SEL lines. Two selects raised together make a latch that keeps one.
+* the SEL lines.
 * nfets minimum: they open the channel within a gate delay.
 * pfets 0.42/1 in a stack of four with 55 fF on the output: the slow pull-up
 * holds the closing edge 13 to 43 ns behind the other channels' opening.
