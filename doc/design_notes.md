@@ -133,6 +133,30 @@ Wrong decisions beyond 2 mV, peak x1 and peak x2 at the decisions (V), on the ex
 
 **Gear and the logic's cosimulation.** Runs with gear integration, or at chgtol = 1e-17, ended with "time reversal in Icarus Shim VPI": ngspice backed up about 1 ns after the logic had advanced at a PH1 edge, and the Icarus shim tolerates only one tick of the 1 ns time unit. Such a run is void. The chosen settings have not met it in the runs recorded here.
 
+## Logic flow
+
+**The flow loses PH1's waveform.** At global routing the stock flow rewrites the clock with its period only, so from then on PH1 is timed at 50 % duty and a delay on Q referred to PH1's falling edge moves by 100 ns. Q's input delay now counts from the rising edge as PH1's high time plus 25 ns, so no check depends on the falling edge.
+
+**The synthesis period comes from a pattern.** The flow reads the clock period for abc from `set clk_period X` or a literal `-period X` in the constraints; a period in a variable of another name would give abc an empty period. flow/constraint.sdc uses `set clk_period 3906.25`.
+
+**The decimator's first sample.** DOUT is 0 in reset, so the decimator's first input after release would have been a false -1. The decimation phase and three held-back words make the first word start at the first decision.
+
+## Input multiplexer
+
+**Off-channel leakage through one gate.** With a single lvt gate a line, the off pfet's gate sits only 0.12 V above a 1.5 V input at 1.62 V, and the three off channels put 52 uV of differential error through 10 kOhm at ss, 105 C (3.97 uV at tt, 0.38 uV at ff). Each line is now a T-switch, two gates in series with the off channel's inner nodes shorted P to N, and the error is at most 1.12 uV.
+
+**Shunt overlapping the series gates.** The first drive logic let the shunt and the series gates conduct together for 0.01 to 0.5 ns, because the slow interlock output reached the NOR and the NAND at different thresholds. Two inverters square it, and a minimum inverter into 0.2 pF in each cross-feedback leaves gaps of 0.9 to 3.0 ns.
+
+**Bench run time and tolerance.** The first deck held seven static copies of the cell through the transient and did not finish a -40 C run in 20 minutes; one static copy driven by `alter` and DC sweeps over three clock cycles takes about 2 minutes. At reltol 1e-3 the shunt gap read -2.7 ns and the break-before-make margin 16.8 ns, against +1.3 and 21.2 ns at 1e-4, so the deck stays at 1e-4.
+
+## Model and its benches
+
+**Slew rate read from the switches' kick.** The settling bench's first slew figure was the peak slope of x1 in the step, 63 V/us at tt, which is the charge kick of the phase edge and not the OTA. With it the model never slewed. The bench now reads the slope half-way through the step (1.5 to 2.0 V/us at tt), and the model solves for the time constant that, after slewing at that rate, meets the bench's 0.1 % time.
+
+**An inversion fault that moved nothing.** The first candidate for the model's circuit fault drove the cross switches of Cint1 from the complement of the straight switches' line, without break-before-make. On the extracted layout at tt it moved the inversion error of x1 from -0.092 % to -0.096 %, far too little to reach a model row: the staggered inversion already lets the output side switch while the summing-side plates float, so an overlap of one inverter delay shares almost no charge. The fault kept is a unit-size slip in Cs2, which the integrator2 bench reads as a2 = 0.497 and which raises the model's noise at ss_cold, 105 C from 6.2 to 19.9 uVrms.
+
+**Model benches and the netlist they are given.** signoff hands a command bench one netlist with the listed cells, each with its subcells, so the shared switch and inverter cells appear several times; ngspice keeps the first copy and warns of the rest. benches/model.py drops a block deck's own include of a cell that the netlist already holds and stops if a file holds only some of its cells.
+
 ## Noise estimate
 
 The first integrator's in-band input-referred noise was estimated at both temperature ends of every corner before it was drawn (worst 6.72 uVrms on the schematic), and again on the extracted ota1 (`signoff sim signoff/myschop.toml noise --corner CORNER --at temp=-40,105`), which gives the table below. benches/noise.sp holds ota1 in the integrating phase with its real switches and capacitors, in both chop states, and takes `.noise` of the voltage across Cs and Cref in x1 terms, (Cs v(Cs) + Cref v(Cref))/Cint1, since that charge is what stays in Cint1 when the bottom plates open. The white part is integrated to 100 GHz and sampled once a cycle, so its in-band share is 1/213 of it. The flicker noise that the inner chopper leaves in band is the sum over odd k of (2/(pi k))^2 times the excess over white at k fs/48. The PH1 sampling of Cs and Cref adds 2kT Cs/Cint1^2 and 2kT Cref/Cint1^2. The bench's source resistors are noiseless, because their noise is the source's. Quantization is the ideal loop's at -1 dBFS with chopping, 2.17 uVrms, from a 2^16-point run of the loop equations with a Hann window; that run was a scratch script, and the project's own spectrum code comes with the model. Both chop states gave the same figures. All figures are uVrms in the 600 Hz band.
