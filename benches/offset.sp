@@ -89,15 +89,17 @@ RCMFB xdut.ota_cmfb nbias 1g
 
 .control
 set num_threads=1
-option klu reltol=3e-4 trtol=20
+option klu method=gear reltol=1e-3 trtol=20 chgtol=1e-13
 
 * The window runs from the gap before PH1 of cycle 4 to the same point 192
-* cycles later. The loose truncation tolerance and steps of up to 1 us between
-* the clock edges keep the run to a few minutes. With the load-copy CMFB of ota1,
-* whose common mode settles more slowly, reltol = 1e-3 read 9.5 uV with no
-* mismatch at tt where a run at reltol = 1e-4 with 100 ns steps reads 1.7 uV;
-* reltol = 3e-4 reads 1.1 uV there and 2.6 uV at ff_hot. Its agreement with the
-* full-accuracy run over three samples at each corner is in the design notes.
+* cycles later. With trapezoidal steps the slower common mode of ota1 held this
+* deck at reltol = 3e-4 (1e-3 read 9.5 uV with no mismatch at tt). Gear's
+* second-order formula at reltol = 1e-3 and chgtol = 1e-13 takes 0.6 times
+* the steps and iterations, and reads 0.8 to 1.9 uV with no mismatch at the
+* three corners. Looser settings read low with no mismatch but missed the
+* full-accuracy run with mismatch at ss_cold (reltol = 2e-3, by up to 8 uV), or
+* missed the floor there (chgtol = 1e-12, 5.5 uV). The agreement over three
+* samples at each corner is in the design notes.
 save v(outp) v(outn)
 tran 50n 765.8u 0 1u
 let x1 = v(outp) - v(outn)
