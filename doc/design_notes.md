@@ -46,6 +46,8 @@ Each note records a failure met while the design was built, with its cause and t
 
 **Offset deck floor with the load-copy CMFB.** On the extracted layout with the load-copy CMFB, the deck at reltol = 1e-3 read 9.5, 1.0 and 6.3 uV with no mismatch at tt, ss_cold and ff_hot, where the same deck at reltol = 1e-4 with 100 ns steps reads 1.7 uV at tt, and over three samples at ff_hot it read 4.8 to 12.4 uV against 2.9 to 3.8 uV. The slower common-mode loop leaves a common-mode tail at each clock edge that the loose steps resolve poorly, and the drawn layout turns part of it into x1. Steps of at most 250 ns did not help (8.8 and 6.3 uV); trtol = 7 did (1.4 and 2.8 uV, at 1.6 times the run time), and reltol = 3e-4 with trtol = 20 did at 1.3 times the run time (1.1, 1.2 and 2.6 uV), so the deck now runs at reltol = 3e-4. Over the three samples at each corner it reads, against the full-accuracy deck: tt 0.79, 1.21, 0.92 uV against 1.41 and 1.61 uV (the third full-accuracy run at tt did not finish in this step); ss_cold 4.12, 1.31, 1.69 uV against 0.94, 0.82, 0.86 uV; ff_hot 1.87, 3.47, 2.78 uV against 2.93, 3.77, 3.10 uV. The worst disagreement is 3.2 uV (ss_cold, sample 1), against a limit of 100 uV and a stretch of 30 uV. These runs are scratch runs of `signoff sim signoff/myschop.toml offset --samples 3` and the same decks edited to reltol = 1e-4, trtol = 7 and 100 ns steps.
 
+**Offset deck run time.** The offset deck now integrates with Gear's second-order formula at reltol = 1e-3, trtol = 20 and chgtol = 1e-13. It takes 0.58 times the steps and 0.59 times the Newton iterations of the trapezoidal deck at reltol = 3e-4, and reads 0.80, 1.08 and 1.95 uV with no mismatch at tt, ss_cold and ff_hot (`signoff sim signoff/myschop.toml offset --samples 0`, extracted layout). Over three samples at each corner it stays within 2.3 uV of the full-accuracy deck (tt 0.16, 1.25, 0.18 against 1.41, 1.61, 1.00 uV; ss_cold 0.79, 0.14, 3.13 against 0.94, 0.82, 0.86; ff_hot 1.01, 1.97, 2.81 against 2.93, 3.77, 3.10). Looser settings read low with no mismatch but missed with mismatch at ss_cold: reltol = 2e-3 by up to 8.1 uV and 1.5e-3 by 6.2 uV, and chgtol = 1e-12 read 5.5 uV with no mismatch there. Device bypass moved the ff_hot floor to 5.2 uV. The step limit, the first step and the solver change nothing, because nearly all steps fall within 70 ns of the four clock edges, where device evaluation takes 71 % of the time. A twofold cut needs fewer edge events a cycle, not looser tolerances.
+
 **Output common mode at the edge of the start-up band.** The start-up bench now ramps the supply, references and bias from every node at 0 V, and repeats the ramp with each OTA's common-mode node held at either rail through the ramp. At ss, 1.62 V and -40 C the switched-capacitor CMFB of ota1 needed its control node 47 mV above NBIAS, so x1's common mode sat 46 to 48 mV from VCMO and its ripple crossed the 50 mV band up to 105 us after the ramp, missing the 100 us row. Resizing the steering device MNC only moved the error about: at 2/2 um the first CI run on the extracted layout found no settling at tt and at ff_hot, 105 C, and the crossing at ff, 1.62 V, 105 C left x1's common mode 54 mV low; at 1.75/2 um it settled 56 mV low at ff_hot, 105 C. The cause is in the CMFB's structure. The switched-capacitor network holds CMFB - NBIAS at the output's common-mode error, so that error is the gate drive that MNC needs beyond NBIAS to carry the steered current, which is the loads' current less the fixed tail. The loads (14.5/16 um) carry 2.6 to 3.4 uA at NBIAS over the corners and temperatures, while the fixed tail and MNC were copies of the 2/2 unit at 2 uA, and the difference moved with temperature by more than the band. In the ota1 bench's operating point CMFB - NBIAS ran from -16 mV (ff_hot, 105 C) to +31 mV (ss_cold, -40 C), and in the transient the switches' charge on the 60 fF CMFB node added about -40 mV at ff_hot, 105 C. MNB, which sets the fixed tail through the pfet diode, is now a copy of a load (two 7.25/16 um fingers) and MNC one such finger, so the loads and both parts of the tail are copies of one device: CMFB - NBIAS is -3 to +10 mV in the operating point at every corner and both temperature ends, and the settled error in the start-up bench is under 10 mV (schematic runs at ss_cold and ff_hot, both ends). The output stage, 3.5 load currents a side, takes ota1 from 23 to 25 uA to 27 to 35 uA, and the 1 pF of MNC's gate on CMFB, which also damps the switches' charge there, lowers the common-mode crossover from 1.0 to 2.1 MHz to 0.32 to 0.68 MHz at 83 to 85 degrees of margin. On the extracted layout the settling bench at ss_cold, -40 C went from 0.81 to 1.33 us (the row allows 1.8 us), while the other corners and temperatures settled up to 0.16 us faster than before; the slower common-mode loop is the likely cause, which has not been traced in the waveforms. A narrower output stage (2.5 load currents) was tried on the schematic and gave the same start-up times with 6 degrees less differential margin, so it was not taken. The 2/2-unit MNC had also cost sampling linearity at ss_cold (0.0050 to 0.0094 % FS on the schematic); with the copies it reads 0.003 % FS there on the schematic.
 
 **Packet bench start.** With the slower common-mode loop the packet bench read 0.29 % FS at ss_cold on the extracted layout. Its operating point leaves the switched-capacitor CMFB open, the outputs started at 1.3 V, stayed near 1.45 V for a cycle and a half and undershot to 0.62 V at the first packet, so the packets were taken with the common mode 60 to 280 mV off. The CMFB's stored level closes about a third of its error a cycle (Cr against Cf), so the bench now gives it 12 idle cycles. The packets also depended on where x1 started, so each fitted packet now starts from x1 near 0 and the next brings it back; the part that follows x1 is printed on its own as packet_state_ppm (18 to 56 ppm of x1 a cycle on the extracted layout).
