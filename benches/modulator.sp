@@ -24,9 +24,10 @@ Myschop modulator and demodulator at a DC input
 * simulator settings, chosen against a tight run on the loop's decisions
 * chgtol stays at its default: at 1e-13 the truncation-error test cannot see a latch node
 * of a few fF, and a latch could land in its other state within one long step.
-* Device bypass is still on: at the hot, fast crossings one long step with bypassed devices
-* flipped the locked latches; the CI corners have not shown it (open in signoff/pending).
-.param sim_reltol=5e-4 sim_chgtol=1e-14 sim_bypass=1 sim_step=250n
+* Device bypass is off: at the hot, fast crossings one long step with bypassed devices
+* flipped the locked latches, which no circuit path can do. Without it the run takes
+* about 1.2 times as long (ff_hot, 1648 s against 1383 s, the same decisions).
+.param sim_reltol=5e-4 sim_chgtol=1e-14 sim_bypass=0 sim_step=250n
 
 * supplies and bench references
 * The references and common-mode levels come through 1 kOhm with 100 pF of
