@@ -114,7 +114,7 @@ Each note records a failure met while the design was built, with its cause and t
 
 **The lock loop inside one step.** The comparator's lock, its gated inputs and the NAND latch form a loop that closes within a few hundred ps after the decision. A step longer than that solves the decision and the lock at once, and the lock latch could land set before D had moved. The lock now waits about 2 ns after completion (20 kOhm into 100 fF and two inverters), still well before the summer's plates open at 17.7 ns. With it the decision bench gives 0 wrong decisions at reltol = 1e-3 with the default chgtol, at reltol = 2e-3 with chgtol = 1e-16, and at the bench's own reltol = 1e-4.
 
-**Bench settings.** The modulator bench runs at reltol = 5e-4 with the default chgtol, trapezoidal integration, KLU, device bypass and 250 ns steps. On the schematic at ff_hot and 160 mV, reltol = 1e-3 gave 0 wrong decisions and 159.92 mV decoded against 0 and 159.99 mV for the tight run (reltol = 1e-4, no bypass, 100 ns steps, 41 minutes); the two made the same first 18 decisions and parted at one taken against 0.99 mV, where either outcome is right. On the extracted layout (with MNC at 2/2 um) the tight run at 100 mV took 52 minutes a corner and gave 0 wrong decisions at tt, ss_cold and ff_hot, peak x1 0.41 V and x2 0.12 V; reltol = 1e-3 gave 0, 0 and 2 (at 2.03 and 2.34 mV, just beyond the 2 mV resolution, at ff_hot), and reltol = 5e-4 gave 0 at all three with peak x1 0.41 V, x2 0.12 to 0.13 V and 100.00 to 100.13 mV decoded, in 22 minutes a run. The 5e-4 and tight runs made the same decisions for 57 to 66 cycles and then parted where a numerical difference of about 30 uV a cycle in x1, integrated into x2, moved a decision taken within a few mV; each run is right against its own comparator input. A sine of 178 mV about 100 mV (its peaks overload) gave 0 wrong decisions in both the tight runs and at 1e-3. On the layout with MNC at 1.75/2 um, a -0.9 dBFS sine (178 mV about 0) at 5e-4 gave 0 wrong decisions at every corner, peak x1 0.44 to 0.47 V and x2 0.13 to 0.18 V, in 29 to 30 minutes beside five other runs, and the tight runs of that sine gave 0 wrong decisions too.
+**Bench settings.** The modulator bench runs at reltol = 5e-4 with the default chgtol, trapezoidal integration, KLU and 250 ns steps, and since the crossings below without device bypass (the table was made with bypass). On the schematic at ff_hot and 160 mV, reltol = 1e-3 gave 0 wrong decisions and 159.92 mV decoded against 0 and 159.99 mV for the tight run (reltol = 1e-4, no bypass, 100 ns steps, 41 minutes); the two made the same first 18 decisions and parted at one taken against 0.99 mV, where either outcome is right. On the extracted layout (with MNC at 2/2 um) the tight run at 100 mV took 52 minutes a corner and gave 0 wrong decisions at tt, ss_cold and ff_hot, peak x1 0.41 V and x2 0.12 V; reltol = 1e-3 gave 0, 0 and 2 (at 2.03 and 2.34 mV, just beyond the 2 mV resolution, at ff_hot), and reltol = 5e-4 gave 0 at all three with peak x1 0.41 V, x2 0.12 to 0.13 V and 100.00 to 100.13 mV decoded, in 22 minutes a run. The 5e-4 and tight runs made the same decisions for 57 to 66 cycles and then parted where a numerical difference of about 30 uV a cycle in x1, integrated into x2, moved a decision taken within a few mV; each run is right against its own comparator input. A sine of 178 mV about 100 mV (its peaks overload) gave 0 wrong decisions in both the tight runs and at 1e-3. On the layout with MNC at 1.75/2 um, a -0.9 dBFS sine (178 mV about 0) at 5e-4 gave 0 wrong decisions at every corner, peak x1 0.44 to 0.47 V and x2 0.13 to 0.18 V, in 29 to 30 minutes beside five other runs, and the tight runs of that sine gave 0 wrong decisions too.
 
 Wrong decisions beyond 2 mV, peak x1 and peak x2 at the decisions (V), on the extracted layout; each run is one `signoff sim signoff/myschop.toml modulator` at the corner, the tight ones with `--at sim_reltol=1e-4 --at sim_bypass=0 --at sim_step=100n` run to completion outside the bench's time limit:
 
@@ -132,6 +132,8 @@ Wrong decisions beyond 2 mV, peak x1 and peak x2 at the decisions (V), on the ex
 **Latches flipped at the hot fast crossings.** The recorded crossing runs at the bench's settings made decisions against the comparator's input at ff, 1.62 V, 105 C (two: against 49.9 mV and against 2.23 mV) and at ff, 1.98 V, 105 C with high passives (one, against 12.8 mV), while the three corners of CI gave none. A rerun of the first with the comparator's nodes saved shows the 49.9 mV case: the StrongARM decided correctly within 4 ns, the lock closed at 6.5 ns, and then a single 2.9 ns time step, from 31.5 to 34.4 ns after PH1 fell, just before the summer's plates opened, carried the regenerated StrongARM latch and the locked NAND latch into their other states together, with the clock still high and the lock still set. No path in the circuit moves a locked, regenerated latch, so this is the simulator landing in the other solution over a long step, as in the first cut, here with device bypass at reltol 5e-4. The 2.23 mV case is an ordinary decision 0.23 mV beyond the stated resolution, with the input moving by about 1 mV of kickback while the comparator decided. The same crossing run again without device bypass (reltol 5e-4, 26 minutes beside the CI run) made no late move of D, and its only wrong decision was against 2.03 mV, at the edge of the resolution like the 2.23 mV one. Device bypass, which reuses a device's last linearisation while its terminals move little, is the likely cause: it can let Newton converge to the other state of a latch that sits quiet for tens of nanoseconds. The bench's settings are therefore not proven at these crossings, and the item is listed in signoff/pending.
 
 **Two builds, two loops.** The CI run of one commit gave 0 wrong decisions at ff_hot, and the next CI run, whose modulator bench and cells were the same, gave one against 2.02 mV (ones fraction 0.6667 against 0.6615). Magic lists the extracted capacitors in a different order on each build, so the two runs solved the same circuit with a different matrix order; the loop is chaotic, so the difference grows until a decision taken within a few tenths of a millivolt of the 2 mV resolution goes the other way. The loop_decisions row is listed in signoff/pending until the comparator's resolution at ff and 105 C is settled. Sorting the extracted netlist would make the builds repeatable, but it would not make such a decision right.
+
+**Bypass off, and one netlist a layout.** layout/pex.py now sorts the extracted elements by their nodes and values and numbers them afresh, and two builds give the same netlist byte for byte. On that netlist, and still with device bypass, the hot, fast crossings again made decisions against the comparator's input: two against up to 2.49 mV at ff, 1.62 V, 105 C, and one against 58.6 mV at ff, 1.98 V, 105 C with high passives, where D last moved 31.8 ns after PH1 fell. Without bypass both crossings made none, with D final within 5.6 and 4.5 ns (doc/crossings.md), and at ff_hot the bench took 1648 s against 1383 s with bypass, with the same decisions. The modulator bench, and with it the agreement bench, now runs without bypass.
 
 **Gear and the logic's cosimulation.** Runs with gear integration, or at chgtol = 1e-17, ended with "time reversal in Icarus Shim VPI": ngspice backed up about 1 ns after the logic had advanced at a PH1 edge, and the Icarus shim tolerates only one tick of the 1 ns time unit. Such a run is void. The chosen settings have not met it in the runs recorded here.
 
