@@ -14,31 +14,45 @@ chop timing ─► CHOP_OTA (fs/48, inner chopper), CHOP_SYS (fs/192, input chop
 
 The loop is x1[n+1] = x1[n] + u[n] - 0.3 V v[n], x2[n+1] = x2[n] + 0.25 x1[n], v[n] = sgn(u[n] + 2 x1[n] + 4 x2[n]), so the noise transfer function is (1 - z^-1)^2 and the signal transfer function is 1. Full scale is 200 mV, two thirds of the 0.3 V reference.
 
+The channel around the modulator has a four-channel input multiplexer of lvt T-switches ahead of INP and INN, and logic that holds the chop timing and demodulator, a sinc3 decimator by 192 (24-bit words at 1333 Hz) and the multiplexer's select decoder. The logic runs inside ngspice through d_cosim in the modulator bench and goes through the OpenROAD flow on sky130_fd_sc_hd. A real-number model of the loop, whose parameters come from the block benches at each corner, carries the long records for the SNDR and noise rows.
+
 ## Results
 
-Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit e812067 on 2026-12-21, which exited with SIGNOFF FAIL on one row, loop_decisions (below); that row is now listed in signoff/pending, and the commits after that run changed only the pending list and the documents. The run was made on this machine's 8 cores, with recorded and diagnostic runs outside CI beside it for most of its length. ota1 and integrator1 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them; the other blocks are schematic transistors with junction areas and estimated wire loads on the nets between blocks. The rows that the specification takes from the real-number model wait for it.
+Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit e78f175 on 2026-12-21, which ended with SIGNOFF FAIL for myschop on one item only: signoff/pending still listed the loop_decisions row, which that run met at every corner (0 decisions against the comparator's input), and signoff fails a pending row under which nothing fails. Every row of the specification and every own row was met in that run. The next commit removes that row from the pending list; no whole CI run has been made on it yet. The commits after that run changed only documents and the pending list (that row, and the hot crossings, run outside CI, which closed one more item there). ota1 and integrator1 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The other blocks are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
 
-| Row | Limit | Worst figure | Where | Netlist |
+| Parameter | Specification | Worst figure | Where | Source |
 |---|---|---|---|---|
-| DC gain of the chopped OTA (ota_gain) | at least 60 dB | 96.1 dB | ff_hot, -40 C | ota1 extracted |
-| First integrator settling to 0.1 % after a full-scale step | at most 1.8 us | 1.33 us | ss_cold, -40 C | integrator1 extracted |
-| Residual input-referred offset, 20 seeds at each corner | at most 100 uV (stretch 30 uV) | 5.05 uV | ff_hot, seed 5 | integrator1 extracted, next-stage load schematic |
-| OTA1 differential / common-mode phase margin | at least 45 deg | 67.2 / 82.9 deg | ff_hot, 105 C / ss_cold, -40 C | ota1 extracted |
-| OTA2 differential / common-mode phase margin | at least 45 deg | 82.1 / 104.2 deg | ff_hot, -40 C / ff_hot, 105 C | schematic |
-| Start-up of both common-mode loops, worst of three starts | at most 100 us | 75.9 us | ff_hot, 105 C, CMFB nodes held high | integrator1 extracted, the rest schematic |
-| Decoded error at 100 mV, typical corner (function_typical) | at most 1.5 % FS | 0.032 % FS | tt | integrator1 extracted, the rest schematic |
-| Decoded error at 100 mV, every corner (function) | at most 1.5 % FS | 0.032 % FS | tt (0.000 at ss_cold and ff_hot) | integrator1 extracted, the rest schematic |
-| Supply current | at most 100 uA | 45.2 uA | tt | integrator1 extracted, the rest schematic |
-| Loop decisions against the comparator's input beyond 2 mV at 100 mV (loop_decisions, own row) | 0 | 1, against 2.02 mV, missed and listed in signoff/pending (0 at every corner in the CI run of e6eee3c) | ff_hot | integrator1 extracted, the rest schematic |
-| Comparator decisions against the input, last move of D after PH1 falls (decision_errors, decision_time, own rows) | 0, at most 15 ns | 0, 7.86 ns | every corner and both temperature ends; ss_cold, 105 C | schematic |
-| Sampling linearity of integrator1 (sampling_linearity, own row) | at most 0.01 % FS | 0.0171 % FS, missed and listed in signoff/pending | ff_hot (0.0051 at ss_cold, 0.0093 at tt) | integrator1 extracted |
-| Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | Icarus | RTL |
-| SNDR at -1 dBFS, noise, model agreement | 82 dB, 8 uVrms, 1 % FS | not built | signoff/pending | model |
-| Setup and hold slack, routing of the logic | 0 ns, 0 ns, 0 | not built | signoff/pending | flow |
+| SNDR at -1 dBFS, 58.59375 Hz, 600 Hz band | at least 82 dB (stretch 84) | 85.41 dB | ff_hot temp=105 | model, extracted integrator1 parameters |
+| Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.295 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
+| Model against transistors, sinc2-decoded DC at -150, 0 and 150 mV | at most 1 % FS | 0.0322 % FS | ss_cold vin_mv=150 | model and transistors, extracted integrator1 |
+| Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.0322 % FS | ss_cold | transistors, extracted integrator1 |
+| Supply current from VDD (tt) | at most 100 uA | 45.1713 uA | tt | transistors, extracted integrator1 |
+| Decisions against the comparator input beyond 2 mV, 192 cycles at 100 mV (own row) | 0 | 0 | tt | transistors, extracted integrator1 |
+| Residual input-referred offset, 20 seeds a corner, no trim | at most 100 uV (stretch 30) | 8.91859 uV | ss_cold sample 13 | transistors, extracted integrator1 |
+| First integrator settling to 0.1 % | at most 1.8 us | 1.32548 us | ss_cold temp=-40 | extracted |
+| OTA1 DC gain, both chop states | at least 60 dB | 96.0686 dB | ff_hot temp=-40 | extracted |
+| OTA1 differential phase margin | at least 45 deg | 67.2182 deg | ff_hot temp=105 | extracted |
+| OTA1 common-mode phase margin | at least 45 deg | 82.8633 deg | ss_cold temp=-40 | extracted |
+| OTA2 differential phase margin | at least 45 deg | 82.1478 deg | ff_hot temp=-40 | schematic |
+| OTA2 common-mode phase margin | at least 45 deg | 104.227 deg | ff_hot temp=105 | schematic |
+| Start-up of both common-mode loops, worst of three starts | at most 100 us | 75.924 us | ff_hot temp=105 | transistors, extracted integrator1 |
+| Charge-packet nonlinearity of integrator1 (own row) | at most 0.01 % FS | 0.00527995 % FS | ss_cold | extracted |
+| Comparator decisions against the input over the loop's range (own row) | 0 | 0 | tt temp=105 | schematic |
+| Last move of D after PH1 falls (own row) | at most 15 ns | 7.86 ns | ss_cold temp=105 | schematic |
+| Multiplexer on-resistance, 0.3 to 1.5 V (own row) | at most 5 kOhm | 3.12719 kOhm | ss_cold temp=-40 | schematic |
+| Multiplexer input time constant with 1 kOhm sources (own row) | at most 40 ns | 27.3297 ns | ss_cold temp=-40 | schematic |
+| Multiplexer off-channel leakage error through 10 kOhm, 105 C (own row) | at most 2 uV | 1.11887 uV | ss_cold temp=105 | schematic |
+| Multiplexer crosstalk from a 200 mV neighbour step (own row) | at most 2 uV | 5.25469e-07 uV | ss_cold temp=105 | schematic |
+| Multiplexer break-before-make margin (own row) | at least 1 ns | 12.151 ns | ff_hot temp=-40 | schematic |
+| Logic bench failures | 0 | 0 | | RTL in Icarus |
+| Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 5.497 ns | PH1 to CHOP_SYS | routed netlist, OpenROAD |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.256 ns | a register-to-register path | routed netlist, OpenROAD |
+| DRC and antenna violations after routing | 0 | 0 | | routed netlist, OpenROAD |
 
-At the typical corner the modulator draws 45.2 uA: ota1 about 32 uA, ota2 about 12.5 uA, the comparator and summer well under 1 uA. In the 100 mV runs x1 peaked at 0.405 to 0.410 V and x2 at 0.121 to 0.127 V at the comparator's decisions. `signoff run signoff/ota1.toml` and `signoff run signoff/integrator1.toml` pass Magic and KLayout DRC, netgen LVS and their own rows on the extracted layout (ota1's DC gain 96.1 dB; integrator1's settling 1.33 us), and the planted layout fault (one Cint1 unit wired to the Cs net) is caught by LVS.
+At the typical corner the modulator draws 45.2 uA (45.2 to 48.9 uA over the three corners): ota1 about 32 uA, ota2 about 12.5 uA, the comparator and summer well under 1 uA. The model's SNDR at -1 dBFS is 85.4 to 87.3 dB over the three corners and both temperature ends, limited by the noise draws (noise 6.2 to 7.3 uVrms at 105 C); its decoded DC agrees with the transistors' within one step of the sinc2 decoding (64 uV) at -150, 0 and 150 mV at every corner. `signoff run signoff/ota1.toml` and `signoff run signoff/integrator1.toml` pass Magic and KLayout DRC, netgen LVS and their own rows on the extracted layout, and the four planted faults are caught: the ota1 Miller fault by its stability row, Cs2 drawn with Cint2's unit by the model's noise row, one Cint1 unit wired to the Cs net by LVS, and an off-by-one CHOP_SYS count by the logic bench.
 
-Runs outside CI: doc/crossings.md holds each block's shortest bench at the four crossings of the specification's ranges (`make crossings`), and doc/modulator_runs.md the whole modulator at ±190 mV, through a 1.25 FS overload, at 0.3 and 1.5 V input common mode and from a 10 kOhm source (`make modulator-runs`). Runs that did not finish within the bench's time limit are listed there as failed and in signoff/pending; the crossings show decisions against the comparator's input at the two hot, fast crossings (signoff/pending, design notes). doc/design_notes.md records the comparison that chose the modulator bench's simulator settings.
+Runs outside CI: doc/crossings.md holds each block's shortest bench at the four crossings of the specification's ranges (`make crossings`), and doc/modulator_runs.md the whole modulator at ±190 mV, through a 1.25 FS overload, at 0.3 and 1.5 V input common mode and from a 10 kOhm source (`make modulator-runs`). The transistor-level sine run of at least 4096 cycles that would check the model on a second figure was not made (signoff/pending). doc/design_notes.md records the comparisons that chose the simulator settings of the modulator and offset benches.
 
 ## Using it
 
@@ -47,21 +61,22 @@ Runs outside CI: doc/crossings.md holds each block's shortest bench at the four 
 | `make sim` | builds the logic and the layout's extraction and runs the whole modulator at the typical corner on the 100 mV DC input; it prints the decoded value (`decoded_mv`), the error in percent of full scale, the supply current, the wrong decisions and the peak states |
 | `make test` | builds everything from source, runs the measurement code's tests, runs `signoff run` whole on each configuration in signoff/ (myschop, ota1, integrator1), and prints signoff/pending |
 
-The project needs `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. At present the last line for myschop is `SIGNOFF OPEN`: every check that fails is listed in signoff/pending with its reason, and the items that are not built yet are listed there too. ota1 and integrator1 end in `SIGNOFF PASS`. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout and netgen, Python 3 with NumPy (pytest for the tests), and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). `make KIT=nokit sim`, or any kit other than sky130, stops with a clear error.
+The project needs `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. At present the last line for myschop is `SIGNOFF OPEN`: every check that fails is listed in signoff/pending with its reason, and the items that are not built yet are listed there too. ota1 and integrator1 end in `SIGNOFF PASS`. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout and netgen, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and Yosys, Python 3 with NumPy (pytest for the tests, matplotlib for the plots), and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). `make KIT=nokit sim`, or any kit other than sky130, stops with a clear error.
 
-Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator1.gds), `make pex` extracts them for the benches, `make layout-png` redraws doc/integrator1_layout.png, `make crossings` and `make modulator-runs` make the recorded runs outside CI (about 2 and 6 core-hours; `JOBS=N` runs N at a time, and a run stops at the bench's time limit, 75 minutes for the modulator, whatever the load), `make swings` runs the ideal loop model at -1 dBFS and over DC inputs and prints the peak states, `make logic-bench` and `make logic-reset` run the logic's own benches in Icarus, and `make plots` redraws the datasheet plot from the last typical modulator run. `signoff sim signoff/myschop.toml BENCH --corner tt` runs one bench at one corner.
+Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator1.gds), `make pex` extracts them for the benches, `make layout-png` redraws doc/integrator1_layout.png, `make crossings` and `make modulator-runs` make the recorded runs outside CI (about 2 and 6 core-hours; `JOBS=N` runs N at a time, and a run stops at the bench's time limit, 90 minutes for the modulator, whatever the load), `make swings` runs the ideal loop model at -1 dBFS and over DC inputs and prints the peak states, `make logic-bench` and `make logic-reset` run the logic's own benches in Icarus, `make flow` takes the logic through the OpenROAD flow and prints its slack and violations, `make plots` redraws the modulator plot from the last typical modulator run, and `make model-plots` redraws the model's spectrum, its SNDR against level and the decoded DC from the last whole signoff run. `signoff sim signoff/myschop.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per file: ota1, integrator1, ota2, integrator2, summer, comparator, the modulator top cell, and the shared switch, inverter, break-before-make and bias cells |
+| cells/ | one SPICE subcircuit per file: ota1, integrator1, ota2, integrator2, summer, comparator, the modulator top cell, the input multiplexer, and the shared switch, inverter, break-before-make and bias cells |
 | layout/ | the klayout.db script that draws ota1 and integrator1, Magic scripts for the kit's device cells and the extraction, the extraction's post-processing and the layout picture |
-| benches/ | ngspice decks, one per bench, the shared clock definition in benches/lib, and benches/recorded.py for the runs outside CI |
+| benches/ | ngspice decks, one per bench, the shared clock definition in benches/lib, benches/model.py for the three model benches, and benches/recorded.py for the runs outside CI |
 | crossings/ | the configuration of the crossing corners, which includes the modulator's |
-| rtl/ | the chop timing and demodulator, its d_cosim wrapper, and the real-number loop model |
-| tb/ | the logic bench, the reset test and the model's swing bench |
-| measure/ | the sinc2 decoding, the loop-state and decision measurements and the run comparison, with tests in tests/ |
+| flow/ | the OpenROAD flow's configuration, timing constraints and the script that runs it |
+| rtl/ | the chop timing and demodulator, its d_cosim wrapper, the sinc3 decimator, the multiplexer's select decoder, the logic's top for the flow, and the real-number model |
+| tb/ | the logic, decimator and select benches, the reset test, the model's swing bench and the model benches' long-record bench |
+| measure/ | the sinc2 decoding, the spectrum (SNDR and in-band noise), the loop-state and decision measurements, the run comparison and the flow report reader, with tests in tests/ |
 | signoff/ | the configurations (myschop, ota1, integrator1), the copy of the locked limits, and the pending list |
 | tests/ | the measurement code's tests and the planted faults |
 | doc/ | datasheet, design review, design notes, the recorded runs and the plot scripts |
@@ -70,18 +85,23 @@ Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator
 
 `.ci/run` installs what it needs and calls `make test`.
 
-The times below are from the CI run named under Results (8 cores, signoff running benches in parallel, with up to six runs outside CI beside it). The whole of `.ci/run` took 77 min 38 s and 402 core-minutes of user and system time, over the 120 core-minutes that the step aimed at: the offset row's 60 runs on the extracted integrator take most of it, and the modulator bench at reltol 5e-4 most of the rest. The CI run of e6eee3c, with the offset deck at reltol 1e-3, took 55 min 46 s and 315 core-minutes.
+The times below are from the CI run named under Results (8 cores, signoff running benches in parallel, with two recorded crossing runs beside it for its first 40 minutes). The whole of `.ci/run` took @@WALL@@. CI aims at 30 minutes on 8 cores, and this run is far over it: the nine agreement runs each simulate the whole modulator on transistors (about 24 minutes alone) besides their block decks, and with the three modulator runs they take about half of the core time; the offset row's 60 runs, now with Gear integration, take most of the rest. Times per run are wall times beside up to seven other runs.
 
 | Bench | Runs | Time per run (median, longest) | Note |
 |---|---|---|---|
-| ota1 | 6, and 6 each in ota1.toml and in the ota1 fault | 10 s, 12 s | |
-| ota2 | 6 | 2 s, 4 s | |
-| settling | 6, and 6 in integrator1.toml | 58 s, 66 s | |
-| offset | 60 | 349 s, 633 s | about 87 % of the CI's core time, at reltol 3e-4 |
-| startup | 6 | 348 s, 530 s | three starts a run |
-| packet | 3 | 176 s, 209 s | |
-| decision | 6 | 68 s, 93 s | |
-| modulator | 3 | 1213 s, 1243 s | reltol 5e-4 |
-| logic_bench, logic_reset | 1 each | under 1 s | |
+| model_agreement | 9 | 2310 s, 2375 s | block decks, the transistor modulator deck and the model |
+| model_sndr | 6 | 780 s, 855 s | block decks and a 2^16-point model record |
+| model_noise | 3, and 3 in the Cs2 fault | 773 s, 778 s | the same |
+| modulator | 3 | 1439 s, 1483 s | reltol 5e-4, no device bypass |
+| offset | 60 | 198 s, 238 s | Gear, reltol 1e-3 |
+| input_mux | 6 | 455 s, 1173 s | |
+| startup | 6 | 230 s, 299 s | three starts a run |
+| logic_flow | 1 | 376 s | the OpenROAD flow at both corners |
+| packet | 3 | 161 s, 164 s | seventeen packets |
+| decision | 6 | 45 s, 51 s | |
+| settling | 6, and 6 in integrator1.toml | 43 s, 56 s | |
+| ota1 | 6, and 6 each in ota1.toml and in the ota1 fault | 11 s, 12 s | |
+| ota2 | 6 | 2 s, 2 s | |
+| logic_bench, logic_reset | 1 each | under 2 s | |
 
-The planted faults (`tests/faults/`) rerun their rows: the ota1 Miller fault at every corner and both temperature ends, the logic fault once, and the layout fault through LVS.
+The planted faults (`tests/faults/`) rerun their rows: the ota1 Miller fault at every corner and both temperature ends, the Cs2 fault through the model's noise row at every corner, the logic fault once, and the layout fault through LVS.

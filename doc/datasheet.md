@@ -1,31 +1,71 @@
 # Myschop datasheet
 
-Myschop is a single-bit, second-order, discrete-time delta-sigma modulator with hybrid chopping for the precision channel of a SKY130 microcontroller. It takes a ±200 mV differential input, samples at 256 kHz and gives a bitstream whose sinc-filtered mean is the input in a 600 Hz band. The loop is a cascade of integrators with feedforward, so the integrators carry only shaped quantization error. An inner chopper at fs/48 around the first OTA's first stage and a system chopper at fs/192, which inverts the input and both integrator states and is undone by an XOR demodulator, remove the OTA offset and its 1/f noise without trim.
+Myschop is a single-bit, second-order, discrete-time delta-sigma modulator with hybrid chopping for the precision channel of a SKY130 microcontroller. It takes a ±200 mV differential input, samples at 256 kHz and gives a bitstream whose filtered mean is the input in a 600 Hz band. The loop is a cascade of integrators with feedforward, so the integrators carry only shaped quantization error. An inner chopper at fs/48 around the first OTA's first stage and a system chopper at fs/192, which inverts the input and both integrator states and is undone by an XOR demodulator, remove the OTA offset and its 1/f noise without trim. A sinc3 decimator by 192 turns the bitstream into 24-bit words at 1333 Hz, and a four-channel input multiplexer selects the input.
 
-Every figure below comes from the CI run named in the README (2026-12-21) unless the table says otherwise. ota1 and integrator1 are simulated from their extracted layout (capacitance only) in every bench that holds them; ota2, integrator2, the summer, the comparator and the logic's interface are schematic transistors with junction areas and estimated wire loads. The real-number model that carries the SNDR and noise rows is not built yet.
+Every figure below comes from the CI run named in the README (`.ci/run` on a clean clone of commit e78f175, 2026-12-21) unless the table says otherwise, and each says whether it is from the model, the schematic or the extracted layout. ota1 and integrator1 are simulated from their extracted layout (capacitance only) in every bench that holds them. ota2, integrator2, the summer, the comparator and the input multiplexer are schematic transistors with junction areas and estimated wire loads. The logic is timed by the OpenROAD flow on its routed netlist.
 
 ## Performance
 
-Conditions: VDD 1.62 to 1.98 V, -40 to 105 C, tt, ss and ff corners as in the specification's limits, input common mode 0.9 V through 1 kOhm a line, VCMI 0.6 V, VCMO 0.9 V, REFP 1.5 V, REFN 0.3 V, IBIAS 2 uA. Worst figures over those corners, from the CI run named in the README.
+Conditions: VDD 1.62 to 1.98 V, -40 to 105 C, tt, ss and ff corners as in the specification's limits, input common mode 0.9 V through 1 kOhm a line, VCMI 0.6 V, VCMO 0.9 V, REFP 1.5 V, REFN 0.3 V, IBIAS 2 uA.
 
-| Parameter | Specification | Figure | Where | Source |
+| Parameter | Specification | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.032 % FS | tt (0.000 at ss_cold and ff_hot) | extracted integrator1 |
-| Decisions against the comparator's input beyond 2 mV, 192 cycles at 100 mV | 0 (own row) | 1, against 2.02 mV (0 in the previous CI run); open, see signoff/pending | ff_hot | extracted integrator1 |
-| Supply current from VDD | at most 100 uA | 45.2 uA (48.9 at ss_cold, 47.5 at ff_hot) | tt | extracted integrator1 |
-| Residual input-referred offset, no trim | at most 100 uV | 5.05 uV worst of 60 seeds | ff_hot | extracted integrator1 |
-| First integrator settling to 0.1 % | at most 1.8 us | 1.33 us | ss_cold, -40 C | extracted |
-| OTA1 DC gain, both chop states | at least 60 dB | 96.1 dB | ff_hot, -40 C | extracted |
-| OTA1 phase margin, differential / common mode | at least 45 deg | 67.2 / 82.9 deg | ff_hot, 105 C / ss_cold, -40 C | extracted |
-| OTA2 phase margin, differential / common mode | at least 45 deg | 82.1 / 104.2 deg | ff_hot | schematic |
-| Start-up of the common-mode loops | at most 100 us | 75.9 us | ff_hot, 105 C | extracted integrator1 |
-| State-inversion error of x1 | design aim 0.1 % | 0.11 % | ss_cold, -40 C | extracted |
-| Sampling nonlinearity of integrator1 | at most 0.01 % FS (own row) | 0.017 % FS, missed (even-order, see the design notes) | ff_hot | extracted |
-| Comparator decision time, last move of D after PH1 falls | at most 15 ns (own row) | 7.86 ns | ss_cold, 105 C | schematic |
-| SNDR at -1 dBFS, 600 Hz | at least 82 dB | not yet characterised | | model |
-| Input-referred noise in band, 105 C | at most 8 uVrms | not yet characterised | | model |
+| SNDR at -1 dBFS, 58.59375 Hz, 600 Hz band | at least 82 dB (stretch 84) | 85.41 dB | ff_hot temp=105 | model, extracted integrator1 parameters |
+| Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.295 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
+| Model against transistors, sinc2-decoded DC at -150, 0 and 150 mV | at most 1 % FS | 0.0322 % FS | ss_cold vin_mv=150 | model and transistors, extracted integrator1 |
+| Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.0322 % FS | ss_cold | transistors, extracted integrator1 |
+| Supply current from VDD (tt) | at most 100 uA | 45.1713 uA | tt | transistors, extracted integrator1 |
+| Decisions against the comparator input beyond 2 mV, 192 cycles at 100 mV (own row) | 0 | 0 | tt | transistors, extracted integrator1 |
+| Residual input-referred offset, 20 seeds a corner, no trim | at most 100 uV (stretch 30) | 8.91859 uV | ss_cold sample 13 | transistors, extracted integrator1 |
+| First integrator settling to 0.1 % | at most 1.8 us | 1.32548 us | ss_cold temp=-40 | extracted |
+| OTA1 DC gain, both chop states | at least 60 dB | 96.0686 dB | ff_hot temp=-40 | extracted |
+| OTA1 differential phase margin | at least 45 deg | 67.2182 deg | ff_hot temp=105 | extracted |
+| OTA1 common-mode phase margin | at least 45 deg | 82.8633 deg | ss_cold temp=-40 | extracted |
+| OTA2 differential phase margin | at least 45 deg | 82.1478 deg | ff_hot temp=-40 | schematic |
+| OTA2 common-mode phase margin | at least 45 deg | 104.227 deg | ff_hot temp=105 | schematic |
+| Start-up of both common-mode loops, worst of three starts | at most 100 us | 75.924 us | ff_hot temp=105 | transistors, extracted integrator1 |
+| Charge-packet nonlinearity of integrator1 (own row) | at most 0.01 % FS | 0.00527995 % FS | ss_cold | extracted |
+| Comparator decisions against the input over the loop's range (own row) | 0 | 0 | tt temp=105 | schematic |
+| Last move of D after PH1 falls (own row) | at most 15 ns | 7.86 ns | ss_cold temp=105 | schematic |
+| Multiplexer on-resistance, 0.3 to 1.5 V (own row) | at most 5 kOhm | 3.12719 kOhm | ss_cold temp=-40 | schematic |
+| Multiplexer input time constant with 1 kOhm sources (own row) | at most 40 ns | 27.3297 ns | ss_cold temp=-40 | schematic |
+| Multiplexer off-channel leakage error through 10 kOhm, 105 C (own row) | at most 2 uV | 1.11887 uV | ss_cold temp=105 | schematic |
+| Multiplexer crosstalk from a 200 mV neighbour step (own row) | at most 2 uV | 5.25469e-07 uV | ss_cold temp=105 | schematic |
+| Multiplexer break-before-make margin (own row) | at least 1 ns | 12.151 ns | ff_hot temp=-40 | schematic |
+| Logic bench failures | 0 | 0 | | RTL in Icarus |
+| Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 5.497 ns | PH1 to CHOP_SYS | routed netlist, OpenROAD |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.256 ns | a register-to-register path | routed netlist, OpenROAD |
+| DRC and antenna violations after routing | 0 | 0 | | routed netlist, OpenROAD |
 
-The ideal loop model (`make swings`) keeps x1 within 0.54 V and x2 within 0.35 V differential at -1 dBFS and over DC inputs to full scale. On transistors at 100 mV, read as the comparator decides, x1 reached 0.405 to 0.410 V and x2 0.121 to 0.127 V over the corners (CI run of e812067), and a -0.9 dBFS sine reached 0.44 to 0.47 V and 0.13 to 0.18 V (design notes, settings comparison). The runs at ±190 mV, through an overload and at the input common-mode ends are in doc/modulator_runs.md.
+On transistors at 100 mV, read as the comparator decides, x1 reached 0.405 to 0.409 V and x2 0.123 to 0.129 V differential over the corners. The model at -1 dBFS keeps x1 within 0.52 to 0.54 V and x2 within 0.27 to 0.30 V over the six corner runs of model_sndr. The runs at ±190 mV, through a 1.25 FS overload and at the input common-mode ends are in doc/modulator_runs.md, and the four crossings of the corners in doc/crossings.md.
+
+## Model
+
+The real-number model (rtl/myschop_model.sv) carries the long records. It runs the loop equations once a cycle, at PH1 falling, with each term that a block bench measures at the same corner and temperature. Its chop states and DOUT come from the logic itself (rtl/chop_timing.sv), so the demodulation and the state inversions fall on the same cycles as on the chip. With every parameter at its default it is the ideal loop of the architecture.
+
+| Term | In the model | Taken from |
+|---|---|---|
+| leakage of integrator 1 and 2 | x1 keeps (1 - (Cs + Cref)/(A1 Cint1)) of itself a cycle, x2 keeps (1 - Cs2/(A2 Cint2)) | ota1 and ota2 benches, gain_db |
+| charge packet of integrator 1 | a quartic in u, plus terms in x1 at the start of the packet (linear, square and cube) and in x1 at its end (square and cube), least squares over seventeen packets | packet bench, the packet errors it prints |
+| settling and slewing in PH2 | the packet slews at the measured rate until the remainder is slew rate times tau, then settles with tau; tau is chosen so that a step of the bench's size meets the bench's 0.1 % time | settling bench, settle_us, slew_v_per_us (the slope half-way through the step) |
+| settling of integrator 2 | one pole, tau = settle time / ln 1000 | integrator2 bench, x2_settle_us |
+| a2, summer weights c1 and c2 | as measured | integrator2 bench (a2), summer bench (weight_x1, weight_x2) |
+| state inversion | x -> -(1 - eps) x at each CHOP_SYS edge, for x1 and for x2 | settling bench (inversion_error_pct), integrator2 bench (x2_inversion_error_pct) |
+| clipping | x1 and x2 held within their linear swing | swing1 bench (x1_swing_v, at least 1.6 V, the bench's range), integrator2 bench (x2_swing_v) |
+| comparator | offset referred to u through the summer's gain; inside a band of the bench's 1 mV test step, referred the same way, the decision is random | comparator bench (offset_mv, sign_errors), summer bench (sum_gain) |
+| residual offset after both choppers | a DC term at the input | zero in the model benches, which run without mismatch; the offset row measures it on transistors |
+| noise | seeded normal draws added to each packet: kT/C of Cs and of Cref, the OTA's thermal noise in PH2 and the flicker noise that the inner chopper leaves, each with sigma = in-band rms times sqrt(OSR) | noise bench (.noise of ota1 and the integrating phase), an estimate, because ngspice's transient devices make no noise |
+
+The hysteresis of the comparator is not resolved by its bench. The bench decides steps of +1 and -1 mV in alternation, which bounds offset plus hysteresis within that step where it makes no sign error, and the model's random band covers it. Integrator 2, the summer and the comparator add noise that the loop shapes, and the model leaves it out (1 uVrms or less in the plan's budget).
+
+Each model bench (`benches/model.py`) runs the ota1, ota2, settling, integrator2, swing1, packet, summer, comparator and noise decks at its own corner on signoff's netlist (integrator1 and ota1 extracted), writes the parameters into its log and then runs the model in Icarus through tb/model_tb.sv:
+
+| Bench | Record | Figure |
+|---|---|---|
+| model_sndr | 2^16 decisions after 512 settling cycles, 58.59375 Hz (bin 15) at -1 dBFS | sndr_db: Hann window, signal over bins 12 to 18, DC bins 0 to 2 left out, band to 600 Hz (bin 153) |
+| model_noise | 2^16 decisions, input 0, 105 C | noise_uvrms: in-band rms over bins 3 to 153, input-referred (one bit is ±0.3 V) |
+| model_agreement | 192 decisions from PH1 rise 33, as the transistor bench decodes them, at -150, 0 and +150 mV | error_pct_fs: the sinc2-decoded model less the transistor modulator deck at the same input, in % of full scale |
 
 ## Ports
 
@@ -37,16 +77,48 @@ The ideal loop model (`make swings`) keeps x1 within 0.54 V and x2 within 0.35 V
 | VCMO, VCMI | analog in | 0.9 V output common mode, 0.6 V OTA input common mode |
 | IBIAS | current in | 2 uA into the diode-connected bias nfet, mirrored to both OTAs |
 | PH1, PH2 | clock in | non-overlapping phases at 256 kHz, 1.853 us high with 100 ns gaps |
-| CHOP_OTA, CHOP_SYS | logic in | chopper states from the chop-timing logic |
+| CHOP_OTA, CHOP_SYS | logic in | chopper states from the logic |
 | Q | logic out | comparator decision to the logic |
 
-The chop-timing logic (rtl/chop_timing.sv) runs on PH1 rising with an active-low asynchronous reset RST_N. It toggles CHOP_SYS every 96 cycles and CHOP_OTA every 24 cycles, with the inner edges 12 cycles after the system edges, and registers DOUT = Q XOR CHOP_SYS of the same sample before the chop states move.
+The logic (rtl/myschop_logic.sv) holds the chop timing and demodulator, the decimator and the multiplexer's select decoder:
 
-Each input line is a switched-capacitor load of 1/(2 Cs fs) = 977 kOhm. Drive it from a resistive source: through 1 kOhm each phase settles in well under 100 ns and no DC error results, and a 10 kOhm source has been run at tt (doc/modulator_runs.md). A large filter capacitor at the input would carry the load's average current and read low.
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| PH1 | in | 1 | logic clock, 256 kHz; every register moves on its rising edge |
+| RST_N | in | 1 | asynchronous reset, active low; clears every register and output |
+| Q | in | 1 | comparator decision, settled within 25 ns of PH1 falling |
+| CHANNEL[1:0] | in | 2 | input channel, synchronous to PH1 (settled within 976 ns of PH1 rising) |
+| CHOP_OTA | out | 1 | inner chopper state, toggles every 24 cycles |
+| CHOP_SYS | out | 1 | system chopper state, toggles every 96 cycles |
+| DOUT | out | 1 | demodulated decision, 1 = +Vr |
+| SINC3_WORD[23:0] | out | 24 | sinc3 result, two's complement, Vr = 7,077,888 LSB |
+| SINC3_STROBE | out | 1 | high for the PH1 cycle in which a new word appears |
+| SEL[3:0] | out | 4 | multiplexer selects, one-hot, break-before-make |
 
-REFP, REFN, VCMI and VCMO each take switched-capacitor charge every phase. Each is specified, and has been simulated, with a source of at most 1 kOhm and at least 100 pF of decoupling at the pin; the modulator bench drives them so.
+The input multiplexer (cells/input_mux.spice) sits ahead of INP and INN:
 
-The chop-timing logic must place CHOP_SYS at integrator2 within 8 ns of PH1 rising: integrator2 floats Cint2 from PH2 falling until about 10 ns into PH1, and its state inversion must fall inside that hold. The constraint goes into the logic flow's timing constraints.
+| Port | Direction | Function |
+|---|---|---|
+| INP0, INN0 to INP3, INN3 | analog in | four differential inputs, ±200 mV full scale, common mode 0.3 to 1.5 V |
+| INP, INN | analog out | to the modulator's INP, INN |
+| SEL0 to SEL3 | logic in | one-hot channel select, active high, from the select decoder |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+## Timing
+
+PH1 and PH2 come from the bench through kit inverters: 3.906 us a cycle, each phase high for 1.853 us, with 100 ns gaps. The logic runs on PH1 rising. On each rise it registers DOUT = Q XOR the CHOP_SYS that was in force for that decision, and then moves the chop states. CHOP_SYS toggles every 96 cycles and CHOP_OTA every 24, with the inner edges 12 cycles after the system edges, so that no inner edge meets a state inversion. Both must reach their pins within 8 ns of PH1 rising, because integrator2 floats Cint2 from PH2 falling until about 10 ns into PH1 and its state inversion must fall inside that hold; the routed logic needs 2.5 ns (a setup slack of 5.50 ns against the 8 ns bound) at the slow corner with a 5 % derate, and the kit buffers in the modulator top cell take part of what is left. Inside integrator1 the inversion of Cint1 and the inner chop follow 230 to 360 ns later, after the next stages' kick has settled.
+
+The comparator decides as PH1 falls and its latch holds the decision through the next PH1. RST_N is asynchronous and active low. In the modulator bench it rises in the gap before the 33rd PH1 rise, so that the 192-cycle window that follows starts on a system-chop edge.
+
+The decimator is a sinc3 by 192, one system-chop period, so its zeros fall on the chop frequency and its harmonics. SINC3_WORD is two's complement with Vr (0.3 V) at 192³ = 7,077,888 LSB, so full scale (200 mV) is 4,718,592 LSB and one LSB is 42.4 nV. SINC3_STROBE is high for one PH1 cycle when a new word appears, and the word then holds for 192 cycles. The first strobe comes at the 578th PH1 rise after RST_N rises, then every 192 rises, and each word has a group delay of 290.5 PH1 cycles (1.135 ms).
+
+SEL[3:0] is low in reset, and the line that CHANNEL names rises at the first PH1 rise after RST_N is released. When CHANNEL changes, every line is low for exactly one PH1 cycle before the new line rises. Inside the multiplexer an interlock lets a channel close only once the other three are open, so both are open for 12 to 43 ns on any select edge whatever the skew between the lines. The first samples after a channel change mix the old and new inputs, so the words that include them should be discarded.
+
+## Input, reference and common-mode requirements
+
+Each input line is a switched-capacitor load of 1/(2 Cs fs) = 977 kOhm. Drive it from a resistive source: through 1 kOhm each phase settles in well under 100 ns and no DC error results, and a 10 kOhm source has been run at tt (doc/modulator_runs.md). A large filter capacitor at the input would carry the load's average current and read low. Through the multiplexer each line adds at most 3.13 kOhm (schematic, ss_cold, -40 C), and with 1 kOhm sources the sampled input settles with a time constant of at most 27.3 ns against 40 ns. With 10 kOhm sources the three off channels, held at 1.5 and 0.3 V, move the selected differential input by at most 1.12 uV at 105 C.
+
+REFP, REFN, VCMI and VCMO each take switched-capacitor charge every phase. Each is specified, and has been simulated, with a source of at most 1 kOhm and at least 100 pF of decoupling at the pin.
 
 The comparator's stated resolution is 2 mV at its input (the summer's output): the benches count a decision as wrong when it goes against an input larger than that (rows loop_decisions and decision_errors).
 
@@ -54,12 +126,12 @@ The comparator's stated resolution is 2 mV at its input (the summer's output): t
 
 | Choice | Reason |
 |---|---|
-| Cs = 2 pF a side, cap_mim_m3_1 | area; the kT/C noise (3.5 uVrms in band) is accepted within the 8 uVrms budget |
+| Cs = 2 pF a side, cap_mim_m3_1 | area; the kT/C noise (3.5 uVrms in band in the plan, 2.2 uVrms from the noise bench at tt, 105 C) is accepted within the 8 uVrms budget |
 | Transmission-gate switches, lvt where the node sits between 0.6 and 1.2 V | they cover the signal range on 1.8 V rails; lvt keeps R_on at or below 6 kOhm at ss, 1.62 V, -40 C |
 | OTA input common mode 0.6 V (VCMI), outputs at 0.9 V (VCMO) | keeps the pfet tail in saturation at 1.62 V, slow and cold |
 | OTA1 input pair pfet_01v8, W/L = 600/0.25, with cascodes | a long pfet_01v8 needs 1.12 V of Vsg when slow and cold; the short, wide pair fits the headroom and the cascodes restore the gain |
 | OTA1 loads W/L = 14.5/16 | they set the 1/f noise, and with this area the flicker corner (1.8 to 5.2 kHz) lies below fs/48 |
-| OTA gain sized to the oversampling ratio | OTA1 has over 95 dB and OTA2 over 52 dB, against 60 dB for the row |
+| OTA gain sized to the oversampling ratio | OTA1 has over 95 dB and OTA2 over 52 dB, against 60 dB for the row; the model puts their leakage at 1e-5 and 6e-4 a cycle |
 | a2 = 0.25, c2 = 4 | the same noise transfer function as a2 = 0.5, c2 = 2, with x2 at half the swing |
 | Break-before-make, staggered state inversion | the summing side opens first and closes last, so neither switch overlap nor the output-side charge reaches Cint1 |
 | State inversion and inner chop 230 to 360 ns into PH1 | the next stage and the summer kick the summing nodes as PH1 rises, and a swap inside the kick costs several percent of x1 |
@@ -67,32 +139,49 @@ The comparator's stated resolution is 2 mV at its input (the summer's output): t
 | Bottom-plate sampling on locally delayed phases | the input switches leave no signal-dependent charge on Cs |
 | OTA1's fixed tail and CMFB steering device are copies of the load finger (7.25/16) | the switched-capacitor CMFB leaves the output common mode off by the steering device's gate drive beyond NBIAS; with copies of one device that drive, and the error, stay within about 10 mV at every corner |
 | StrongARM with a buffered NAND latch that locks about 2 ns after the decision | full-swing D and DB without a state-dependent load on the latch, and no change of D once decided, until the next reset |
+| Sinc3 by 192 | one system-chop period, so the residue of the chopped offset at fs/192 and its harmonics falls on the filter's zeros; the word rate of 1333 Hz is just above twice the 600 Hz band |
+| Multiplexer lines as T-switches, two lvt gates with the off channel's inner nodes shorted P to N | a single gate leaked 52 uV of differential error through 10 kOhm at ss, 105 C; the shunt turns the off channels' leakage into common mode |
+| Multiplexer interlock in the cell, on top of the decoder's idle cycle | no skew between the select lines can connect two sources |
 
 ## Blocks
 
 | Block | Contents | Current at tt | Key figures (bench, worst corner) |
 |---|---|---|---|
-| ota1 | two-stage Miller OTA, pfet pair 600/0.25 with cascodes, lvt inner choppers, tail-steering SC CMFB on load-copy devices, 2.5 pF Miller capacitors with 10 kOhm nulling resistors | 28 to 34 uA over temperature | gain 96.1 dB, unity gain of the loop 1.4 to 3.4 MHz, common-mode crossover 0.32 to 0.68 MHz, tail margin 32 mV to its 1 % knee at ss_cold, -40 C (extracted) |
-| integrator1 | system input chopper, Cs 2 pF cross-coupled, Cref 1 pF, Cint1 4 pF between two break-before-make choppers, delayed top-plate phases, RC-delayed inversion | with ota1 | settling 1.33 us, inversion error up to 0.11 %, series switch 5.0 kOhm at ss_cold, -40 C (extracted) |
+| ota1 | two-stage Miller OTA, pfet pair 600/0.25 with cascodes, lvt inner choppers, tail-steering SC CMFB on load-copy devices, 2.5 pF Miller capacitors with 10 kOhm nulling resistors | 28 to 34 uA over temperature | gain 96.1 dB, unity gain of the loop 1.4 to 3.4 MHz, phase margin 67.2 deg differential and 82.9 deg common mode at worst, tail margin 32 mV to its 1 % knee at ss_cold, -40 C (extracted) |
+| integrator1 | system input chopper, Cs 2 pF cross-coupled, Cref 1 pF, Cint1 4 pF between two break-before-make choppers, delayed top-plate phases, RC-delayed inversion | with ota1 | settling 1.33 us, inversion error up to 0.11 %, series switch 5.0 kOhm at ss_cold, -40 C, slope half-way through a 0.5 V step 1.5 to 5.5 V/us, linear swing at least 1.6 V differential (extracted) |
 | ota2 | two-stage Miller OTA, pfet_01v8_lvt pair, SC CMFB on the pfet loads | 12.3 uA | gain 52.4 dB, unity gain 2.1 to 3.1 MHz |
 | integrator2 | Cs2 0.25 pF, Cint2 1 pF between break-before-make choppers with a hold until 10 ns into PH1 | with ota2 | a2 = 0.248 to 0.250, inversion error up to 0.10 %, linear to 1.45 V differential |
-| summer | 100, 200 and 400 fF branches a side, reset to VCMO in PH2, plates held 18 to 60 ns past PH1 | 0.13 uA | weights within 0.004 %, kickback 0.7 mV (3.1 mV at ss_cold for a near-zero input, against a 1 mV aim) |
+| summer | 100, 200 and 400 fF branches a side, reset to VCMO in PH2, plates held 18 to 60 ns past PH1 | 0.13 uA | weights within 0.004 %, gain 0.141 from u to the comparator, kickback 0.7 mV |
 | comparator | StrongARM clocked by NAND(PH1, pending), lvt pair, buffered NAND latch with a lock | 0.08 uA | D final 4.45 to 7.86 ns after PH1 falls over the loop's range at every corner and both temperature ends (decision bench); offset sigma about 6 mV from six seeds of the first cut |
+| input_mux | four differential channels of lvt T-switches with a P-to-N shunt, NOR4 interlock | leakage only | on-resistance 0.57 to 3.13 kOhm, input time constant at most 27.3 ns with 1 kOhm sources, leakage error at most 1.12 uV through 10 kOhm at 105 C, crosstalk below 1e-6 uV (symmetric schematic, no mismatch), both channels open for at least 12.2 ns on a select change (schematic) |
+| logic | chop timing and demodulator, sinc3 by 192, select decoder; 194 flip-flops, 13,962 um² of standard cells (flow run of the logic during this step) | | setup slack 5.50 ns on the PH1 to CHOP_SYS path and hold slack 0.26 ns at the slow and fast corners with a 5 % derate, no DRC or antenna violation after routing (routed netlist with extracted parasitics) |
 
 The block figures other than the rows come from the benches integrator2, summer, comparator and packet (`signoff sim signoff/myschop.toml BENCH`), run at the three corners while the blocks were designed.
 
-## Typical conversion
+## Plots
+
+![Model spectrum at -1 dBFS, ff_hot, 105 C](model_spectrum.png)
+
+The model's spectrum at the corner with the lowest SNDR of the CI run (ff_hot, 105 C, 85.4 dB), 2^16 points with a Hann window, drawn from that run's record. The floor in band is the noise draws; the quantization noise rises at 40 dB a decade above the band.
+
+![Model SNDR against input level, ff_hot, 105 C](model_sndr_level.png)
+
+SNDR against input level at the same corner: the model rerun with that run's parameters as its log prints them (six significant digits), which reads 85.0 dB at -1 dBFS against the run's 85.4 dB, a measure of how far one record's noise draws move the figure. The peak is 86.3 dB at 0 dBFS and the figure falls 1 dB a dB below it.
+
+![Decoded DC against input, transistors and model](dc_transfer.png)
+
+The sinc2-decoded DC of the transistor modulator deck and of the model at -150, 0 and 150 mV at every corner (the agreement runs of the CI run). One step of the sinc2 decoding over 192 cycles is 64 uV.
 
 ![Sampled loop states and the running sinc2 estimate over the 192-cycle window at tt and 100 mV](modulator_tt.png)
 
-The plot is drawn by doc/plot_modulator.py (`make plots`) from the typical modulator run of the signoff run named above.
+The loop states and the running sinc2 estimate of the typical modulator run of the CI run. The plots are drawn by doc/plot_model.py (`make model-plots`) and doc/plot_modulator.py (`make plots`) from the CI run's folders.
 
 ## Layout
 
-ota1 and integrator1 are drawn by layout/integrator1.py (`make layout`): ota1 as its own cell with its input pair interdigitated between dummies, the loads cross-coupled in two rows, the bias and steering copies in rows of the same fingers, and integrator1 around it with a common-centroid array of the MIM units of Cs, Cref and Cint1 inside a dummy ring, the transmission-gate rows, the delay elements and guard rings. ota1 covers 18,462 um² and integrator1, with ota1, 79,015 um² (LVS runs of the CI run). Both are clean in Magic and KLayout DRC and match their schematics in netgen LVS.
+ota1 and integrator1 are drawn by layout/integrator1.py (`make layout`): ota1 as its own cell with its input pair interdigitated between dummies, the loads cross-coupled in two rows, the bias and steering copies in rows of the same fingers, and integrator1 around it with a common-centroid array of the MIM units of Cs, Cref and Cint1 inside a dummy ring, the transmission-gate rows, the delay elements and guard rings. ota1 covers 18,462 um² and integrator1, with ota1, 79,015 um². Both are clean in Magic and KLayout DRC and match their schematics in netgen LVS. The extraction (`make pex`) writes its elements in a fixed order, so one layout always gives one netlist. The logic is placed and routed by the OpenROAD flow (`make flow`) on a die of 35,717 um² at 35 % utilisation.
 
 ![integrator1 with ota1, as drawn](integrator1_layout.png)
 
-## Not yet characterised
+## Open items
 
-The SNDR, the in-band noise and the model's agreement with the transistors need the real-number model. The rest of the modulator is not drawn yet, and the sinc3 decimator and the input multiplexer are not built. The list of open items is signoff/pending.
+The open items are in signoff/pending. The transistor-level sine run that would check the model's SNDR on a second figure (at least 4096 cycles at tt, -1 dBFS) has not been made: at the modulator bench's 5.4 s a cycle it needs about 6 core-hours. The rest of the modulator beyond the first integrator is not drawn, and the input multiplexer's figures are from its schematic without mismatch.
