@@ -85,7 +85,7 @@ Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator
 
 `.ci/run` installs what it needs and calls `make test`.
 
-The times below are from the CI run named under Results (8 cores, signoff running benches in parallel, with two recorded crossing runs beside it for its first 40 minutes). The whole of `.ci/run` took @@WALL@@. CI aims at 30 minutes on 8 cores, and this run is far over it: the nine agreement runs each simulate the whole modulator on transistors (about 24 minutes alone) besides their block decks, and with the three modulator runs they take about half of the core time; the offset row's 60 runs, now with Gear integration, take most of the rest. Times per run are wall times beside up to seven other runs.
+The times below are from the CI run named under Results (8 cores, signoff running benches in parallel, with two recorded crossing runs beside it for its first 40 minutes). The whole of `.ci/run` took 129 min 12 s and 797 core-minutes of user and system time, beyond CI's 120-minute limit on this machine; the two crossing runs beside it took about 80 core-minutes of the machine during its first 40 minutes, and the planted faults ran for 17 minutes at the end, after the rows. CI aims at 30 minutes on 8 cores, and this run is far over it: the nine agreement runs each simulate the whole modulator on transistors (about 24 minutes alone) besides their block decks, and with the three modulator runs they take about half of the core time; the offset row's 60 runs, now with Gear integration, take most of the rest. Times per run are wall times beside up to seven other runs.
 
 | Bench | Runs | Time per run (median, longest) | Note |
 |---|---|---|---|
