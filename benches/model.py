@@ -255,11 +255,15 @@ def run_model(workdir, params, dc_mv, amplitude_mv, record, first_edge, seed):
     build = workdir / "model"
     build.mkdir(parents=True, exist_ok=True)
     binary = build / "model.vvp"
-    options = [f"-Pmodel_tb.{key}={value!r}" for key, value in params.items()]
-    options += [f"-Pmodel_tb.DC_MV={dc_mv!r}", f"-Pmodel_tb.AMPLITUDE_MV={amplitude_mv!r}",
-                f"-Pmodel_tb.RECORD={record}", f"-Pmodel_tb.FIRST_EDGE={first_edge}",
-                f"-Pmodel_tb.SEED={seed}"]
-    sources = [ROOT / "tb/model_tb.sv", ROOT / "rtl/myschop_model.sv", ROOT / "rtl/chop_timing.sv"]
+    defparams = build / "model_parameters.sv"
+    defparams.write_text("// written by benches/model.py\nmodule model_parameters;\n"
+                         + "".join(f"    defparam model_tb.loop_model.{key} = {value!r};\n"
+                                   for key, value in params.items())
+                         + f"    defparam model_tb.loop_model.SEED = {seed};\nendmodule\n")
+    options = [f"-Pmodel_tb.DC_MV={dc_mv!r}", f"-Pmodel_tb.AMPLITUDE_MV={amplitude_mv!r}",
+               f"-Pmodel_tb.RECORD={record}", f"-Pmodel_tb.FIRST_EDGE={first_edge}"]
+    sources = [ROOT / "tb/model_tb.sv", ROOT / "rtl/myschop_model.sv", ROOT / "rtl/chop_timing.sv",
+               defparams]
     subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + options + [str(s) for s in sources],
                    check=True)
     dout = build / "dout.txt"

@@ -8,40 +8,7 @@ module model_tb #(
     parameter int  TONE_BIN = 15,
     parameter int  RECORD = 65536,
     // DOUT is written from the PH1 rise FIRST_EDGE on; RST_N lifts before rise 33
-    parameter int  FIRST_EDGE = 513,
-
-    parameter real VR = 0.3,
-    parameter real A2 = 0.25,
-    parameter real C1 = 2.0,
-    parameter real C2 = 4.0,
-    parameter real LEAK1 = 0.0,
-    parameter real LEAK2 = 0.0,
-    parameter real P0 = 0.0,
-    parameter real P1 = 1.0,
-    parameter real P2 = 0.0,
-    parameter real P3 = 0.0,
-    parameter real P4 = 0.0,
-    parameter real S1 = 0.0,
-    parameter real S2_START = 0.0,
-    parameter real S3_START = 0.0,
-    parameter real S2_END = 0.0,
-    parameter real S3_END = 0.0,
-    parameter real SLEW1 = 0.0,
-    parameter real TAU1_NS = 0.0,
-    parameter real TAU2_NS = 0.0,
-    parameter real EPS1 = 0.0,
-    parameter real EPS2 = 0.0,
-    parameter real X1_CLIP = 0.0,
-    parameter real X2_CLIP = 0.0,
-    parameter real CMP_OFFSET = 0.0,
-    parameter real CMP_HYST = 0.0,
-    parameter real CMP_BAND = 0.0,
-    parameter real VOS_RESIDUAL = 0.0,
-    parameter real SIGMA_CS = 0.0,
-    parameter real SIGMA_CREF = 0.0,
-    parameter real SIGMA_OTA = 0.0,
-    parameter real SIGMA_FLICKER = 0.0,
-    parameter int  SEED = 1
+    parameter int  FIRST_EDGE = 513
 );
     localparam real TCLK_NS = 3906.25;
     localparam real PI = 3.14159265358979;
@@ -56,17 +23,8 @@ module model_tb #(
     string path;
 
     chop_timing logic_core (.ph1, .rst_n, .q, .chop_ota, .chop_sys, .dout);
-    myschop_model #(
-        .VR(VR), .A2(A2), .C1(C1), .C2(C2), .LEAK1(LEAK1), .LEAK2(LEAK2),
-        .P0(P0), .P1(P1), .P2(P2), .P3(P3), .P4(P4),
-        .S1(S1), .S2_START(S2_START), .S3_START(S3_START), .S2_END(S2_END), .S3_END(S3_END),
-        .SLEW1(SLEW1), .TAU1_NS(TAU1_NS), .TAU2_NS(TAU2_NS), .EPS1(EPS1), .EPS2(EPS2),
-        .X1_CLIP(X1_CLIP), .X2_CLIP(X2_CLIP),
-        .CMP_OFFSET(CMP_OFFSET), .CMP_HYST(CMP_HYST), .CMP_BAND(CMP_BAND),
-        .VOS_RESIDUAL(VOS_RESIDUAL),
-        .SIGMA_CS(SIGMA_CS), .SIGMA_CREF(SIGMA_CREF), .SIGMA_OTA(SIGMA_OTA),
-        .SIGMA_FLICKER(SIGMA_FLICKER), .SEED(SEED)
-    ) loop_model (.ph1, .chop_sys, .vin, .q, .x1, .x2);
+    // the model's parameters come from a defparam module that benches/model.py writes
+    myschop_model loop_model (.ph1, .chop_sys, .vin, .q, .x1, .x2);
 
     initial begin
         if (!$value$plusargs("out=%s", path)) begin
