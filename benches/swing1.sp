@@ -1,4 +1,4 @@
-first integrator charge packet against the input, feedback idle
+First integrator linear swing, feedback idle
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/lib/phases.spice
 .include cells/integrator1.spice
