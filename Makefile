@@ -62,10 +62,21 @@ sim: rtl pex
 unit: kit
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' own configurations run beside the modulator's, each with its
+# log in build/logs, printed after the modulator's run.
+MAIN_CONFIG := signoff/myschop.toml
+BESIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: rtl layout pex
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=""; \
+	for config in $(BESIDE_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; echo "== signoff run $(MAIN_CONFIG)"; signoff run $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BESIDE_CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 test: rtl layout pex unit signoff

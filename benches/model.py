@@ -205,15 +205,14 @@ def block_parameters(workdir, header, netlist):
     params["A2"] = integrator2["a2"]
     params["X2_CLIP"] = integrator2["x2_swing_v"]
 
-    # linear swing of the first integrator
-    swing1, _ = deck("swing1", ["x1_swing_v"])
-    params["X1_CLIP"] = swing1["x1_swing_v"]
     params["EPS2"] = integrator2["x2_inversion_error_pct"] / 100
     params["TAU2_NS"] = integrator2["x2_settle_us"] * 1e3 / math.log(1000)
 
     # charge packet of the first integrator against u and against x1 at the start
-    # and end of the packet, least squares over the bench's seventeen packets
-    _, packet_notes = deck("packet", ["packet_gain_err_pct"])
+    # and end of the packet, least squares over the bench's seventeen packets;
+    # the same run's climbing packets give the first integrator's linear swing
+    packet, packet_notes = deck("packet", ["packet_gain_err_pct", "x1_swing_v"])
+    params["X1_CLIP"] = packet["x1_swing_v"]
     errors = np.array(numbers_after(packet_notes, "note: packet errors", len(PACKET_INPUTS))) * 1e-6
     fit = packet_fit(np.array(PACKET_INPUTS), errors)
     params.update(fit)
@@ -229,7 +228,11 @@ def block_parameters(workdir, header, netlist):
     # comparator, referred to u through the summer. The bench decides +-1 mV steps
     # in alternation, so offset and hysteresis together stay inside that step where
     # it makes no sign error; the model decides at random inside the band.
-    comparator, _ = deck("comparator", ["offset_mv", "sign_errors"])
+    # Without mismatch the offset lies within a few mV, so the ramp spans +-6 mV
+    # in the deck's own 2 mV steps, over 6 cycles in place of 30.
+    comparator, _ = run_deck("comparator", workdir / "comparator", header, netlist,
+                             ["offset_mv", "sign_errors"],
+                             overrides={"ramp": "6m", "ncycle": "6"})
     band_mv = 1.0 if comparator["sign_errors"] == 0 else 2.0
     params["CMP_OFFSET"] = -comparator["offset_mv"] * 1e-3 / sum_gain
     params["CMP_HYST"] = 0.0

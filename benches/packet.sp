@@ -29,7 +29,10 @@ XBIAS nbias 0 bias
 * finite gain) then stays out of the fit and is printed on its own.
 * Eight more packets of +-200 mV then take x1 out to +-0.4 V and back, so that the
 * model can tell a packet's dependence on u from its dependence on x1: +200, +200,
-* -200, -200, -200, -200, +200, +200 mV, then 0.
+* -200, -200, -200, -200, +200, +200 mV.
+* Nine more packets of +200 mV then climb from x1 near 0 until the first
+* integrator leaves its linear range; the swing is x1 after the last packet that
+* stays within 1 % of the first of them (at most 1.8 V, the climb's range).
 * The input steps 70 ns into the gap before PH1, after x1 has been read at 50 ns:
 * an input step couples into x1 for some tens of ns, and a reading inside that
 * kick put up to 50 uV of the next step into each packet.
@@ -40,13 +43,15 @@ XBIAS nbias 0 bias
 .csparam idle={idle}
 .param t1={idle*tclk+70n} t2={t1+tclk} t3={t2+tclk} t4={t3+tclk} t5={t4+tclk}
 .param t6={t5+tclk} t7={t6+tclk} t8={t7+tclk} t9={t8+tclk}
-.param t10={t9+tclk} t12={t10+2*tclk} t16={t12+4*tclk} t18={t16+2*tclk}
+.param t10={t9+tclk} t12={t10+2*tclk} t16={t12+4*tclk}
+.param climb=9
+.csparam climb={climb}
 VINP inp_source 0 PWL(0 0.9 {t1} 0.9 {t1+10n} 1.0 {t2} 1.0 {t2+10n} 0.8 {t4} 0.8 {t4+10n} 1.0
 + {t5} 1.0 {t5+10n} 0.95 {t6} 0.95 {t6+10n} 0.85 {t8} 0.85 {t8+10n} 0.95 {t9} 0.95 {t9+10n} 0.9
-+ {t10} 0.9 {t10+10n} 1.0 {t12} 1.0 {t12+10n} 0.8 {t16} 0.8 {t16+10n} 1.0 {t18} 1.0 {t18+10n} 0.9)
++ {t10} 0.9 {t10+10n} 1.0 {t12} 1.0 {t12+10n} 0.8 {t16} 0.8 {t16+10n} 1.0)
 VINN inn_source 0 PWL(0 0.9 {t1} 0.9 {t1+10n} 0.8 {t2} 0.8 {t2+10n} 1.0 {t4} 1.0 {t4+10n} 0.8
 + {t5} 0.8 {t5+10n} 0.85 {t6} 0.85 {t6+10n} 0.95 {t8} 0.95 {t8+10n} 0.85 {t9} 0.85 {t9+10n} 0.9
-+ {t10} 0.9 {t10+10n} 0.8 {t12} 0.8 {t12+10n} 1.0 {t16} 1.0 {t16+10n} 0.8 {t18} 0.8 {t18+10n} 0.9)
++ {t10} 0.9 {t10+10n} 0.8 {t12} 0.8 {t12+10n} 1.0 {t16} 1.0 {t16+10n} 0.8)
 RINP inp_source inp 1k
 RINN inn_source inn 1k
 
@@ -113,7 +118,7 @@ option reltol=1e-4
 
 save v(outp) v(outn)
 let tclk = 3.906u
-let t_stop = (idle + 17)*tclk + 200n
+let t_stop = (idle + 17 + climb)*tclk + 200n
 tran 50n $&t_stop 0 200n
 let x1 = v(outp) - v(outn)
 
@@ -181,5 +186,31 @@ echo "note: packet errors $&errors_uv uV"
 echo "packet_inl_pct_fs = $&inl"
 echo "packet_gain_err_pct = $&gain_error"
 echo "packet_state_ppm = $&state_ppm"
+
+* linear swing: the climbing packets against the first of them
+let x1_climb = x1_last
+let first = 0
+let swing = 0
+let k = 1
+while k le climb
+  let t_k = t_0 + (17 + k)*tclk
+  meas tran x1_k find x1 at=t_k
+  let packet = x1_k - x1_last
+  if k eq 1
+    let first = packet
+  end
+  if abs(packet - first) le 0.01*abs(first) and swing eq k - 1
+    let swing = k
+    let x1_swing = x1_k - x1_climb
+  end
+  let x1_last = x1_k
+  let k = k + 1
+end
+if swing lt 2
+  echo "note: x1 left its linear range within the first two climbing packets"
+else
+  echo "note: $&swing climbing packets of 0.2 V within 1 % of the first, which moved x1 by $&first V"
+  echo "x1_swing_v = $&x1_swing"
+end
 .endc
 .end

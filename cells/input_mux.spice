@@ -61,6 +61,9 @@ XC3 on3 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * before the other starts to move.
 * ON is squared by two minimum inverters, because its slow rise would reach
 * the NOR and the NAND at different times.
+* NOR2 nfets 0.42/0.15 and series pfets 0.84/0.15 (twice, for the stack):
+* SHN drives only the shunt inverter, and its timing comes from the delays,
+* so minimum devices serve.
 * NAND2 2/0.15: ENB drives four 16/0.35 pfet gates, about 0.3 pF.
 * EN inverter 2/4: four 8/0.15 nfet gates and three NOR inputs.
 XQA0 on0 onb0 VDD VSS inverter

@@ -52,14 +52,14 @@ The real-number model (rtl/myschop_model.sv) carries the long records. It runs t
 | settling of integrator 2 | one pole, tau = settle time / ln 1000 | integrator2 bench, x2_settle_us |
 | a2, summer weights c1 and c2 | as measured | integrator2 bench (a2), summer bench (weight_x1, weight_x2) |
 | state inversion | x -> -(1 - eps) x at each CHOP_SYS edge, for x1 and for x2 | settling bench (inversion_error_pct), integrator2 bench (x2_inversion_error_pct) |
-| clipping | x1 and x2 held within their linear swing | swing1 bench (x1_swing_v, at least 1.6 V, the bench's range), integrator2 bench (x2_swing_v) |
+| clipping | x1 and x2 held within their linear swing | packet bench, its nine climbing packets after the fitted ones (x1_swing_v, 1.6 V at tt: eight packets of 0.2 V within 1 % of the first), integrator2 bench (x2_swing_v) |
 | comparator | offset referred to u through the summer's gain; inside a band of the bench's 1 mV test step, referred the same way, the decision is random | comparator bench (offset_mv, sign_errors), summer bench (sum_gain) |
 | residual offset after both choppers | a DC term at the input | zero in the model benches, which run without mismatch; the offset row measures it on transistors |
 | noise | seeded normal draws added to each packet: kT/C of Cs and of Cref, the OTA's thermal noise in PH2 and the flicker noise that the inner chopper leaves, each with sigma = in-band rms times sqrt(OSR) | noise bench (.noise of ota1 and the integrating phase), an estimate, because ngspice's transient devices make no noise |
 
 The hysteresis of the comparator is not resolved by its bench. The bench decides steps of +1 and -1 mV in alternation, which bounds offset plus hysteresis within that step where it makes no sign error, and the model's random band covers it. Integrator 2, the summer and the comparator add noise that the loop shapes, and the model leaves it out (1 uVrms or less in the plan's budget).
 
-Each model bench (`benches/model.py`) runs the ota1, ota2, settling, integrator2, swing1, packet, summer, comparator and noise decks at its own corner on signoff's netlist (integrator1 and ota1 extracted), writes the parameters into its log and then runs the model in Icarus through tb/model_tb.sv:
+Each model bench (`benches/model.py`) runs the ota1, ota2, settling, integrator2, packet, summer, comparator and noise decks at its own corner on signoff's netlist (integrator1 and ota1 extracted), writes the parameters into its log and then runs the model in Icarus through tb/model_tb.sv:
 
 | Bench | Record | Figure |
 |---|---|---|
