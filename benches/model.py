@@ -228,11 +228,7 @@ def block_parameters(workdir, header, netlist):
     # comparator, referred to u through the summer. The bench decides +-1 mV steps
     # in alternation, so offset and hysteresis together stay inside that step where
     # it makes no sign error; the model decides at random inside the band.
-    # Without mismatch the offset lies within a few mV, so the ramp spans +-6 mV
-    # in the deck's own 2 mV steps, over 6 cycles in place of 30.
-    comparator, _ = run_deck("comparator", workdir / "comparator", header, netlist,
-                             ["offset_mv", "sign_errors"],
-                             overrides={"ramp": "6m", "ncycle": "6"})
+    comparator, _ = deck("comparator", ["offset_mv", "sign_errors"])
     band_mv = 1.0 if comparator["sign_errors"] == 0 else 2.0
     params["CMP_OFFSET"] = -comparator["offset_mv"] * 1e-3 / sum_gain
     params["CMP_HYST"] = 0.0

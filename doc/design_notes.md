@@ -153,11 +153,15 @@ Wrong decisions beyond 2 mV, peak x1 and peak x2 at the decisions (V), on the ex
 
 **Bench run time and tolerance.** The first deck held seven static copies of the cell through the transient and did not finish a -40 C run in 20 minutes; one static copy driven by `alter` and DC sweeps over three clock cycles takes about 2 minutes. At reltol 1e-3 the shunt gap read -2.7 ns and the break-before-make margin 16.8 ns, against +1.3 and 21.2 ns at 1e-4, so the deck stays at 1e-4.
 
+**DC sweeps that need gmin stepping at every point.** In the CI run of f45ced0 on this machine the multiplexer bench took 389 s at ff_hot, -40 C against 149 s at the median. A copy of that run's deck cut after the DC part took 354 s and started dynamic gmin stepping at 128 of the 128 DC points (the same at tt, -40 C, four times a point at 105 C at tt and ss_cold, and none at ss_cold, -40 C). The cause was not found. The first suspect, the off channels' middle nodes, whose shunt joins P to N but ties their common mode to nothing but the off gates' leakage, is not it alone: 1 TOhm from each of the 32 middle nodes to 0.9 V left gmin stepping in place. Neither the solver (KLU), a pivot tolerance nor the DC iteration limit (10 or 300) changed the count; leaving out the three transient copies of the cell made the part 3.1 times faster with the same figures. The figures do not depend on it (0.567 kOhm on-resistance at that corner in each variant); the bench is left as it is, and the multiplexer's rows now start first among the project's own so that its long runs do not close the CI run.
+
 ## Model and its benches
 
 **Slew rate read from the switches' kick.** The settling bench's first slew figure was the peak slope of x1 in the step, 63 V/us at tt, which is the charge kick of the phase edge and not the OTA. With it the model never slewed. The bench now reads the slope half-way through the step (1.5 to 2.0 V/us at tt), and the model solves for the time constant that, after slewing at that rate, meets the bench's 0.1 % time.
 
 **An inversion fault that moved nothing.** The first candidate for the model's circuit fault drove the cross switches of Cint1 from the complement of the straight switches' line, without break-before-make. On the extracted layout at tt it moved the inversion error of x1 from -0.092 % to -0.096 %, far too little to reach a model row: the staggered inversion already lets the output side switch while the summing-side plates float, so an overlap of one inverter delay shares almost no charge. The fault kept is a unit-size slip in Cs2, which the integrator2 bench reads as a2 = 0.497 and which raises the model's noise at ss_cold, 105 C from 6.2 to 19.9 uVrms.
+
+**Comparator deck with a shorter offset ramp.** To save time the model benches once ran the comparator deck over a +-6 mV ramp in 6 cycles instead of +-30 mV in 30 (the offset is near zero without mismatch). In the CI run of 1cc9bed on this machine 12 of its 18 runs stopped with "timestep too small" at 41.01 us, 22 ns after the first PH1 fall after the ramp, on the branch of the PH2 clock source; over +-10 mV in 10 cycles three of nine corners and temperatures stopped the same way at 56.64 us, again at the first decision after the ramp. The deck runs Gear at reltol 1e-5 with 5 ns steps. The 30-cycle deck has not met it in any run recorded here, and the model benches run it unchanged again; the cause is not found.
 
 **Model benches and the netlist they are given.** signoff hands a command bench one netlist with the listed cells, each with its subcells, so the shared switch and inverter cells appear several times; ngspice keeps the first copy and warns of the rest. benches/model.py drops a block deck's own include of a cell that the netlist already holds and stops if a file holds only some of its cells.
 
