@@ -129,6 +129,6 @@ modulator-runs: rtl
 	  status=$$?; cp build/modulator_runs.md doc/modulator_runs.md; exit $$status
 
 # datasheet plots of the model from the last whole signoff run (needs matplotlib)
-PLOT_CORNER ?= ff_hot_temp_105.0
+PLOT_CORNER ?= ff_hot_temp_105
 model-plots:
 	$(PYTHON) doc/plot_model.py build/signoff/myschop $(PLOT_CORNER) doc

@@ -18,12 +18,12 @@ The channel around the modulator has a four-channel input multiplexer of lvt T-s
 
 ## Results
 
-Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit e78f175 on 2026-12-21, which ended with SIGNOFF FAIL for myschop on one item only: signoff/pending still listed the loop_decisions row, which that run met at every corner (0 decisions against the comparator's input), and signoff fails a pending row under which nothing fails. Every row of the specification and every own row was met in that run. The next commit removes that row from the pending list; no whole CI run has been made on it yet. The commits after that run changed only documents and the pending list (that row, and the hot crossings, run outside CI, which closed one more item there). ota1 and integrator1 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The other blocks are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
+Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit febb0e3 on 2026-12-22 on this project's 8-core development machine, which ended with SIGNOFF PASS for myschop, ota1 and integrator1, with signoff/pending holding only the unmade transistor sine record. Every row of the specification and every own row was met in that run. ota1 and integrator1 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The other blocks are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
 
 | Parameter | Specification | Worst figure | Where | Source |
 |---|---|---|---|---|
-| SNDR at -1 dBFS, 58.59375 Hz, 600 Hz band | at least 82 dB (stretch 84) | 85.41 dB | ff_hot temp=105 | model, extracted integrator1 parameters |
-| Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.295 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
+| SNDR at -1 dBFS, 58.59375 Hz, 600 Hz band | at least 82 dB (stretch 84) | 85.23 dB | ff_hot temp=105 | model, extracted integrator1 parameters |
+| Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.353 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
 | Model against transistors, sinc2-decoded DC at -150, 0 and 150 mV | at most 1 % FS | 0.0322 % FS | ss_cold vin_mv=150 | model and transistors, extracted integrator1 |
 | Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.0322 % FS | ss_cold | transistors, extracted integrator1 |
 | Supply current from VDD (tt) | at most 100 uA | 45.1713 uA | tt | transistors, extracted integrator1 |
@@ -41,8 +41,8 @@ Every figure below is from `.ci/run` (which calls `make test`) on a clean clone 
 | Last move of D after PH1 falls (own row) | at most 15 ns | 7.86 ns | ss_cold temp=105 | schematic |
 | Multiplexer on-resistance, 0.3 to 1.5 V (own row) | at most 5 kOhm | 3.12719 kOhm | ss_cold temp=-40 | schematic |
 | Multiplexer input time constant with 1 kOhm sources (own row) | at most 40 ns | 27.3297 ns | ss_cold temp=-40 | schematic |
-| Multiplexer off-channel leakage error through 10 kOhm, 105 C (own row) | at most 2 uV | 1.11887 uV | ss_cold temp=105 | schematic |
-| Multiplexer crosstalk from a 200 mV neighbour step (own row) | at most 2 uV | 5.25469e-07 uV | ss_cold temp=105 | schematic |
+| Multiplexer off-channel leakage error through 10 kOhm, 105 C (own row) | at most 2 uV | 1.11886 uV | ss_cold temp=105 | schematic |
+| Multiplexer crosstalk from a 200 mV neighbour step (own row) | at most 2 uV | 4.55347e-07 uV | tt temp=105 | schematic |
 | Multiplexer break-before-make margin (own row) | at least 1 ns | 12.151 ns | ff_hot temp=-40 | schematic |
 | Logic bench failures | 0 | 0 | | RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
@@ -50,7 +50,7 @@ Every figure below is from `.ci/run` (which calls `make test`) on a clean clone 
 | Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.256 ns | a register-to-register path | routed netlist, OpenROAD |
 | DRC and antenna violations after routing | 0 | 0 | | routed netlist, OpenROAD |
 
-At the typical corner the modulator draws 45.2 uA (45.2 to 48.9 uA over the three corners): ota1 about 32 uA, ota2 about 12.5 uA, the comparator and summer well under 1 uA. The model's SNDR at -1 dBFS is 85.4 to 87.3 dB over the three corners and both temperature ends, limited by the noise draws (noise 6.2 to 7.3 uVrms at 105 C); its decoded DC agrees with the transistors' within one step of the sinc2 decoding (64 uV) at -150, 0 and 150 mV at every corner. `signoff run signoff/ota1.toml` and `signoff run signoff/integrator1.toml` pass Magic and KLayout DRC, netgen LVS and their own rows on the extracted layout, and the four planted faults are caught: the ota1 Miller fault by its stability row, Cs2 drawn with Cint2's unit by the model's noise row, one Cint1 unit wired to the Cs net by LVS, and an off-by-one CHOP_SYS count by the logic bench.
+At the typical corner the modulator draws 45.2 uA (45.2 to 48.9 uA over the three corners): ota1 about 32 uA, ota2 about 12.5 uA, the comparator and summer well under 1 uA. The model's SNDR at -1 dBFS is 85.2 to 86.9 dB over the three corners and both temperature ends, limited by the noise draws (noise 6.2 to 7.4 uVrms at 105 C); its decoded DC agrees with the transistors' within one step of the sinc2 decoding (64 uV) at -150, 0 and 150 mV at every corner. `signoff run signoff/ota1.toml` and `signoff run signoff/integrator1.toml` pass Magic and KLayout DRC, netgen LVS and their own rows on the extracted layout, and the four planted faults are caught: the ota1 Miller fault by its stability row, Cs2 drawn with Cint2's unit by the model's noise row, one Cint1 unit wired to the Cs net by LVS, and an off-by-one CHOP_SYS count by the logic bench.
 
 Runs outside CI: doc/crossings.md holds each block's shortest bench at the four crossings of the specification's ranges (`make crossings`), and doc/modulator_runs.md the whole modulator at ±190 mV, through a 1.25 FS overload, at 0.3 and 1.5 V input common mode and from a 10 kOhm source (`make modulator-runs`). The transistor-level sine run of at least 4096 cycles that would check the model on a second figure was not made (signoff/pending). doc/design_notes.md records the comparisons that chose the simulator settings of the modulator and offset benches.
 
@@ -61,7 +61,7 @@ Runs outside CI: doc/crossings.md holds each block's shortest bench at the four 
 | `make sim` | builds the logic and the layout's extraction and runs the whole modulator at the typical corner on the 100 mV DC input; it prints the decoded value (`decoded_mv`), the error in percent of full scale, the supply current, the wrong decisions and the peak states |
 | `make test` | builds everything from source, runs the measurement code's tests, runs `signoff run` whole on each configuration in signoff/ (myschop, ota1, integrator1), and prints signoff/pending |
 
-The project needs `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. At present the last line for myschop is `SIGNOFF OPEN`: every check that fails is listed in signoff/pending with its reason, and the items that are not built yet are listed there too. ota1 and integrator1 end in `SIGNOFF PASS`. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout and netgen, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and Yosys, Python 3 with NumPy (pytest for the tests, matplotlib for the plots), and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). `make KIT=nokit sim`, or any kit other than sky130, stops with a clear error.
+The project needs `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. At present myschop, ota1 and integrator1 all end in `SIGNOFF PASS`. signoff/pending lists, with its reason, the one item of the specification that is not made, the recorded transistor sine run, which no check of signoff runs. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout and netgen, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and Yosys, Python 3 with NumPy (pytest for the tests, matplotlib for the plots), and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). `make KIT=nokit sim`, or any kit other than sky130, stops with a clear error.
 
 Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator1.gds), `make pex` extracts them for the benches, `make layout-png` redraws doc/integrator1_layout.png, `make crossings` and `make modulator-runs` make the recorded runs outside CI (about 2 and 6 core-hours; `JOBS=N` runs N at a time, and a run stops at the bench's time limit, 90 minutes for the modulator, whatever the load), `make swings` runs the ideal loop model at -1 dBFS and over DC inputs and prints the peak states, `make logic-bench` and `make logic-reset` run the logic's own benches in Icarus, `make flow` takes the logic through the OpenROAD flow and prints its slack and violations, `make plots` redraws the modulator plot from the last typical modulator run, and `make model-plots` redraws the model's spectrum, its SNDR against level and the decoded DC from the last whole signoff run. `signoff sim signoff/myschop.toml BENCH --corner tt` runs one bench at one corner.
 
@@ -83,25 +83,26 @@ Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator
 
 ## CI
 
-`.ci/run` installs what it needs and calls `make test`.
+`.ci/run` installs what it needs and calls `make test`, which runs `signoff run` on signoff/myschop.toml with integrator1.toml and ota1.toml beside it (their logs are printed after it).
 
-The times below are from the CI run named under Results (8 cores, signoff running benches in parallel, with two recorded crossing runs beside it for its first 40 minutes). The whole of `.ci/run` took 129 min 12 s and 797 core-minutes of user and system time, beyond CI's 120-minute limit on this machine; the two crossing runs beside it took about 80 core-minutes of the machine during its first 40 minutes, and the planted faults ran for 17 minutes at the end, after the rows. CI aims at 30 minutes on 8 cores, and this run is far over it: the nine agreement runs each simulate the whole modulator on transistors (about 24 minutes alone) besides their block decks, and with the three modulator runs they take about half of the core time; the offset row's 60 runs, now with Gear integration, take most of the rest. Times per run are wall times beside up to seven other runs.
+The times below are from the run named under Results (8 cores, nothing else running, signoff running benches in parallel). The whole of `.ci/run` took 34 min 2 s there: 31 min 15 s for the rows of myschop (224 core-minutes), 2 min 40 s for its two planted faults, and under a minute to build. The same machine took 40 min 19 s for commit f45ced0 (the rows 33 min 25 s, the faults 6 min 10 s, the drawn blocks' configurations after myschop), and CI's own run of f45ced0 did not finish within its 120 minutes, about three times as long, so this run's 34 minutes may come near 100 minutes there. It is also far over the 30 minutes that CI aims at: the nine agreement runs each simulate the whole modulator on transistors besides their block decks, and with the three modulator runs they are over half of the core time; the offset row's 60 runs on the extracted integrator take a quarter. signoff starts the runs in the order of the rows, so the three modulator runs start after the offset runs, about 23 minutes in, and their 8 minutes close the run. The cuts since f45ced0: the Miller fault moved to ota1.toml, so that the Cs2 fault's three noise runs take one wave of the faults' cores instead of two; the drawn blocks' configurations run beside myschop; the packet bench carries the climbing packets that the swing1 deck ran again; and the multiplexer's DC sweeps run in their own deck (doc/design_notes.md). Times per run are wall times beside up to seven other runs.
 
 | Bench | Runs | Time per run (median, longest) | Note |
 |---|---|---|---|
-| model_agreement | 9 | 2310 s, 2375 s | block decks, the transistor modulator deck and the model |
-| model_sndr | 6 | 780 s, 855 s | block decks and a 2^16-point model record |
-| model_noise | 3, and 3 in the Cs2 fault | 773 s, 778 s | the same |
-| modulator | 3 | 1439 s, 1483 s | reltol 5e-4, no device bypass |
-| offset | 60 | 198 s, 238 s | Gear, reltol 1e-3 |
-| input_mux | 6 | 455 s, 1173 s | |
-| startup | 6 | 230 s, 299 s | three starts a run |
-| logic_flow | 1 | 376 s | the OpenROAD flow at both corners |
-| packet | 3 | 161 s, 164 s | seventeen packets |
-| decision | 6 | 45 s, 51 s | |
-| settling | 6, and 6 in integrator1.toml | 43 s, 56 s | |
-| ota1 | 6, and 6 each in ota1.toml and in the ota1 fault | 11 s, 12 s | |
-| ota2 | 6 | 2 s, 2 s | |
+| model_agreement | 9 | 628 s, 669 s | block decks, the transistor modulator deck and the model |
+| model_sndr | 6 | 198 s, 208 s | block decks and a 2^16-point model record |
+| model_noise | 3, and 3 in the Cs2 fault | 194 s, 195 s | the same |
+| modulator | 3 | 470 s, 478 s | reltol 5e-4, no device bypass |
+| offset | 60 | 57 s, 63 s | Gear, reltol 1e-3 |
+| startup | 6 | 58 s, 85 s | three starts a run |
+| packet | 3 | 58 s, 62 s | seventeen packets and nine climbing ones |
+| input_mux | 6 | 28 s, 29 s | switching copies, transient only |
+| input_mux_static | 6 | 13 s, 58 s | DC sweeps on the static copy |
+| logic_flow | 1 | 148 s | the OpenROAD flow at both corners |
+| decision | 6 | 16 s, 19 s | |
+| settling | 6, and 6 in integrator1.toml | 18 s, 20 s (51 s, 54 s beside myschop's first runs) | |
+| ota1 | 6, and 6 each in ota1.toml and in the ota1 fault | 5 s, 6 s | |
+| ota2 | 6 | 1 s, 1 s | |
 | logic_bench, logic_reset | 1 each | under 2 s | |
 
-The planted faults (`tests/faults/`) rerun their rows: the ota1 Miller fault at every corner and both temperature ends, the Cs2 fault through the model's noise row at every corner, the logic fault once, and the layout fault through LVS.
+The planted faults (`tests/faults/`) rerun their rows: the ota1 Miller fault in ota1.toml at every corner and both temperature ends, the Cs2 fault through the model's noise row at every corner, the logic fault once, and the layout fault in integrator1.toml through LVS.

@@ -2,7 +2,7 @@
 
 Myschop is a single-bit, second-order, discrete-time delta-sigma modulator with hybrid chopping for the precision channel of a SKY130 microcontroller. It takes a ±200 mV differential input, samples at 256 kHz and gives a bitstream whose filtered mean is the input in a 600 Hz band. The loop is a cascade of integrators with feedforward, so the integrators carry only shaped quantization error. An inner chopper at fs/48 around the first OTA's first stage and a system chopper at fs/192, which inverts the input and both integrator states and is undone by an XOR demodulator, remove the OTA offset and its 1/f noise without trim. A sinc3 decimator by 192 turns the bitstream into 24-bit words at 1333 Hz, and a four-channel input multiplexer selects the input.
 
-Every figure below comes from the CI run named in the README (`.ci/run` on a clean clone of commit e78f175, 2026-12-21) unless the table says otherwise, and each says whether it is from the model, the schematic or the extracted layout. ota1 and integrator1 are simulated from their extracted layout (capacitance only) in every bench that holds them. ota2, integrator2, the summer, the comparator and the input multiplexer are schematic transistors with junction areas and estimated wire loads. The logic is timed by the OpenROAD flow on its routed netlist.
+Every figure below comes from the CI run named in the README (`.ci/run` on a clean clone of commit febb0e3, 2026-12-22) unless the table says otherwise, and each says whether it is from the model, the schematic or the extracted layout. ota1 and integrator1 are simulated from their extracted layout (capacitance only) in every bench that holds them. ota2, integrator2, the summer, the comparator and the input multiplexer are schematic transistors with junction areas and estimated wire loads. The logic is timed by the OpenROAD flow on its routed netlist.
 
 ## Performance
 
@@ -10,8 +10,8 @@ Conditions: VDD 1.62 to 1.98 V, -40 to 105 C, tt, ss and ff corners as in the sp
 
 | Parameter | Specification | Worst figure | Where | Source |
 |---|---|---|---|---|
-| SNDR at -1 dBFS, 58.59375 Hz, 600 Hz band | at least 82 dB (stretch 84) | 85.41 dB | ff_hot temp=105 | model, extracted integrator1 parameters |
-| Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.295 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
+| SNDR at -1 dBFS, 58.59375 Hz, 600 Hz band | at least 82 dB (stretch 84) | 85.23 dB | ff_hot temp=105 | model, extracted integrator1 parameters |
+| Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.353 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
 | Model against transistors, sinc2-decoded DC at -150, 0 and 150 mV | at most 1 % FS | 0.0322 % FS | ss_cold vin_mv=150 | model and transistors, extracted integrator1 |
 | Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.0322 % FS | ss_cold | transistors, extracted integrator1 |
 | Supply current from VDD (tt) | at most 100 uA | 45.1713 uA | tt | transistors, extracted integrator1 |
@@ -29,8 +29,8 @@ Conditions: VDD 1.62 to 1.98 V, -40 to 105 C, tt, ss and ff corners as in the sp
 | Last move of D after PH1 falls (own row) | at most 15 ns | 7.86 ns | ss_cold temp=105 | schematic |
 | Multiplexer on-resistance, 0.3 to 1.5 V (own row) | at most 5 kOhm | 3.12719 kOhm | ss_cold temp=-40 | schematic |
 | Multiplexer input time constant with 1 kOhm sources (own row) | at most 40 ns | 27.3297 ns | ss_cold temp=-40 | schematic |
-| Multiplexer off-channel leakage error through 10 kOhm, 105 C (own row) | at most 2 uV | 1.11887 uV | ss_cold temp=105 | schematic |
-| Multiplexer crosstalk from a 200 mV neighbour step (own row) | at most 2 uV | 5.25469e-07 uV | ss_cold temp=105 | schematic |
+| Multiplexer off-channel leakage error through 10 kOhm, 105 C (own row) | at most 2 uV | 1.11886 uV | ss_cold temp=105 | schematic |
+| Multiplexer crosstalk from a 200 mV neighbour step (own row) | at most 2 uV | 4.55347e-07 uV | tt temp=105 | schematic |
 | Multiplexer break-before-make margin (own row) | at least 1 ns | 12.151 ns | ff_hot temp=-40 | schematic |
 | Logic bench failures | 0 | 0 | | RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
@@ -52,7 +52,7 @@ The real-number model (rtl/myschop_model.sv) carries the long records. It runs t
 | settling of integrator 2 | one pole, tau = settle time / ln 1000 | integrator2 bench, x2_settle_us |
 | a2, summer weights c1 and c2 | as measured | integrator2 bench (a2), summer bench (weight_x1, weight_x2) |
 | state inversion | x -> -(1 - eps) x at each CHOP_SYS edge, for x1 and for x2 | settling bench (inversion_error_pct), integrator2 bench (x2_inversion_error_pct) |
-| clipping | x1 and x2 held within their linear swing | packet bench, its nine climbing packets after the fitted ones (x1_swing_v, 1.6 V at tt: eight packets of 0.2 V within 1 % of the first), integrator2 bench (x2_swing_v) |
+| clipping | x1 and x2 held within their linear swing | packet bench, its nine climbing packets after the fitted ones (x1_swing_v: 1.6 V at tt and ff_hot, eight packets of 0.2 V within 1 % of the first; 1.4 V at ss_cold, seven), integrator2 bench (x2_swing_v) |
 | comparator | offset referred to u through the summer's gain; inside a band of the bench's 1 mV test step, referred the same way, the decision is random | comparator bench (offset_mv, sign_errors), summer bench (sum_gain) |
 | residual offset after both choppers | a DC term at the input | zero in the model benches, which run without mismatch; the offset row measures it on transistors |
 | noise | seeded normal draws added to each packet: kT/C of Cs and of Cref, the OTA's thermal noise in PH2 and the flicker noise that the inner chopper leaves, each with sigma = in-band rms times sqrt(OSR) | noise bench (.noise of ota1 and the integrating phase), an estimate, because ngspice's transient devices make no noise |
@@ -162,11 +162,11 @@ The block figures other than the rows come from the benches integrator2, summer,
 
 ![Model spectrum at -1 dBFS, ff_hot, 105 C](model_spectrum.png)
 
-The model's spectrum at the corner with the lowest SNDR of the CI run (ff_hot, 105 C, 85.4 dB), 2^16 points with a Hann window, drawn from that run's record. The floor in band is the noise draws; the quantization noise rises at 40 dB a decade above the band.
+The model's spectrum at the corner with the lowest SNDR of the CI run (ff_hot, 105 C, 85.2 dB), 2^16 points with a Hann window, drawn from that run's record. The floor in band is the noise draws; the quantization noise rises at 40 dB a decade above the band.
 
 ![Model SNDR against input level, ff_hot, 105 C](model_sndr_level.png)
 
-SNDR against input level at the same corner: the model rerun with that run's parameters as its log prints them (six significant digits), which reads 85.0 dB at -1 dBFS against the run's 85.4 dB, a measure of how far one record's noise draws move the figure. The peak is 86.3 dB at 0 dBFS and the figure falls 1 dB a dB below it.
+SNDR against input level at the same corner: the model rerun with that run's parameters as its log prints them (six significant digits), which reads 84.7 dB at -1 dBFS against the run's 85.2 dB, a measure of how far one record's noise draws move the figure. The peak is 86.1 dB at 0 dBFS and the figure falls 1 dB a dB below it.
 
 ![Decoded DC against input, transistors and model](dc_transfer.png)
 
