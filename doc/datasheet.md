@@ -184,4 +184,4 @@ ota1 and integrator1 are drawn by layout/integrator1.py (`make layout`): ota1 as
 
 ## Open items
 
-The open items are in signoff/pending. The transistor-level sine run that would check the model's SNDR on a second figure (at least 4096 cycles at tt, -1 dBFS) has not been made: at the modulator bench's 5.4 s a cycle it needs about 6 core-hours. The rest of the modulator beyond the first integrator is not drawn, and the input multiplexer's figures are from its schematic without mismatch.
+The open items are in signoff/pending. The transistor-level sine run that would check the model's SNDR on a second figure (at least 4096 cycles at tt, -1 dBFS) has not been made: the modulator bench's 224 cycles took 456 to 478 s in the CI run named above, so such a run needs over two hours on that machine. The rest of the modulator beyond the first integrator is not drawn, and the input multiplexer's figures are from its schematic without mismatch.
