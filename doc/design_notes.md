@@ -153,7 +153,7 @@ Wrong decisions beyond 2 mV, peak x1 and peak x2 at the decisions (V), on the ex
 
 **Bench run time and tolerance.** The first deck held seven static copies of the cell through the transient and did not finish a -40 C run in 20 minutes; one static copy driven by `alter` and DC sweeps over three clock cycles takes about 2 minutes. At reltol 1e-3 the shunt gap read -2.7 ns and the break-before-make margin 16.8 ns, against +1.3 and 21.2 ns at 1e-4, so the deck stays at 1e-4.
 
-**DC sweeps that need gmin stepping at every point.** In the CI run of f45ced0 on this machine the multiplexer bench took 389 s at ff_hot, -40 C against 149 s at the median. A copy of that run's deck cut after the DC part took 354 s and started dynamic gmin stepping at 128 of the 128 DC points (the same at tt, -40 C, four times a point at 105 C at tt and ss_cold, and none at ss_cold, -40 C). The cause was not found. The first suspect, the off channels' middle nodes, whose shunt joins P to N but ties their common mode to nothing but the off gates' leakage, is not it alone: 1 TOhm from each of the 32 middle nodes to 0.9 V left gmin stepping in place. Neither the solver (KLU), a pivot tolerance nor the DC iteration limit (10 or 300) changed the count; leaving out the three transient copies of the cell made the part 3.1 times faster with the same figures. The figures do not depend on it (0.567 kOhm on-resistance at that corner in each variant). The DC sweeps now run in their own deck, benches/input_mux_static.sp, on the static copy alone, and the switching deck has no DC part: the two take 16 to 58 s a run at the three corners and both temperature ends (`signoff sim signoff/myschop.toml input_mux_static input_mux`, three corners side by side), against 149 to 389 s for the one deck, with the same on-resistance (3.127 kOhm worst), leakage (1.119 uV), time constant (27.33 ns) and break-before-make margin (12.15 ns); the crosstalk, a difference of two copies near zero, reads 2.4e-7 to 4.6e-7 uV in place of 2.1e-7 to 5.3e-7 uV.
+**DC sweeps that need gmin stepping at every point.** In the CI run of f45ced0 on this machine the multiplexer bench took 389 s at ff_hot, -40 C against 149 s at the median. A copy of that run's deck cut after the DC part took 354 s and started dynamic gmin stepping at 128 of the 128 DC points. The logs of the CI run of 756f80e on this machine, with the same deck, show the same at tt at both temperature ends and at ss_cold, 105 C, and none at ss_cold, -40 C or ff_hot, 105 C. The cause was not found. The first suspect, the off channels' middle nodes, whose shunt joins P to N but ties their common mode to nothing but the off gates' leakage, is not it alone: 1 TOhm from each of the 32 middle nodes to 0.9 V left gmin stepping in place. Neither the solver (KLU), a pivot tolerance nor the DC iteration limit (10 or 300) changed the count; leaving out the three transient copies of the cell made the part 3.1 times faster with the same figures. The figures do not depend on it (0.567 kOhm on-resistance at that corner in each variant). The DC sweeps now run in their own deck, benches/input_mux_static.sp, on the static copy alone, and the switching deck has no DC part: the two take 16 to 58 s a run at the three corners and both temperature ends (`signoff sim signoff/myschop.toml input_mux_static input_mux`, three corners side by side), against 149 to 389 s for the one deck, with the same on-resistance (3.127 kOhm worst), leakage (1.119 uV), time constant (27.33 ns) and break-before-make margin (12.15 ns); the crosstalk, a difference of two copies near zero, reads 2.4e-7 to 4.6e-7 uV in place of 2.1e-7 to 5.3e-7 uV.
 
 ## Model and its benches
 
