@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all kit rtl layout pex layout-png sim test unit signoff swings logic-bench logic-reset flow plots clean crossings modulator-runs model-plots
+.PHONY: all kit rtl layout pex layout-png sim test unit signoff swings logic-bench logic-reset flow plots clean crossings modulator-runs model-plots sine-record
 
 all: rtl
 
@@ -63,21 +63,19 @@ unit: kit
 	$(PYTHON) -m pytest -q tests
 
 # The drawn blocks' own configurations run beside the modulator's, each with its
-# log in build/logs, printed after the modulator's run.
+# log in build/logs, printed whole as soon as that run ends.
 MAIN_CONFIG := signoff/myschop.toml
 BESIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
 signoff: rtl layout pex
 	@mkdir -p build/logs; pids=""; \
 	for config in $(BESIDE_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  ( signoff run $$config > $$log 2>&1; code=$$?; \
+	    printf '== signoff run %s\n%s\n' "$$config" "$$(cat $$log)"; exit $$code ) & pids="$$pids $$!"; \
 	done; \
 	status=0; echo "== signoff run $(MAIN_CONFIG)"; signoff run $(MAIN_CONFIG) || status=1; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(BESIDE_CONFIGS); do \
-	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
-	done; exit $$status
+	for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 test: rtl layout pex unit signoff
 	@echo "== signoff/pending"; cat signoff/pending
@@ -127,6 +125,16 @@ crossings: rtl
 modulator-runs: rtl
 	$(PYTHON) benches/recorded.py modulator --jobs $(JOBS) > build/modulator_runs.md; \
 	  status=$$?; cp build/modulator_runs.md doc/modulator_runs.md; exit $$status
+
+# The transistor sine record (8192 decisions at tt, -1 dBFS, 187.5 Hz on bin 6; about
+# 4.5 hours on one core) and the model on the same record, outside CI; the plot needs
+# matplotlib
+RECORD_AT := --at vin_mv=0 --at sine_mv=178.2502 --at sine_period=1365.3333333333333 --at window=8033
+sine-record: rtl pex
+	signoff sim records/records.toml sine_record --corner tt -j 1 --out build/recorded/sine $(RECORD_AT)
+	signoff sim records/records.toml model_record --corner tt -j 1 --out build/recorded/sine_model
+	$(PYTHON) doc/plot_record.py build/recorded/sine/spec/sine_record/*/bits.txt \
+	  build/recorded/sine_model/spec/model_record/tt/model_quiet/dout.txt 8192 6 doc/sine_record.png
 
 # datasheet plots of the model from the last whole signoff run (needs matplotlib)
 PLOT_CORNER ?= ff_hot_temp_105

@@ -2,6 +2,7 @@
 """Model benches: the block decks at this corner, then the loop model in Icarus.
 
     python3 benches/model.py sndr|noise|agreement
+    python3 benches/model.py record --points N --tone-bin K
 
 Run by signoff as a command bench. The block decks are this project's own
 benches, simulated here on signoff's header and netlist at the bench's corner
@@ -250,8 +251,9 @@ def block_parameters(workdir, header, netlist):
     return params, notes
 
 
-def run_model(workdir, params, dc_mv, amplitude_mv, record, first_edge, seed):
-    build = workdir / "model"
+def run_model(workdir, params, dc_mv, amplitude_mv, record, first_edge, seed,
+              tone_bin=spectrum.TONE_BIN, folder="model"):
+    build = workdir / folder
     build.mkdir(parents=True, exist_ok=True)
     binary = build / "model.vvp"
     defparams = build / "model_parameters.sv"
@@ -260,7 +262,8 @@ def run_model(workdir, params, dc_mv, amplitude_mv, record, first_edge, seed):
                                    for key, value in params.items())
                          + f"    defparam model_tb.loop_model.SEED = {seed};\nendmodule\n")
     options = [f"-Pmodel_tb.DC_MV={dc_mv!r}", f"-Pmodel_tb.AMPLITUDE_MV={amplitude_mv!r}",
-               f"-Pmodel_tb.RECORD={record}", f"-Pmodel_tb.FIRST_EDGE={first_edge}"]
+               f"-Pmodel_tb.RECORD={record}", f"-Pmodel_tb.FIRST_EDGE={first_edge}",
+               f"-Pmodel_tb.TONE_BIN={tone_bin}"]
     sources = [ROOT / "tb/model_tb.sv", ROOT / "rtl/myschop_model.sv", ROOT / "rtl/chop_timing.sv",
                defparams]
     subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + options + [str(s) for s in sources],
@@ -292,7 +295,11 @@ def transistor_decoded_mv(workdir, header, netlist, vin_mv, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("kind", choices=["sndr", "noise", "agreement"])
+    parser.add_argument("kind", choices=["sndr", "noise", "agreement", "record"])
+    parser.add_argument("--points", type=spectrum.positive(int), default=spectrum.POINTS,
+                        help="record: bits in the record, a power of two")
+    parser.add_argument("--tone-bin", type=spectrum.positive(int), default=spectrum.TONE_BIN,
+                        help="record: the tone's bin in that record")
     args = parser.parse_args(argv)
 
     try:
@@ -321,6 +328,21 @@ def main(argv=None):
         elif args.kind == "noise":
             bits, peaks = run_model(workdir, params, 0.0, 0.0, spectrum.POINTS, 513, seed)
             print(f"noise_uvrms = {spectrum.noise_uvrms(bits):.3f}")
+        elif args.kind == "record":
+            # the transistor sine record's length and tone, from PH1 rise 33 as there:
+            # first with the noise draws off (transient transistors make no noise),
+            # then with them on; the comparator's random band stays in both
+            amplitude = FULL_SCALE_MV * 10 ** (SINE_DBFS / 20)
+            quiet = dict(params, SIGMA_CS=0.0, SIGMA_CREF=0.0, SIGMA_OTA=0.0, SIGMA_FLICKER=0.0)
+            bits, peaks = run_model(workdir, quiet, 0.0, amplitude, args.points, 33, seed,
+                                    args.tone_bin, "model_quiet")
+            sndr, signal_dbfs = spectrum.sndr_db(bits, tone_bin=args.tone_bin, points=args.points)
+            noisy, _ = run_model(workdir, params, 0.0, amplitude, args.points, 33, seed,
+                                 args.tone_bin, "model_noise")
+            sndr_noise, _ = spectrum.sndr_db(noisy, tone_bin=args.tone_bin, points=args.points)
+            print(f"signal_dbfs = {signal_dbfs:.2f}")
+            print(f"sndr_db = {sndr:.2f}")
+            print(f"sndr_with_noise_db = {sndr_noise:.2f}")
         else:
             vin_mv = float(os.environ["SIGNOFF_VIN_MV"])
             bits, peaks = run_model(workdir, params, vin_mv, 0.0, sinc2.WINDOW, 33, seed)

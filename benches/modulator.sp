@@ -16,9 +16,10 @@ Myschop modulator and demodulator at a DC input
 
 * input and run parameters
 * vin_mv is the DC input. over_mv replaces it from cycle over_start for over_cycles
-* cycles, and sine_mv adds a 500 Hz sine that starts at its negative peak. window is
-* the first PH1 rise of the 192-cycle decoding window: 33, or 225 after an overload.
-.param vin_mv=100 over_mv={vin_mv} over_start=60 over_cycles=50 sine_mv=0 window=33
+* cycles, and sine_mv adds a sine of sine_period cycles (500 Hz at 512) that starts at
+* its negative peak. window is the first PH1 rise of the 192-cycle decoding window: 33,
+* or 225 after an overload.
+.param vin_mv=100 over_mv={vin_mv} over_start=60 over_cycles=50 sine_mv=0 sine_period=512 window=33
 .param vicm=0.9 rsource=1000 tclk_s=3.906u
 
 * simulator settings, chosen against a tight run on the loop's decisions
@@ -50,10 +51,10 @@ IBIAS 0 ibias 2u
 * input, through rsource a line
 VINP inp_dc 0 {vicm+vin_mv*0.5m}
 VINOVERP inp_over inp_dc PULSE(0 {(over_mv-vin_mv)*0.5m} {100n+(over_start-1)*tclk_s+50n} 1n 1n {over_cycles*tclk_s} 1)
-VINSINEP inp_s inp_over SIN(0 {sine_mv*0.5m} {1/(512*tclk_s)} 0 0 -90)
+VINSINEP inp_s inp_over SIN(0 {sine_mv*0.5m} {1/(sine_period*tclk_s)} 0 0 -90)
 VINN inn_dc 0 {vicm-vin_mv*0.5m}
 VINOVERN inn_over inn_dc PULSE(0 {-(over_mv-vin_mv)*0.5m} {100n+(over_start-1)*tclk_s+50n} 1n 1n {over_cycles*tclk_s} 1)
-VINSINEN inn_s inn_over SIN(0 {-sine_mv*0.5m} {1/(512*tclk_s)} 0 0 -90)
+VINSINEN inn_s inn_over SIN(0 {-sine_mv*0.5m} {1/(sine_period*tclk_s)} 0 0 -90)
 RINP inp_s inp {rsource}
 RINN inn_s inn {rsource}
 

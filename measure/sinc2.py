@@ -35,16 +35,16 @@ def decode(bits, vref=VREF_V):
     return vref * float(np.sum(w * (2 * bits - 1)) / np.sum(w))
 
 
-def bits_from_waveform(table, vdd, first_edge, delay=200e-9):
-    """DOUT after each PH1 rise, from edge first_edge (counted from 1) on."""
+def bits_from_waveform(table, vdd, first_edge, delay=200e-9, count=WINDOW):
+    """DOUT after each of count PH1 rises, from edge first_edge (counted from 1) on."""
     time = column(table, "time")
     ph1 = column(table, "v(ph1)")
     dout = column(table, "v(dout)")
     edges = rising_edges(time, ph1, vdd / 2)
-    wanted = edges[first_edge - 1:first_edge - 1 + WINDOW]
-    if len(wanted) < WINDOW:
-        raise MeasureError(f"only {len(edges)} PH1 rises were simulated; the window needs "
-                           f"{first_edge - 1 + WINDOW}")
+    wanted = edges[first_edge - 1:first_edge - 1 + count]
+    if len(wanted) < count:
+        raise MeasureError(f"only {len(edges)} PH1 rises were simulated; the record needs "
+                           f"{first_edge - 1 + count}")
     levels = sample(time, dout, wanted + delay)
     if np.any(np.abs(levels - vdd / 2) < 0.3 * vdd):
         raise MeasureError("DOUT is between logic levels at a sampling time")
