@@ -226,16 +226,17 @@ def block_parameters(workdir, header, netlist):
     params["C2"] = summer["weight_x2"] / summer["weight_u"]
     sum_gain = summer["sum_gain"]
 
-    # comparator, referred to u through the summer. The bench decides +-1 mV steps
-    # in alternation, so offset and hysteresis together stay inside that step where
-    # it makes no sign error; the model decides at random inside the band.
-    comparator, _ = deck("comparator", ["offset_mv", "sign_errors"])
+    # comparator, referred to u through the summer. Offset and hysteresis come from the
+    # bench's two sweeps in 0.2 mV steps; its +-1 mV steps in alternation set the band
+    # in which the model decides at random (1 mV where they make no sign error).
+    comparator, _ = deck("comparator", ["offset_mv", "hysteresis_mv", "sign_errors"])
     band_mv = 1.0 if comparator["sign_errors"] == 0 else 2.0
     params["CMP_OFFSET"] = -comparator["offset_mv"] * 1e-3 / sum_gain
-    params["CMP_HYST"] = 0.0
+    params["CMP_HYST"] = comparator["hysteresis_mv"] * 1e-3 / sum_gain
     params["CMP_BAND"] = band_mv * 1e-3 / sum_gain
-    notes.append(f"comparator offset {comparator['offset_mv']:.2f} mV, "
-                 f"{comparator['sign_errors']:.0f} sign errors at 1 mV, summer gain {sum_gain:.4f}")
+    notes.append(f"comparator offset {comparator['offset_mv']:.2f} mV, hysteresis "
+                 f"{comparator['hysteresis_mv']:.2f} mV, {comparator['sign_errors']:.0f} sign "
+                 f"errors at 1 mV, summer gain {sum_gain:.4f}")
 
     # noise in band, as white draws per sample: sigma = in-band rms * sqrt(OSR)
     noise, _ = deck("noise", ["ph2_inband_uv", "flicker_inband_uv", "cs_ph1_inband_uv",

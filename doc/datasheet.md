@@ -53,11 +53,11 @@ The real-number model (rtl/myschop_model.sv) carries the long records. It runs t
 | a2, summer weights c1 and c2 | as measured | integrator2 bench (a2), summer bench (weight_x1, weight_x2) |
 | state inversion | x -> -(1 - eps) x at each CHOP_SYS edge, for x1 and for x2 | settling bench (inversion_error_pct), integrator2 bench (x2_inversion_error_pct) |
 | clipping | x1 and x2 held within their linear swing | packet bench, its nine climbing packets after the fitted ones (x1_swing_v: 1.6 V at tt and ff_hot, eight packets of 0.2 V within 1 % of the first; 1.4 V at ss_cold, seven), integrator2 bench (x2_swing_v) |
-| comparator | offset referred to u through the summer's gain; inside a band of the bench's 1 mV test step, referred the same way, the decision is random | comparator bench (offset_mv, sign_errors), summer bench (sum_gain) |
+| comparator | offset and hysteresis (half of it added in the sense of the last decision) referred to u through the summer's gain; inside a band of the bench's 1 mV test step, referred the same way, the decision is random | comparator bench (offset_mv and hysteresis_mv from its 0.2 mV sweeps, sign_errors from its +-1 mV steps), summer bench (sum_gain) |
 | residual offset after both choppers | a DC term at the input | zero in the model benches, which run without mismatch; the offset row measures it on transistors |
 | noise | seeded normal draws added to each packet: kT/C of Cs and of Cref, the OTA's thermal noise in PH2 and the flicker noise that the inner chopper leaves, each with sigma = in-band rms times sqrt(OSR) | noise bench (.noise of ota1 and the integrating phase), an estimate, because ngspice's transient devices make no noise |
 
-The hysteresis of the comparator is not resolved by its bench. The bench decides steps of +1 and -1 mV in alternation, which bounds offset plus hysteresis within that step where it makes no sign error, and the model's random band covers it. Integrator 2, the summer and the comparator add noise that the loop shapes, and the model leaves it out (1 uVrms or less in the plan's budget).
+The comparator bench sweeps its input in 0.2 mV steps up from -0.7 to +0.7 mV and back, each sweep starting after a decision the other way; at every corner and temperature of the model benches both sweeps tripped between -0.1 and +0.1 mV, so the model's offset and hysteresis read 0 within that step (design notes, "Comparator hysteresis, measured"). Its random band stays at the 1 mV of the bench's alternating steps, as the whole loop on transistors decides near 2 mV less surely. Integrator 2, the summer and the comparator add noise that the loop shapes, and the model leaves it out (1 uVrms or less in the plan's budget).
 
 Each model bench (`benches/model.py`) runs the ota1, ota2, settling, integrator2, packet, summer, comparator and noise decks at its own corner on signoff's netlist (integrator1 and ota1 extracted), writes the parameters into its log and then runs the model in Icarus through tb/model_tb.sv:
 

@@ -161,7 +161,9 @@ Wrong decisions beyond 2 mV, peak x1 and peak x2 at the decisions (V), on the ex
 
 **An inversion fault that moved nothing.** The first candidate for the model's circuit fault drove the cross switches of Cint1 from the complement of the straight switches' line, without break-before-make. On the extracted layout at tt it moved the inversion error of x1 from -0.092 % to -0.096 %, far too little to reach a model row: the staggered inversion already lets the output side switch while the summing-side plates float, so an overlap of one inverter delay shares almost no charge. The fault kept is a unit-size slip in Cs2, which the integrator2 bench reads as a2 = 0.497 and which raises the model's noise at ss_cold, 105 C from 6.2 to 19.9 uVrms.
 
-**Comparator deck with a shorter offset ramp.** To save time the model benches once ran the comparator deck over a +-6 mV ramp in 6 cycles instead of +-30 mV in 30 (the offset is near zero without mismatch). In the CI run of 1cc9bed on this machine 12 of its 18 runs stopped with "timestep too small" at 41.01 us, 22 ns after the first PH1 fall after the ramp, on the branch of the PH2 clock source; over +-10 mV in 10 cycles three of nine corners and temperatures stopped the same way at 56.64 us, again at the first decision after the ramp. The deck runs Gear at reltol 1e-5 with 5 ns steps. The 30-cycle deck has not met it in any run recorded here, and the model benches run it unchanged again; the cause is not found.
+**Comparator deck with a shorter offset ramp.** To save time the model benches once ran the comparator deck over a +-6 mV ramp in 6 cycles instead of +-30 mV in 30 (the offset is near zero without mismatch). In the CI run of 1cc9bed on this machine 12 of its 18 runs stopped with "timestep too small" at 41.01 us, 22 ns after the first PH1 fall after the ramp, on the branch of the PH2 clock source; over +-10 mV in 10 cycles three of nine corners and temperatures stopped the same way at 56.64 us, again at the first decision after the ramp. The deck runs Gear at reltol 1e-5 with 5 ns steps. The 30-cycle deck has not met it in any run recorded here, and the model benches ran it unchanged again; the cause is not found. Since the hysteresis sweep above, the deck without mismatch ends after the sweep and runs no ramp.
+
+**Comparator hysteresis, measured.** The comparator deck once bounded offset and hysteresis together by its +-1 mV steps in alternation, and the model carried no hysteresis. It now sweeps its input in 0.2 mV steps from -0.7 up to +0.7 mV after a decision against -1 mV, and back down to -0.7 mV, one level a decision; each sweep's trip point lies half-way between its last level decided as before and its first decided the other way, their difference is the hysteresis and their mean the offset. At tt, ss_cold and ff_hot, each at -40, 27 and 105 C (`signoff sim signoff/myschop.toml comparator --corner tt,ss_cold,ff_hot --at temp=-40,27,105`, schematic) both sweeps tripped between -0.1 and +0.1 mV: hysteresis 0 and offset 0 within the 0.2 mV step, so the comparator on its own resolves 0.1 mV either way after a decision the other way. The model now takes both from the sweeps; its random band stays at the 1 mV of the alternating steps, as the whole loop makes wrong decisions near 2 mV (comparator kickback into the summer, "Decisions that depend on the simulator"). Without mismatch the deck now ends after the sweep, and runs its +-30 mV offset ramp only with mismatch; that takes a model bench's comparator deck from 41 s to 24 s (tt, alone). None of the nine runs stopped on a time step (see the next note); the model's SNDR at ff_hot, 105 C stayed 85.23 dB (`signoff sim signoff/myschop.toml model_sndr --corner ff_hot --at temp=105`).
 
 **Model benches and the netlist they are given.** signoff hands a command bench one netlist with the listed cells, each with its subcells, so the shared switch and inverter cells appear several times; ngspice keeps the first copy and warns of the rest. benches/model.py drops a block deck's own include of a cell that the netlist already holds and stops if a file holds only some of its cells.
 
