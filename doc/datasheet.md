@@ -85,7 +85,7 @@ The logic (rtl/myschop_logic.sv) holds the chop timing and demodulator, the deci
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | PH1 | in | 1 | logic clock, 256 kHz; every register moves on its rising edge |
-| RST_N | in | 1 | asynchronous reset, active low; clears every register and output |
+| RST_N | in | 1 | reset, active low; asserts asynchronously and clears every register and output; its release is synchronous to PH1 (within 976 ns of PH1 rising) |
 | Q | in | 1 | comparator decision, settled within 25 ns of PH1 falling |
 | CHANNEL[1:0] | in | 2 | input channel, synchronous to PH1 (settled within 976 ns of PH1 rising) |
 | CHOP_OTA | out | 1 | inner chopper state, toggles every 24 cycles |
@@ -108,7 +108,7 @@ The input multiplexer (cells/input_mux.spice) sits ahead of INP and INN:
 
 PH1 and PH2 come from the bench through kit inverters: 3.906 us a cycle, each phase high for 1.853 us, with 100 ns gaps. The logic runs on PH1 rising. On each rise it registers DOUT = Q XOR the CHOP_SYS that was in force for that decision, and then moves the chop states. CHOP_SYS toggles every 96 cycles and CHOP_OTA every 24, with the inner edges 12 cycles after the system edges, so that no inner edge meets a state inversion. Both must reach their pins within 8 ns of PH1 rising, because integrator2 floats Cint2 from PH2 falling until about 10 ns into PH1 and its state inversion must fall inside that hold; the routed logic needs 2.5 ns (a setup slack of 5.50 ns against the 8 ns bound) at the slow corner with a 5 % derate, and the kit buffers in the modulator top cell take part of what is left. Inside integrator1 the inversion of Cint1 and the inner chop follow 230 to 360 ns later, after the next stages' kick has settled.
 
-The comparator decides as PH1 falls and its latch holds the decision through the next PH1. RST_N is asynchronous and active low. In the modulator bench it rises in the gap before the 33rd PH1 rise, so that the 192-cycle window that follows starts on a system-chop edge.
+The comparator decides as PH1 falls and its latch holds the decision through the next PH1. RST_N asserts asynchronously and is active low. The logic has no reset synchronizer, so its release must come from logic clocked on PH1: the flow times it, and CHANNEL, as inputs settled within 976 ns of PH1 rising (the recovery and removal checks of the routed netlist; the constraint file in flow/). Released at another time, it may free some registers a cycle before others. In the modulator bench it rises in the gap before the 33rd PH1 rise, so that the 192-cycle window that follows starts on a system-chop edge.
 
 The decimator is a sinc3 by 192, one system-chop period, so its zeros fall on the chop frequency and its harmonics. SINC3_WORD is two's complement with Vr (0.3 V) at 192³ = 7,077,888 LSB, so full scale (200 mV) is 4,718,592 LSB and one LSB is 42.4 nV. SINC3_STROBE is high for one PH1 cycle when a new word appears, and the word then holds for 192 cycles. The first strobe comes at the 578th PH1 rise after RST_N rises, then every 192 rises, and each word has a group delay of 290.5 PH1 cycles (1.135 ms).
 
