@@ -165,6 +165,8 @@ Wrong decisions beyond 2 mV, peak x1 and peak x2 at the decisions (V), on the ex
 
 **Comparator hysteresis, measured.** The comparator deck once bounded offset and hysteresis together by its +-1 mV steps in alternation, and the model carried no hysteresis. It now sweeps its input in 0.2 mV steps from -0.7 up to +0.7 mV after a decision against -1 mV, and back down to -0.7 mV, one level a decision; each sweep's trip point lies half-way between its last level decided as before and its first decided the other way, their difference is the hysteresis and their mean the offset. At tt, ss_cold and ff_hot, each at -40, 27 and 105 C (`signoff sim signoff/myschop.toml comparator --corner tt,ss_cold,ff_hot --at temp=-40,27,105`, schematic) both sweeps tripped between -0.1 and +0.1 mV: hysteresis 0 and offset 0 within the 0.2 mV step, so the comparator on its own resolves 0.1 mV either way after a decision the other way. The model now takes both from the sweeps; its random band stays at the 1 mV of the alternating steps, as the whole loop makes wrong decisions near 2 mV (comparator kickback into the summer, "Decisions that depend on the simulator"). Without mismatch the deck now ends after the sweep, and runs its +-30 mV offset ramp only with mismatch; that takes a model bench's comparator deck from 41 s to 24 s (tt, alone). None of the nine runs stopped on a time step (see the next note); the model's SNDR at ff_hot, 105 C stayed 85.23 dB (`signoff sim signoff/myschop.toml model_sndr --corner ff_hot --at temp=105`).
 
+**Gear in the packet deck.** To cut CI time the packet deck was run with Gear integration at its reltol of 1e-4 beside the trapezoidal deck (`signoff sim signoff/myschop.toml packet --corner tt,ss_cold,ff_hot`, extracted integrator1, both at once). Gear moved the seventeen packet errors by up to 3.7 uV (tt, the first packet: 71.70 against 67.98 uV), moved the packet row at tt from 0.0003 to 0.0014 % FS, and took longer (about 90 s a run against 72 s). The deck stays trapezoidal.
+
 **Model benches and the netlist they are given.** signoff hands a command bench one netlist with the listed cells, each with its subcells, so the shared switch and inverter cells appear several times; ngspice keeps the first copy and warns of the rest. benches/model.py drops a block deck's own include of a cell that the netlist already holds and stops if a file holds only some of its cells.
 
 ## Noise estimate
