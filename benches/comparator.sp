@@ -146,7 +146,8 @@ if mismatch = 0
   * positive when the comparator favours its last decision, within one 0.2 mV step.
   * Level j of the sweep is -0.9 + 0.2 j mV climbing (j = 1 to 8) and 2.3 - 0.2 j mV
   * falling (j = 9 to 15), so the half-way points are -0.85 mV for j = 1, -1.0 + 0.2 j mV
-  * for the rest of the climb and 2.4 - 0.2 j mV for the fall.
+  * for the rest of the climb and 2.4 - 0.2 j mV for the fall. They are counted in
+  * 0.1 mV units, which stay exact, and scaled at the end.
   let trip_up = 1e3
   let trip_down = 1e3
   let j = 1
@@ -156,12 +157,12 @@ if mismatch = 0
     let tsample = tfall + 1u
     meas tran dlevel find v(d) at=$&tsample
     if j = 1
-      let trip = -0.85
+      let trip = -8.5
     else
-      let trip = -1.0 + 0.2*j
+      let trip = -10 + 2*j
     end
     if j > 8
-      let trip = 2.4 - 0.2*j
+      let trip = 24 - 2*j
     end
     if j <= 8
       if dlevel > vhalf and trip_up > 1e2
@@ -177,6 +178,8 @@ if mismatch = 0
   if trip_up > 1e2 or trip_down > 1e2
     echo "note: a trip point lies beyond the fine sweep, no hysteresis printed"
   else
+    let trip_up = trip_up/10
+    let trip_down = trip_down/10
     let hysteresis_mv = trip_up - trip_down
     let offset_mv = (trip_up + trip_down)/2
     echo "note: trip points $&trip_up mV climbing and $&trip_down mV falling"

@@ -341,8 +341,22 @@ def main(argv=None):
             noisy, _ = run_model(workdir, params, 0.0, amplitude, args.points, 33, seed,
                                  args.tone_bin, "model_noise")
             sndr_noise, _ = spectrum.sndr_db(noisy, tone_bin=args.tone_bin, points=args.points)
+            # One short record without noise depends on the loop's exact decisions, so
+            # the comparator band's draws (seeds 1 to 8) show its spread, and the ideal
+            # loop (every parameter at its default) its quantization alone.
+            spread = []
+            for band_seed in range(1, 9):
+                bits, _ = run_model(workdir, quiet, 0.0, amplitude, args.points, 33, band_seed,
+                                    args.tone_bin, "model_spread")
+                spread.append(spectrum.sndr_db(bits, tone_bin=args.tone_bin, points=args.points)[0])
+            ideal, _ = run_model(workdir, {}, 0.0, amplitude, args.points, 33, seed, args.tone_bin,
+                                 "model_ideal")
+            sndr_ideal, _ = spectrum.sndr_db(ideal, tone_bin=args.tone_bin, points=args.points)
             print(f"signal_dbfs = {signal_dbfs:.2f}")
             print(f"sndr_db = {sndr:.2f}")
+            print(f"sndr_seeds_min_db = {min(spread):.2f}")
+            print(f"sndr_seeds_max_db = {max(spread):.2f}")
+            print(f"sndr_ideal_db = {sndr_ideal:.2f}")
             print(f"sndr_with_noise_db = {sndr_noise:.2f}")
         else:
             vin_mv = float(os.environ["SIGNOFF_VIN_MV"])
