@@ -18,7 +18,7 @@ The channel around the modulator has a four-channel input multiplexer of lvt T-s
 
 ## Results
 
-Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit af29a0c on 2026-12-22 on this project's 8-core development machine (every figure the same as in the run of febb0e3 before it), which ended with SIGNOFF PASS for myschop, ota1 and integrator1, with signoff/pending holding only the unmade transistor sine record. Every row of the specification and every own row was met in that run. ota1 and integrator1 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The other blocks are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
+Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit 3c857f7 on 2026-12-22 on this project's 8-core development machine (every figure the same as in the run of febb0e3 before it), which ended with SIGNOFF PASS for myschop, ota1 and integrator1, with signoff/pending holding only the unmade transistor sine record. Every row of the specification and every own row was met in that run. ota1 and integrator1 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The other blocks are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
 
 | Parameter | Specification | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -85,7 +85,7 @@ Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator
 
 `.ci/run` installs what it needs and calls `make test`, which runs `signoff run` on signoff/myschop.toml with integrator1.toml and ota1.toml beside it (each of their logs is printed whole as soon as its run ends).
 
-CI's own run of 8cb12ab passed in 2335 s (39 min), against the 30 minutes that CI aims at. The times per run below are from the run of febb0e3 on the development machine (8 cores, nothing else running), whose whole `.ci/run` took 34 min 2 s: 31 min 15 s for the rows of myschop (224 core-minutes), 2 min 40 s for its two planted faults, and under a minute to build. The run of af29a0c named under Results took 45 min 34 s (42 min 42 s for the rows, 311 core-minutes) because it shared the machine with the two single-core runs of the transistor sine record (doc/datasheet.md), which made each run about 1.4 times as long; its times are not used here. The one change of run time since febb0e3 is the comparator deck inside each model bench, which now ends after its hysteresis sweep when there is no mismatch: 24 s instead of 41 s alone at tt, about 5 core-minutes over the 18 model runs.
+CI's own run of 8cb12ab passed in 2335 s (39 min), against the 30 minutes that CI aims at. The times per run below are from the run of febb0e3 on the development machine (8 cores, nothing else running), whose whole `.ci/run` took 34 min 2 s: 31 min 15 s for the rows of myschop (224 core-minutes), 2 min 40 s for its two planted faults, and under a minute to build. The run of 3c857f7 named under Results took 49 min 37 s (46 min 24 s for the rows, 340 core-minutes, and 45 min 34 s for af29a0c before it) because it shared the machine with the two single-core runs of the transistor sine record (doc/datasheet.md), which made each run about 1.5 times as long; its times are not used here. The one change of run time since febb0e3 is the comparator deck inside each model bench, which now ends after its hysteresis sweep when there is no mismatch: 24 s instead of 41 s alone at tt, about 5 core-minutes over the 18 model runs.
 
 What keeps CI above 30 minutes is structural: the nine agreement runs each simulate the whole modulator on transistors besides their block decks, and with the three modulator runs they are over half of the core time; the offset row's 60 runs on the extracted integrator take a quarter. signoff starts the runs in the order of the rows, and the locked function row that runs the modulator bench at the three corners comes after the offset row, so those three runs start about 23 minutes in and their 8 minutes close the run with most cores idle. Looser simulator settings were not used for time: the modulator's were chosen against its decisions and the offset deck's against full-accuracy runs, and Gear integration in the packet deck moved its packets by up to 3.7 uV and took longer (design notes). Times per run are wall times beside up to seven other runs.
 

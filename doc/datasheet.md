@@ -2,7 +2,7 @@
 
 Myschop is a single-bit, second-order, discrete-time delta-sigma modulator with hybrid chopping for the precision channel of a SKY130 microcontroller. It takes a ±200 mV differential input, samples at 256 kHz and gives a bitstream whose filtered mean is the input in a 600 Hz band. The loop is a cascade of integrators with feedforward, so the integrators carry only shaped quantization error. An inner chopper at fs/48 around the first OTA's first stage and a system chopper at fs/192, which inverts the input and both integrator states and is undone by an XOR demodulator, remove the OTA offset and its 1/f noise without trim. A sinc3 decimator by 192 turns the bitstream into 24-bit words at 1333 Hz, and a four-channel input multiplexer selects the input.
 
-Every figure below comes from the CI run named in the README (`.ci/run` on a clean clone of commit af29a0c, 2026-12-22; every figure the same as in the run of febb0e3 before it) unless the table says otherwise, and each says whether it is from the model, the schematic or the extracted layout. ota1 and integrator1 are simulated from their extracted layout (capacitance only) in every bench that holds them. ota2, integrator2, the summer, the comparator and the input multiplexer are schematic transistors with junction areas and estimated wire loads. The logic is timed by the OpenROAD flow on its routed netlist.
+Every figure below comes from the CI run named in the README (`.ci/run` on a clean clone of commit 3c857f7, 2026-12-22; every figure the same as in the run of febb0e3 before it) unless the table says otherwise, and each says whether it is from the model, the schematic or the extracted layout. ota1 and integrator1 are simulated from their extracted layout (capacitance only) in every bench that holds them. ota2, integrator2, the summer, the comparator and the input multiplexer are schematic transistors with junction areas and estimated wire loads. The logic is timed by the OpenROAD flow on its routed netlist.
 
 ## Performance
 
