@@ -63,7 +63,7 @@ Runs outside CI: doc/crossings.md holds each block's shortest bench at the four 
 
 The project needs `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. At present myschop, ota1 and integrator1 all end in `SIGNOFF PASS`. signoff/pending lists, with its reason, the one item of the specification that is not made, the recorded transistor sine run, which no check of signoff runs. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout and netgen, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and Yosys, Python 3 with NumPy (pytest for the tests, matplotlib for the plots), and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). `make KIT=nokit sim`, or any kit other than sky130, stops with a clear error.
 
-Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator1.gds), `make pex` extracts them for the benches, `make layout-png` redraws doc/integrator1_layout.png, `make crossings` and `make modulator-runs` make the recorded runs outside CI (about 2 and 6 core-hours; `JOBS=N` runs N at a time, and a run stops at the bench's time limit, 90 minutes for the modulator, whatever the load), `make swings` runs the ideal loop model at -1 dBFS and over DC inputs and prints the peak states, `make logic-bench` and `make logic-reset` run the logic's own benches in Icarus, `make flow` takes the logic through the OpenROAD flow and prints its slack and violations, `make plots` redraws the modulator plot from the last typical modulator run, and `make model-plots` redraws the model's spectrum, its SNDR against level and the decoded DC from the last whole signoff run. `signoff sim signoff/myschop.toml BENCH --corner tt` runs one bench at one corner.
+Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator1.gds), `make pex` extracts them for the benches, `make layout-png` redraws doc/integrator1_layout.png, `make crossings` and `make modulator-runs` make the recorded runs outside CI (about 2 and 6 core-hours; `JOBS=N` runs N at a time, and a run stops at the bench's time limit, 90 minutes for the modulator, whatever the load), `make sine-record` runs the transistor sine record of 8192 decisions at tt (about 4.5 hours on one core) and the model on the same record, and draws doc/sine_record.png, `make swings` runs the ideal loop model at -1 dBFS and over DC inputs and prints the peak states, `make logic-bench` and `make logic-reset` run the logic's own benches in Icarus, `make flow` takes the logic through the OpenROAD flow and prints its slack and violations, `make plots` redraws the modulator plot from the last typical modulator run, and `make model-plots` redraws the model's spectrum, its SNDR against level and the decoded DC from the last whole signoff run. `signoff sim signoff/myschop.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Files
 
@@ -71,12 +71,13 @@ Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator
 |---|---|
 | cells/ | one SPICE subcircuit per file: ota1, integrator1, ota2, integrator2, summer, comparator, the modulator top cell, the input multiplexer, and the shared switch, inverter, break-before-make and bias cells |
 | layout/ | the klayout.db script that draws ota1 and integrator1, Magic scripts for the kit's device cells and the extraction, the extraction's post-processing and the layout picture |
-| benches/ | ngspice decks, one per bench, the shared clock definition in benches/lib, benches/model.py for the three model benches, and benches/recorded.py for the runs outside CI |
+| benches/ | ngspice decks, one per bench, the shared clock definition in benches/lib, benches/model.py for the three model benches and the model record, and benches/recorded.py for the runs outside CI |
 | crossings/ | the configuration of the crossing corners, which includes the modulator's |
+| records/ | the configuration of the long recorded runs outside CI (the transistor sine record and the model on the same record), which includes the modulator's |
 | flow/ | the OpenROAD flow's configuration, timing constraints and the script that runs it |
 | rtl/ | the chop timing and demodulator, its d_cosim wrapper, the sinc3 decimator, the multiplexer's select decoder, the logic's top for the flow, and the real-number model |
 | tb/ | the logic, decimator and select benches, the reset test, the model's swing bench and the model benches' long-record bench |
-| measure/ | the sinc2 decoding, the spectrum (SNDR and in-band noise), the loop-state and decision measurements, the run comparison and the flow report reader, with tests in tests/ |
+| measure/ | the sinc2 decoding, the spectrum (SNDR and in-band noise), the long record's SNDR, the loop-state and decision measurements, the run comparison and the flow report reader, with tests in tests/ |
 | signoff/ | the configurations (myschop, ota1, integrator1), the copy of the locked limits, and the pending list |
 | tests/ | the measurement code's tests and the planted faults |
 | doc/ | datasheet, design review, design notes, the recorded runs and the plot scripts |
