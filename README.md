@@ -18,7 +18,7 @@ The channel around the modulator has a four-channel input multiplexer of lvt T-s
 
 ## Results
 
-Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit 3c857f7 on 2026-12-22 on this project's 8-core development machine (every figure the same as in the run of febb0e3 before it), which ended with SIGNOFF PASS for myschop, ota1 and integrator1, with signoff/pending holding only the unmade transistor sine record. Every row of the specification and every own row was met in that run. ota1 and integrator1 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The other blocks are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
+Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit 3c857f7 on 2026-12-22 on this project's 8-core development machine (every figure the same as in the run of febb0e3 before it), which ended with SIGNOFF PASS for myschop, ota1 and integrator1, with signoff/pending then holding only the transistor sine record, which was made after it outside CI. Every row of the specification and every own row was met in that run. ota1 and integrator1 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The other blocks are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
 
 | Parameter | Specification | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ Every figure below is from `.ci/run` (which calls `make test`) on a clean clone 
 
 At the typical corner the modulator draws 45.2 uA (45.2 to 48.9 uA over the three corners): ota1 about 32 uA, ota2 about 12.5 uA, the comparator and summer well under 1 uA. The model's SNDR at -1 dBFS is 85.2 to 86.9 dB over the three corners and both temperature ends, limited by the noise draws (noise 6.2 to 7.4 uVrms at 105 C); its decoded DC agrees with the transistors' within one step of the sinc2 decoding (64 uV) at -150, 0 and 150 mV at every corner. `signoff run signoff/ota1.toml` and `signoff run signoff/integrator1.toml` pass Magic and KLayout DRC, netgen LVS and their own rows on the extracted layout, and the four planted faults are caught: the ota1 Miller fault by its stability row, Cs2 drawn with Cint2's unit by the model's noise row, one Cint1 unit wired to the Cs net by LVS, and an off-by-one CHOP_SYS count by the logic bench.
 
-Runs outside CI: doc/crossings.md holds each block's shortest bench at the four crossings of the specification's ranges (`make crossings`), and doc/modulator_runs.md the whole modulator at ±190 mV, through a 1.25 FS overload, at 0.3 and 1.5 V input common mode and from a 10 kOhm source (`make modulator-runs`). The transistor-level sine run of at least 4096 cycles that would check the model on a second figure was not made (signoff/pending). doc/design_notes.md records the comparisons that chose the simulator settings of the modulator and offset benches.
+Runs outside CI: doc/crossings.md holds each block's shortest bench at the four crossings of the specification's ranges (`make crossings`), and doc/modulator_runs.md the whole modulator at ±190 mV, through a 1.25 FS overload, at 0.3 and 1.5 V input common mode and from a 10 kOhm source (`make modulator-runs`). The transistor-level sine record of 8192 decisions at tt and -1 dBFS (`make sine-record`) reads 92.73 dB against the model's 93.70 dB on the same record with its noise draws off (89.30 to 97.09 dB over eight draws of the comparator band; doc/datasheet.md, Model); it made 2 of 8192 decisions against the comparator's input (worst 25.2 mV, a latch moving late), open in signoff/pending. doc/design_notes.md records the comparisons that chose the simulator settings of the modulator and offset benches.
 
 ## Using it
 
@@ -61,7 +61,7 @@ Runs outside CI: doc/crossings.md holds each block's shortest bench at the four 
 | `make sim` | builds the logic and the layout's extraction and runs the whole modulator at the typical corner on the 100 mV DC input; it prints the decoded value (`decoded_mv`), the error in percent of full scale, the supply current, the wrong decisions and the peak states |
 | `make test` | builds everything from source, runs the measurement code's tests, runs `signoff run` whole on each configuration in signoff/ (myschop, ota1, integrator1), and prints signoff/pending |
 
-The project needs `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. At present myschop, ota1 and integrator1 all end in `SIGNOFF PASS`. signoff/pending lists, with its reason, the one item of the specification that is not made, the recorded transistor sine run, which no check of signoff runs. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout and netgen, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and Yosys, Python 3 with NumPy (pytest for the tests, matplotlib for the plots), and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). `make KIT=nokit sim`, or any kit other than sky130, stops with a clear error.
+The project needs `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. At present myschop, ota1 and integrator1 all end in `SIGNOFF PASS`. signoff/pending lists one open item of the project's own, two late decisions in the transistor sine record, which no check of signoff runs. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout and netgen, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and Yosys, Python 3 with NumPy (pytest for the tests, matplotlib for the plots), and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). `make KIT=nokit sim`, or any kit other than sky130, stops with a clear error.
 
 Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator1.gds), `make pex` extracts them for the benches, `make layout-png` redraws doc/integrator1_layout.png, `make crossings` and `make modulator-runs` make the recorded runs outside CI (about 2 and 6 core-hours; `JOBS=N` runs N at a time, and a run stops at the bench's time limit, 90 minutes for the modulator, whatever the load), `make sine-record` runs the transistor sine record of 8192 decisions at tt (about 4.5 hours on one core) and the model on the same record, and draws doc/sine_record.png, `make swings` runs the ideal loop model at -1 dBFS and over DC inputs and prints the peak states, `make logic-bench` and `make logic-reset` run the logic's own benches in Icarus, `make flow` takes the logic through the OpenROAD flow and prints its slack and violations, `make plots` redraws the modulator plot from the last typical modulator run, and `make model-plots` redraws the model's spectrum, its SNDR against level and the decoded DC from the last whole signoff run. `signoff sim signoff/myschop.toml BENCH --corner tt` runs one bench at one corner.
 

@@ -67,6 +67,22 @@ Each model bench (`benches/model.py`) runs the ota1, ota2, settling, integrator2
 | model_noise | 2^16 decisions, input 0, 105 C | noise_uvrms: in-band rms over bins 3 to 153, input-referred (one bit is ±0.3 V) |
 | model_agreement | 192 decisions from PH1 rise 33, as the transistor bench decodes them, at -150, 0 and +150 mV | error_pct_fs: the sinc2-decoded model less the transistor modulator deck at the same input, in % of full scale |
 
+### The model against a transistor sine record
+
+One transistor-level run of the whole modulator on a sine checks the model on a second figure besides the DC agreement (`make sine-record`, records/records.toml, outside CI). It is the modulator bench's deck at tt, 27 C, with the bench's settings (trapezoidal, reltol 5e-4, no device bypass, 250 ns steps), the extracted integrator1 and the logic in Icarus, run for 8224 cycles: from PH1 rise 33 on, 8192 decisions of a 178.25 mV (-1 dBFS) sine at 187.5 Hz, bin 6 of the record, so that its second and third harmonics fall in band. The record holds 8192 decisions rather than the 4096 first planned, because with the model benches' analysis (Hann window, signal ±3 bins, DC bins 0 to 2, band to 600 Hz) a 4096-point record has only bins 3 to 9 in band, and a tone with its ±3 bins would take all of them. The model ran the same record length, tone and first decision at tt, 27 C, on parameters from its own block decks, with its noise draws off (transient transistors make no noise) and the comparator's random band kept.
+
+| Run | SNDR in 600 Hz | Other figures | Source |
+|---|---|---|---|
+| transistors | 92.73 dB at -1.00 dBFS | 2 of 8192 decisions against the comparator's input beyond 2 mV (worst 25.24 mV); peak x1 0.507 V, x2 0.246 V at the decisions | transistors, extracted integrator1; the deck that `signoff sim signoff/myschop.toml modulator --corner tt --at vin_mv=0 --at sine_mv=178.2502 --at sine_period=1365.3333333333333 --at window=8033` wrote at commit 7b9b256 (deck, cells and extraction unchanged since), run by ngspice directly for 4 h 35 min on one core because the modulator bench's limit is 90 minutes; the sine_record bench of `make sine-record` runs the same deck, and its own run was stopped after 3 hours to give this one the machine |
+| model, noise draws off | 93.70 dB at -1.00 dBFS | peak x1 0.513 V, x2 0.275 V | model; `signoff sim records/records.toml model_record --corner tt` at commit 3c857f7 |
+| the same, eight draws of the comparator band | 89.30 to 97.09 dB | | model; the same run |
+| ideal loop, every parameter at its default | 93.89 dB | | model; the same run |
+| model, noise draws on | 86.70 dB | | model; the same run |
+
+The transistor record's 92.73 dB lies within the 89.30 to 97.09 dB that the model without noise reads over eight draws of its comparator band, 1 dB below the model's own draw and the ideal loop's 93.89 dB. Without noise both are limited by the quantization error of their own decisions, which no two runs share, so one record of 8192 decisions agrees only within that spread; the second and third harmonic bins read -100.3 and -94.7 dBc on transistors against -102.1 and -95.6 dBc in the model, where the ideal loop's quantization error alone reads -94.1 dBc in the third-harmonic bins, so no distortion stands out above it. The transistor record made 2 of its 8192 decisions against the comparator's input beyond 2 mV, the worst against 25.2 mV, and D last moved 30.9 ns after PH1 fell in one cycle, beyond the 15 ns of the decision row: as in the hot, fast crossings (design notes, "Latches flipped at the hot fast crossings"), a locked latch moved late. The cause, simulator or circuit, is not found; the item is open in signoff/pending. With the model's noise draws on, the same record reads 86.70 dB.
+
+![Transistor sine record and the model on the same record (doc/plot_record.py)](sine_record.png)
+
 ## Ports
 
 | Port | Direction | Function |
@@ -184,4 +200,4 @@ ota1 and integrator1 are drawn by layout/integrator1.py (`make layout`): ota1 as
 
 ## Open items
 
-The open items are in signoff/pending. The transistor-level sine run that would check the model's SNDR on a second figure (at least 4096 cycles at tt, -1 dBFS) has not been made: the modulator bench's 224 cycles took 456 to 478 s in the CI run named above, so such a run needs over two hours on that machine. The rest of the modulator beyond the first integrator is not drawn, and the input multiplexer's figures are from its schematic without mismatch.
+The open items are in signoff/pending: every row of the specification is met and the recorded transistor sine run is made (Model), but that run made 2 late decisions against the comparator's input whose cause is not found. The rest of the modulator beyond the first integrator is not drawn, and the input multiplexer's figures are from its schematic without mismatch.

@@ -167,7 +167,7 @@ Wrong decisions beyond 2 mV, peak x1 and peak x2 at the decisions (V), on the ex
 
 **Gear in the packet deck.** To cut CI time the packet deck was run with Gear integration at its reltol of 1e-4 beside the trapezoidal deck (`signoff sim signoff/myschop.toml packet --corner tt,ss_cold,ff_hot`, extracted integrator1, both at once). Gear moved the seventeen packet errors by up to 3.7 uV (tt, the first packet: 71.70 against 67.98 uV), moved the packet row at tt from 0.0003 to 0.0014 % FS, and took longer (about 90 s a run against 72 s). The deck stays trapezoidal.
 
-**The transistor sine record.** The record that checks the model on a sine holds 8192 decisions, not 4096: with the model benches' analysis a 4096-point record has only bins 3 to 9 in its 600 Hz band, and a tone with its ±3 bins and the DC bins would leave none for noise and distortion. Its tone sits on bin 6 (187.5 Hz), so that the second and third harmonics fall in band. At 1.95 s a cycle at tt on one core (2.1 s beside a CI run) the 8224 cycles take about 4.5 hours, far over the modulator bench's 90-minute limit, so records/records.toml gives the same deck a bench of its own with a longer limit, outside CI. On one such record the model without noise is not a single figure: over eight draws of the comparator's random band it read 89.30 to 97.09 dB at tt, and the ideal loop 93.89 dB, because without noise the in-band error is the quantization error of those exact decisions, which a tiny change of any term reorders (the same model with its parameters rounded to six digits read 91.7 dB against 93.7 dB).
+**The transistor sine record.** The record that checks the model on a sine holds 8192 decisions, not 4096: with the model benches' analysis a 4096-point record has only bins 3 to 9 in its 600 Hz band, and a tone with its ±3 bins and the DC bins would leave none for noise and distortion. Its tone sits on bin 6 (187.5 Hz), so that the second and third harmonics fall in band. At 1.95 s a cycle at tt on one core (2.1 s beside a CI run) the 8224 cycles take about 4.5 hours, far over the modulator bench's 90-minute limit, so records/records.toml gives the same deck a bench of its own with a longer limit, outside CI. On one such record the model without noise is not a single figure: over eight draws of the comparator's random band it read 89.30 to 97.09 dB at tt, and the ideal loop 93.89 dB, because without noise the in-band error is the quantization error of those exact decisions, which a tiny change of any term reorders (the same model with its parameters rounded to six digits read 91.7 dB against 93.7 dB). The transistor record itself (4 h 35 min on one core) read 92.73 dB, within that spread, and made 2 of its 8192 decisions against the comparator's input beyond 2 mV, the worst against 25.2 mV, with D last moving 30.9 ns after PH1 fell: a locked latch moved late at tt without device bypass, which the bench's settings were chosen to prevent. Its waveforms around those cycles have not been studied yet, so whether one long step or the circuit moved the latch is open (signoff/pending).
 
 **Model benches and the netlist they are given.** signoff hands a command bench one netlist with the listed cells, each with its subcells, so the shared switch and inverter cells appear several times; ngspice keeps the first copy and warns of the rest. benches/model.py drops a block deck's own include of a cell that the netlist already holds and stops if a file holds only some of its cells.
 
