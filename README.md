@@ -52,7 +52,7 @@ Every figure below is from `.ci/run` (which calls `make test`) on a clean clone 
 
 At the typical corner the modulator draws 45.2 uA (45.2 to 48.9 uA over the three corners): ota1 about 32 uA, ota2 about 12.5 uA, the comparator and summer well under 1 uA. The model's SNDR at -1 dBFS is 85.2 to 86.9 dB over the three corners and both temperature ends, limited by the noise draws (noise 6.2 to 7.4 uVrms at 105 C); its decoded DC agrees with the transistors' within one step of the sinc2 decoding (64 uV) at -150, 0 and 150 mV at every corner. `signoff run signoff/ota1.toml` and `signoff run signoff/integrator1.toml` pass Magic and KLayout DRC, netgen LVS and their own rows on the extracted layout, and the four planted faults are caught: the ota1 Miller fault by its stability row, Cs2 drawn with Cint2's unit by the model's noise row, one Cint1 unit wired to the Cs net by LVS, and an off-by-one CHOP_SYS count by the logic bench.
 
-Runs outside CI: doc/crossings.md holds each block's shortest bench at the four crossings of the specification's ranges (`make crossings`), and doc/modulator_runs.md the whole modulator at ±190 mV, through a 1.25 FS overload, at 0.3 and 1.5 V input common mode and from a 10 kOhm source (`make modulator-runs`). The transistor-level sine record of 8192 decisions at tt and -1 dBFS (`make sine-record`) reads 92.73 dB against the model's 93.70 dB on the same record with its noise draws off (89.30 to 97.09 dB over eight draws of the comparator band; doc/datasheet.md, Model); it made 2 of 8192 decisions against the comparator's input (worst 25.2 mV, a latch moving late), open in signoff/pending. doc/design_notes.md records the comparisons that chose the simulator settings of the modulator and offset benches.
+Runs outside CI: doc/crossings.md holds each block's shortest bench at the four crossings of the specification's ranges (`make crossings`), and doc/modulator_runs.md the whole modulator at ±190 mV, through a 1.25 FS overload, at 0.3 and 1.5 V input common mode and from a 10 kOhm source (`make modulator-runs`). The transistor-level sine record of 8192 decisions at tt and -1 dBFS (its deck run by ngspice directly; `make sine-record` runs the same deck but was not run to its end) reads 92.73 dB against the model's 93.70 dB on the same record with its noise draws off (89.30 to 97.09 dB over eight draws of the comparator band; doc/datasheet.md, Model); it made 2 of 8192 decisions against the comparator's input (worst 25.2 mV, a latch moving late), open in signoff/pending. doc/design_notes.md records the comparisons that chose the simulator settings of the modulator and offset benches.
 
 ## Using it
 
