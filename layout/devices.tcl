@@ -21,6 +21,12 @@ device mim_13p99 cap_mim_m3_1 {w 13.99 l 13.99}
 device mim_9p85 cap_mim_m3_1 {w 9.85 l 9.85}
 device mim_6p92 cap_mim_m3_1 {w 6.92 l 6.92}
 
+# integrator2 and ota2 units
+device mim_22p21 cap_mim_m3_1 {w 22.21 l 22.21}
+device mim_11p03 cap_mim_m3_1 {w 11.03 l 11.03}
+device mim_4p85 cap_mim_m3_1 {w 4.85 l 4.85}
+device mim_3p4 cap_mim_m3_1 {w 3.4 l 3.4}
+
 # Timing resistor, 386 um in nine legs, so that its ends lie at opposite
 # corners. Magic counts each bend short, so the legs are drawn long enough
 # that the extracted length is 386 um.

@@ -1,4 +1,5 @@
-# Capacitance-only extraction of ota1 and integrator1 for simulation, run by `make pex`.
+# Capacitance-only extraction of the drawn cells for simulation, run by `make pex`
+# (ota1 and integrator1 unless CELLS names others).
 # Parallel fingers of one device are merged into one instance with a multiplier, which
 # simulates the same circuit with a fraction of the device evaluations. Coupling below
 # 0.1 fF is left out: it is 1.4 % of the capacitance and half of the capacitors.
@@ -8,7 +9,11 @@ crashbackups stop
 cd $env(OUT)
 drc off
 gds read $env(GDS)
-foreach cell {ota1 integrator1} {
+set cells {ota1 integrator1}
+if {[info exists env(CELLS)]} {
+    set cells $env(CELLS)
+}
+foreach cell $cells {
     load $cell
     select top cell
     expand
