@@ -176,10 +176,21 @@ def ota2_switches(layout):
         x += 2 * device.half_width() + Row.GAP + 1000
     nrow = DoubleRow(layout, "ota2_sw_n", "n", zeros, [g[0] for g in gates])
     prow = DoubleRow(layout, "ota2_sw_p", "p", [g[1] for g in gates], [])
+    # Outputs, Miller nodes and first-stage outputs each between VSS shields: left
+    # to the router, OUTP ran beside PH1 and PH2 for the whole channel, about
+    # 3 fF each, and OUTN did not.
+    orders = {
+        0: ["VSS#c0", "zp", "VSS#c1", "xp", "VSS#c2", "VDD", "VSS#c3", "xn", "VSS#c4", "zn",
+            "VSS#c5"],
+        1: ["VSS#c6", "OUTP", "VSS#c7", "OUTN", "VSS#c8", "VCMO", "cmfb", "pbias", "VSS#c9",
+            "PH1", "PH2", "PH1B", "PH2B", "VSS#c10", "csp_top", "VSS#c11", "csp_bot", "VSS#c12",
+            "csn_bot", "VSS#c13", "csn_top", "VSS#c14"],
+    }
     stack = Stack(layout, "ota2_switches", [nrow, prow],
                   external={"csp_top", "csp_bot", "csn_top", "csn_bot", "OUTP", "OUTN", "VCMO",
                             "cmfb", "pbias", "PH1", "PH1B", "PH2", "PH2B", "xp", "xn", "zp",
-                            "zn", "VDD"})
+                            "zn", "VDD"},
+                  orders=orders)
     return stack.build()
 
 
@@ -203,15 +214,17 @@ def ota2(layout):
         y = upper + dy + 2000
     column_right = max(b.edge + dx for b, dx, dy in placed)
 
-    # the pair gates between VSS shields, the clocks at the far end
-    nets = ["VSS", "tail", "xp", "xn", "zp", "zn", "OUTP", "OUTN", "VSS#0", "INP", "VSS#1",
-            "INN", "VSS#2", "pbias", "cmfb", "csp_top", "csp_bot", "csn_top", "csn_bot",
-            "VDD", "NBIAS", "VCMO", "PH1", "PH1B", "PH2", "PH2B"]
+    # each side's Miller loop together, the pair gates between VSS shields, the
+    # clocks at the far end
+    nets = ["VSS", "tail", "zp", "xp", "OUTP", "VSS#3", "OUTN", "xn", "zn", "VSS#0", "INP",
+            "VSS#1", "INN", "VSS#2", "pbias", "cmfb", "csp_top", "csp_bot", "csn_top",
+            "csn_bot", "VDD", "NBIAS", "VCMO", "PH1", "PH1B", "PH2", "PH2B"]
     shields = [n for n in nets if n.startswith("VSS#")]
     field = TrunkField(c, column_right + 600, nets)
 
     for block, dx, dy in placed:
         for net, y, height in block.exits:
+            net = "VSS" if net.startswith("VSS#") else net
             x = field.x[net]
             c.box(M2, block.edge + dx, dy + y - height / 2, x + field.width[net] / 2,
                   dy + y + height / 2)
@@ -243,10 +256,10 @@ def ota2(layout):
     # ports at the bottom edge; the shields run beside the pair gates and join VSS there
     bottom = c.cell.bbox().bottom - 2500
     y_strap = bottom + 1200
-    c.box(M2, field.x["VSS"] - 400, y_strap - 300, field.x[shields[-1]] + 300, y_strap + 300)
+    c.box(M2, field.x["VSS"] - 400, y_strap - 300, field.x["VSS#2"] + 300, y_strap + 300)
     for net in ["VSS"] + shields:
         field.via2(net, y_strap, 600)
-    high = max(field.span[n][1] for n in ("INP", "INN"))
+    high = max(field.span[n][1] for n in ("INP", "INN", "OUTP", "OUTN"))
     for net in shields:
         field.touch(net, high)
     field.draw(bottom, full=OTA2_PORTS + shields)
@@ -392,28 +405,35 @@ def cap_array(layout):
 
 
 def integrator2_switches():
-    """tgate_lvt pairs, (nfet, pfet) each: Cs2's switches and the two choppers of Cint2."""
-    cs_gates = [
+    """tgate_lvt pairs, (nfet, pfet) each: Cs2's switches and the two choppers of Cint2.
+
+    Each side has a channel of its own, in the same order, so that both sides
+    see the same clock stubs and tracks."""
+    cs_p = [
         tgate("XSWX1P", "cs_top_p", "X1P", "ph1_late", "ph1_late_b", 1, 2),
         tgate("XSWVCMOP", "cs_top_p", "VCMO", "ph2_late", "ph2_late_b", 1, 2),
         tgate("XSWVCMIP", "cs_bot_p", "VCMI", "PH1", "ph1b", 1, 2),
         tgate("XSWSUMP", "cs_bot_p", "sump", "PH2", "ph2b", 1, 2),
-        tgate("XSWSUMN", "cs_bot_n", "sumn", "PH2", "ph2b", 1, 2),
-        tgate("XSWVCMIN", "cs_bot_n", "VCMI", "PH1", "ph1b", 1, 2),
-        tgate("XSWVCMON", "cs_top_n", "VCMO", "ph2_late", "ph2_late_b", 1, 2),
-        tgate("XSWX1N", "cs_top_n", "X1N", "ph1_late", "ph1_late_b", 1, 2),
     ]
-    chop_gates = [
+    cs_n = [
+        tgate("XSWX1N", "cs_top_n", "X1N", "ph1_late", "ph1_late_b", 1, 2),
+        tgate("XSWVCMON", "cs_top_n", "VCMO", "ph2_late", "ph2_late_b", 1, 2),
+        tgate("XSWVCMIN", "cs_bot_n", "VCMI", "PH1", "ph1b", 1, 2),
+        tgate("XSWSUMN", "cs_bot_n", "sumn", "PH2", "ph2b", 1, 2),
+    ]
+    chop_a = [
         tgate("XCHOA", "int_a_out", "OUTP", "straight_out", "straight_out_b", 2, 4),
         tgate("XCHOAX", "int_a_out", "OUTN", "cross_out", "cross_out_b", 2, 4),
         tgate("XCHSA", "int_a_sum", "sump", "straight", "straight_b", 2, 4),
         tgate("XCHSAX", "int_a_sum", "sumn", "cross", "cross_b", 2, 4),
-        tgate("XCHSBX", "int_b_sum", "sump", "cross", "cross_b", 2, 4),
-        tgate("XCHSB", "int_b_sum", "sumn", "straight", "straight_b", 2, 4),
-        tgate("XCHOBX", "int_b_out", "OUTP", "cross_out", "cross_out_b", 2, 4),
-        tgate("XCHOB", "int_b_out", "OUTN", "straight_out", "straight_out_b", 2, 4),
     ]
-    return cs_gates, chop_gates
+    chop_b = [
+        tgate("XCHOB", "int_b_out", "OUTN", "straight_out", "straight_out_b", 2, 4),
+        tgate("XCHOBX", "int_b_out", "OUTP", "cross_out", "cross_out_b", 2, 4),
+        tgate("XCHSB", "int_b_sum", "sumn", "straight", "straight_b", 2, 4),
+        tgate("XCHSBX", "int_b_sum", "sump", "cross", "cross_b", 2, 4),
+    ]
+    return cs_p, cs_n, chop_a, chop_b
 
 
 def integrator2_logic():
@@ -485,9 +505,9 @@ def integrator2_logic():
 
 
 def integrator2_stack(layout):
-    cs_gates, chop_gates = integrator2_switches()
+    cs_p, cs_n, chop_a, chop_b = integrator2_switches()
     phases, drivers, gates, sink = integrator2_logic()
-    for group in (cs_gates, chop_gates):
+    for group in (cs_p, cs_n, chop_a, chop_b):
         align(group)
     for group in (phases, drivers, gates):
         align(group, shift=0)
@@ -501,17 +521,41 @@ def integrator2_stack(layout):
         return [g[1] for g in group]
 
     levels = [
-        DoubleRow(layout, "int2_n0", "n", [], ns(cs_gates)),
-        DoubleRow(layout, "int2_p1", "p", ps(cs_gates), ps(chop_gates)),
-        DoubleRow(layout, "int2_n2", "n", ns(chop_gates), ns(phases)),
-        DoubleRow(layout, "int2_p3", "p", ps(phases), ps(drivers)),
-        DoubleRow(layout, "int2_n4", "n", ns(drivers), ns(gates) + [sink]),
-        DoubleRow(layout, "int2_p5", "p", ps(gates), []),
+        DoubleRow(layout, "int2_n0", "n", [], ns(cs_p)),
+        DoubleRow(layout, "int2_p1", "p", ps(cs_p), ps(cs_n)),
+        DoubleRow(layout, "int2_n2", "n", ns(cs_n), ns(chop_a)),
+        DoubleRow(layout, "int2_p3", "p", ps(chop_a), ps(chop_b)),
+        DoubleRow(layout, "int2_n4", "n", ns(chop_b), ns(phases)),
+        DoubleRow(layout, "int2_p5", "p", ps(phases), ps(drivers)),
+        DoubleRow(layout, "int2_n6", "n", ns(drivers), ns(gates) + [sink]),
+        DoubleRow(layout, "int2_p7", "p", ps(gates), []),
     ]
     external = set(ARRAY_NETS_FLAT) | {
         "X1P", "X1N", "VCMI", "VCMO", "NBIAS", "sump", "sumn", "OUTP", "OUTN", "PH1", "PH2",
         "ph1b", "ph2b", "CHOP_SYS", "ph1_d1", "ph1_d3", "ph2_d1", "ph2_d3", "slow_b"}
-    stack = Stack(layout, "integrator2_switches", levels, external=external)
+
+    # Every summing-node and plate track lies between VSS shields, away from the
+    # clocks. The N side's channel is the P side's turned upside down (its pfets
+    # lie below), so its order is the P side's reversed, and chopper b's is
+    # chopper a's in the same way.
+    cs_order = ["VSS#{k}a", "sum{s}", "VSS#{k}b", "VCMI", "VCMO", "X1{S}", "VSS#{k}c", "PH1",
+                "PH2", "ph1_late", "ph2_late", "ph1b", "ph2b", "ph1_late_b", "ph2_late_b",
+                "VSS#{k}d", "cs_bot_{s}", "VSS#{k}e", "cs_top_{s}", "VSS#{k}f"]
+    chop_order = ["VSS#{k}a", "sum{s}", "VSS#{k}b", "sum{o}", "VSS#{k}c", "OUT{S}", "OUT{O}",
+                  "VSS#{k}d", "straight", "cross", "straight_out", "cross_out", "straight_b",
+                  "cross_b", "straight_out_b", "cross_out_b", "VSS#{k}e", "int_{c}_out",
+                  "VSS#{k}f", "int_{c}_sum", "VSS#{k}g"]
+
+    def fill(order, k, **names):
+        return [net.format(k=k, **names) for net in order]
+
+    orders = {
+        1: fill(cs_order, 1, s="p", S="P"),
+        2: fill(cs_order, 2, s="n", S="N")[::-1],
+        3: fill(chop_order, 3, s="p", o="n", S="P", O="N", c="a"),
+        4: fill(chop_order, 4, s="n", o="p", S="N", O="P", c="b")[::-1],
+    }
+    stack = Stack(layout, "integrator2_switches", levels, external=external, orders=orders)
     return stack.build()
 
 
