@@ -9,7 +9,7 @@ import klayout.db as db
 
 from integrator1 import (
     BAR_GAP, BAR_H, CAP_PITCH_X, CAP_TRACK, CAP_TRACK_PITCH, LVTN, M1, M2, M3, M4, NWELL,
-    PLATE_CLEAR, TRACK, Block, Canvas, Device, DoubleRow, FingerRow, MimGroup, MimUnit, Row,
+    PLATE_CLEAR, Block, Canvas, Device, DoubleRow, FingerRow, MimGroup, MimUnit, Row,
     Stack, TrunkField, align, guard_ring, inverter, plate_tab, snap, strap_exit, tgate)
 
 

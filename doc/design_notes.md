@@ -209,3 +209,9 @@ These runs were made before ota1's load-copy CMFB; that change moved only common
 **Extraction that lists every finger.** The kit's extraction lists each finger of a multi-finger device as its own instance, 80 for the input pair alone, which made the settling bench 4 times and the offset deck 3.5 times slower than on the schematic. `make pex` extracts with Magic itself, merges parallel fingers into one instance with a multiplier and gives it mult, so that the kit's mismatch scales with the finger count as before, and leaves out coupling below 0.1 fF (1.4 % of the capacitance, half of the capacitors). With KLU the offset deck then takes about the schematic's time.
 
 **Phase a turn off.** On the extracted ota1 the unwrapped common-mode loop phase started a turn high and the margin read 436 degrees. The bench now takes the phase at crossover into (-360, 0] before it forms the margin.
+
+**Bench probes into ota2 on the flat extraction.** The integrator2 bench starts ota2's CMFB node and reads its bias node as xdut.xota.cmfb and xdut.xota.pbias, which signoff turns into xota_cmfb and xota_pbias for an extracted cell. Magic named those nets after its own instance of ota2 (ota2_0.cmfb), so the first run on the extracted integrator2 stopped on an `.ic` on a node that did not exist. integrator2 now labels the two nets xota_cmfb and xota_pbias in its top cell.
+
+**A step on x2 every cycle.** The first extracted integrator2 read a2 = 0.2331, a linear swing of 0.276 V and an inversion error of 3.13 % at tt, against 0.2489, 1.449 V and 0.051 % on the schematic. Steps of x2 at the 0.33 V and 0.55 V inputs fit a gain of 0.2495 plus -5.4 mV every cycle, so the gain was right and a charge was added each cycle. The router had laid the tracks of Cs2's and Cint2's switches with no shields, and the clocks reached the two summing nodes unequally (4.2 fF from PH2 to sump, 3.6 fF from ph2b to sumn). With VSS shields around every summing-node and plate track the step became +2.2 mV (a2 = 0.2563, swing 0.342 V). It came from ph2_late_b, 1.6 fF onto cs_bot_p and 0.24 fF onto cs_bot_n: with both sides' switches in one channel, each track runs from its first pin to the channel's right end, so the P side's tracks crossed stubs that the N side's did not. Each side's switches now have a channel of their own, the N side's the P side's turned upside down with its track order reversed, and chopper b's the image of chopper a's. The extraction then reads a2 = 0.2505 with no measurable step (x2 moves 0.05 mV in the cycle with no input), a swing of 1.456 V, an inversion error of 0.22 % and settling in 0.81 us, against 0.70 us on the schematic. Each figure is from `signoff sim signoff/myschop.toml integrator2 --corner tt` with integrator2's extraction in place.
+
+**ota2's output beside the clocks.** In ota2's switch channel the router ran OUTP beside PH1 and PH2 (3.2 and 3.3 fF, OUTN 0.2 fF), and in the trunk field OUTP sat next to the N side's Miller node (3.1 fF). This left an inversion error of 0.80 % in integrator2. The channel now has VSS shields around the outputs, the Miller nodes and the first-stage outputs, and the field keeps each side's Miller loop together with a shield between the sides, which brought the inversion error to 0.19 % before the change above.

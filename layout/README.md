@@ -1,6 +1,6 @@
-# Layout of ota1 and integrator1
+# Layout of ota1, integrator1, ota2 and integrator2
 
-`make layout` builds build/layout/integrator1.gds, with the cells ota1 and integrator1, in a few seconds. Magic's own sky130A generators make the MIM units and the high-resistance poly resistors (layout/devices.tcl), and layout/integrator1.py reads them, draws every transistor itself and does all the wiring with klayout.db. The GDS is never committed.
+`make layout` builds build/layout/integrator1.gds, with the cells ota1 and integrator1, and build/layout/integrator2.gds, with ota2 and integrator2, in a few seconds. Magic's own sky130A generators make the MIM units and the high-resistance poly resistors (layout/devices.tcl), and layout/integrator1.py reads them, draws every transistor itself and does all the wiring with klayout.db. layout/integrator2.py uses the same rows, channels, trunk fields and capacitor helpers, imported from integrator1.py. The GDS is never committed.
 
 ## Floorplan
 
@@ -38,3 +38,26 @@ The plates of the array reach metal3 tracks in two channels between the rows. A 
 `signoff run signoff/ota1.toml` and `signoff run signoff/integrator1.toml` run DRC (KLayout's deck and Magic's full rules), LVS, extraction and the block's own row on the extracted netlist. The layout fault in tests/faults enters one Cint1 unit in the array table as a Cs unit, which LVS catches.
 
 doc/integrator1_layout.png is drawn from the built GDS by layout/plot.py (`make layout-png`).
+
+## integrator2
+
+integrator2 is 175 by 183 um and follows integrator1's floorplan: the capacitor array at the top, ota2 at the bottom left, the switches and logic to its right, the trunk field on the right with every port as a metal3 pin at the bottom edge, and the delay capacitors in a column beyond the field. The internal nets sump, sumn, int_a_sum, int_b_sum, int_a_out and int_b_out carry labels, and so do ota2's bias and CMFB nodes as xota_pbias and xota_cmfb, which the integrator2 bench reaches.
+
+| Part | Contents |
+|---|---|
+| capacitor array | Cint2 as four 15.66 um units and Cs2 as two 11.03 um units centred in 15.66 um slots, two rows of three inside a ring of 14 dummy units on VSS |
+| switches and logic | eight double rows: Cs2's switches of the P side, then the N side, Cint2's chopper a, chopper b, the phase delays, the chopper drivers, and the hold latch and break-before-make NORs |
+| ota2 | a column of the CMFB switches and Miller zero nfets, the nfets in a p-tap ring, the input pair in its own well, and the VDD pfets, with its own trunk field |
+
+| Devices | Arrangement |
+|---|---|
+| input pair MINP, MINN | one lvt diffusion of eight 4/0.5 um fingers, ABBA in units of two around a drain, a dummy on the tail at each end |
+| loads MDIODE, MCROSS | 1/1 units in two rows of seven on the gates xp and xn, each row holding one side's diodes and the other side's cross devices in the same order |
+| drivers MDRVP, MDRVN | four rows of fourteen 1/1 units, P N N P about the load rows |
+| pfet loads MLOADP, MLOADN | ABBA in one diffusion |
+| Cint2, Cs2 | common centroid (a and b plates diagonal, Cs2 in the middle column), dummy ring |
+| Miller and CMFB capacitors | P side left of the column, N side right of the field |
+
+Each side's Cs2 switches, and each of Cint2's two choppers, have a channel of their own, the N side's the P side's turned upside down. Both sides then meet the same clock stubs and tracks, and VSS shields separate the summing nodes, plates and outputs from the clocks. In ota2 the switch channel shields the outputs, the Miller nodes and the first-stage outputs, and the field keeps each side's Miller loop together with a shield between the sides.
+
+`signoff run signoff/integrator2.toml` runs DRC, LVS and extraction of ota2 from this GDS, and ota2's differential phase margin on its extracted netlist. doc/integrator2_layout.png is drawn by `make layout-png`.
