@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all kit rtl layout pex layout-png sim test unit signoff swings logic-bench logic-reset flow plots clean crossings modulator-runs model-plots sine-record
+.PHONY: all kit rtl layout pex layout-png sim test unit signoff swings logic-bench logic-reset flow plots clean crossings modulator-runs model-plots sine-record sine-window
 
 all: rtl
 
@@ -146,6 +146,14 @@ sine-record: rtl pex
 	signoff sim records/records.toml model_record --corner tt -j 1 --out build/recorded/sine_model
 	$(PYTHON) doc/plot_record.py build/recorded/sine/spec/sine_record/*/bits.txt \
 	  build/recorded/sine_model/spec/model_record/tt/model_quiet/dout.txt 8192 6 doc/sine_record.png
+
+# one 700-decision window of the sine record, K = 0 to 11, at CORNER (default tt)
+K ?= 2
+CORNER ?= tt
+WINDOW_AT = --at vin_mv=0 --at sine_mv=178.2502 --at sine_period=1365.3333333333333 --at window=542 \
+  --at sine_phase=$(shell python3 -c "print(-90 + 184.5703125*$(K))")
+sine-window: rtl pex
+	signoff sim records/records.toml sine_window --corner $(CORNER) -j 1 --out build/recorded/window_$(CORNER)_$(K) $(WINDOW_AT)
 
 # datasheet plots of the model from the last whole signoff run (needs matplotlib)
 PLOT_CORNER ?= ff_hot_temp_105

@@ -40,17 +40,12 @@ RU u_source u_line 1k
 CCOMPP sump 0 20f
 CCOMPN sumn 0 20f
 
-* wire loads: 10 fF on each x1 and x2 line, 5 fF on each summing node, 3 fF on each Cint2 plate
+* wire loads on the x1 and x2 lines between blocks
+* The summing nodes and Cint2 plates are drawn, and their wiring comes with the extraction.
 CWX2P x2p 0 10f
 CWX2N x2n 0 10f
 CWX1P x1p 0 10f
 CWX1N x1n 0 10f
-CWSUMP xdut.sump 0 5f
-CWSUMN xdut.sumn 0 5f
-CWINTAS xdut.int_a_sum 0 3f
-CWINTBS xdut.int_b_sum 0 3f
-CWINTAO xdut.int_a_out 0 3f
-CWINTBO xdut.int_b_out 0 3f
 
 * start from x2 = 0 with the CMFB at its working point
 .ic v(xdut.sump)=0.6 v(xdut.sumn)=0.6 v(x2p)=0.9 v(x2n)=0.9 v(xdut.xota.cmfb)={cmfb_start}

@@ -17,9 +17,9 @@ Myschop modulator and demodulator at a DC input
 * input and run parameters
 * vin_mv is the DC input. over_mv replaces it from cycle over_start for over_cycles
 * cycles, and sine_mv adds a sine of sine_period cycles (500 Hz at 512) that starts at
-* its negative peak. window is the first PH1 rise of the 192-cycle decoding window: 33,
-* or 225 after an overload.
-.param vin_mv=100 over_mv={vin_mv} over_start=60 over_cycles=50 sine_mv=0 sine_period=512 window=33
+* sine_phase degrees (-90, its negative peak). window is the first PH1 rise of the
+* 192-cycle decoding window: 33, or 225 after an overload.
+.param vin_mv=100 over_mv={vin_mv} over_start=60 over_cycles=50 sine_mv=0 sine_period=512 sine_phase=-90 window=33
 .param vicm=0.9 rsource=1000 tclk_s=3.906u
 
 * simulator settings, chosen against a tight run on the loop's decisions
@@ -51,10 +51,10 @@ IBIAS 0 ibias 2u
 * input, through rsource a line
 VINP inp_dc 0 {vicm+vin_mv*0.5m}
 VINOVERP inp_over inp_dc PULSE(0 {(over_mv-vin_mv)*0.5m} {100n+(over_start-1)*tclk_s+50n} 1n 1n {over_cycles*tclk_s} 1)
-VINSINEP inp_s inp_over SIN(0 {sine_mv*0.5m} {1/(sine_period*tclk_s)} 0 0 -90)
+VINSINEP inp_s inp_over SIN(0 {sine_mv*0.5m} {1/(sine_period*tclk_s)} 0 0 {sine_phase})
 VINN inn_dc 0 {vicm-vin_mv*0.5m}
 VINOVERN inn_over inn_dc PULSE(0 {-(over_mv-vin_mv)*0.5m} {100n+(over_start-1)*tclk_s+50n} 1n 1n {over_cycles*tclk_s} 1)
-VINSINEN inn_s inn_over SIN(0 {-sine_mv*0.5m} {1/(sine_period*tclk_s)} 0 0 -90)
+VINSINEN inn_s inn_over SIN(0 {-sine_mv*0.5m} {1/(sine_period*tclk_s)} 0 0 {sine_phase})
 RINP inp_s inp {rsource}
 RINN inn_s inn {rsource}
 
@@ -63,6 +63,26 @@ RINN inn_s inn {rsource}
 * window that follows the 32 settling cycles starts on a system-chop edge.
 XPH ph1 ph2 vdd 0 phases
 VRST rst_n 0 PWL(0 0 {100n+32*tclk_s-50n} 0 {100n+32*tclk_s-49n} {vdd})
+
+* step limit while the comparator holds its decision
+* The corners of this source are breakpoints every nanosecond from 12 to 70 ns after
+* PH1 falls, which keeps every step there under about 0.5 ns. With steps of 2 to 3 ns
+* the trapezoidal solution let the locked NAND latch jump to its other state as the
+* summer's plates opened (design notes, "Locked latches that moved in one step").
+VSTEP steplimit 0 PWL(
++ 0 0 {tgap+tph+12n} 0 {tgap+tph+13n} 1 {tgap+tph+14n} 0 {tgap+tph+15n} 1 {tgap+tph+16n} 0
++ {tgap+tph+17n} 1 {tgap+tph+18n} 0 {tgap+tph+19n} 1 {tgap+tph+20n} 0 {tgap+tph+21n} 1 {tgap+tph+22n} 0
++ {tgap+tph+23n} 1 {tgap+tph+24n} 0 {tgap+tph+25n} 1 {tgap+tph+26n} 0 {tgap+tph+27n} 1 {tgap+tph+28n} 0
++ {tgap+tph+29n} 1 {tgap+tph+30n} 0 {tgap+tph+31n} 1 {tgap+tph+32n} 0 {tgap+tph+33n} 1 {tgap+tph+34n} 0
++ {tgap+tph+35n} 1 {tgap+tph+36n} 0 {tgap+tph+37n} 1 {tgap+tph+38n} 0 {tgap+tph+39n} 1 {tgap+tph+40n} 0
++ {tgap+tph+41n} 1 {tgap+tph+42n} 0 {tgap+tph+43n} 1 {tgap+tph+44n} 0 {tgap+tph+45n} 1 {tgap+tph+46n} 0
++ {tgap+tph+47n} 1 {tgap+tph+48n} 0 {tgap+tph+49n} 1 {tgap+tph+50n} 0 {tgap+tph+51n} 1 {tgap+tph+52n} 0
++ {tgap+tph+53n} 1 {tgap+tph+54n} 0 {tgap+tph+55n} 1 {tgap+tph+56n} 0 {tgap+tph+57n} 1 {tgap+tph+58n} 0
++ {tgap+tph+59n} 1 {tgap+tph+60n} 0 {tgap+tph+61n} 1 {tgap+tph+62n} 0 {tgap+tph+63n} 1 {tgap+tph+64n} 0
++ {tgap+tph+65n} 1 {tgap+tph+66n} 0 {tgap+tph+67n} 1 {tgap+tph+68n} 0 {tgap+tph+69n} 1 {tgap+tph+70n} 0
++ {tclk} 0
++ ) r=0
+RSTEP steplimit 0 1k
 
 * logic in Icarus through d_cosim
 ABRIDGE_IN [ph1 rst_n q] [ph1_d rst_n_d q_d] bridge_in

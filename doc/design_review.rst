@@ -1,11 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who saw only
-the requirements and the plan and worked concrete cases through it. A second
-review of the plan added the cases S1 and S2, and a review of the first cut,
-which reran the whole modulator with the comparator's inputs saved, added M1 to
-M6. Each line gives the failing case, how bad it is, what was changed, and the
+Before any circuit was designed, the plan was read three times, independently,
+with only the specification, its limits and the plan at hand. Each reading looked
+for one kind of failure (faults in ordinary operation, behaviour at limits, errors
+and mode changes, and the budgets) and worked concrete cases by hand and with short
+runs of the loop equations. A second review of the plan added the cases S1 and S2,
+a review of the first cut, which reran the whole modulator with the comparator's
+inputs saved, added M1 to M6, and a review of the finished brief, which ran
+`.ci/run` from a clean clone and read the cells, benches, model, layout and
+documents, added F1 to F4. Each line gives the failing case, how bad it is, what was changed, and the
 test or run that now covers it.
 
 .. list-table::
@@ -112,3 +116,23 @@ test or run that now covers it.
      - medium
      - The modulator bench feeds REFP, REFN, VCMI and VCMO through 1 kOhm with 100 pF of decoupling each, as the datasheet requires. integrator2's comment now says what its hold does, and "CHOP_SYS within 8 ns of PH1 rising" is listed for the logic flow's constraints.
      - Recorded runs at 0.3 and 1.5 V input common mode at ss_cold and ff_hot and with a 10 kOhm source at tt (`make modulator-runs`, doc/modulator_runs.md): 0 wrong decisions and 100.00 to 100.06 mV decoded in all five.
+   * - F1
+     - The transistor sine record at tt made 2 of 8192 decisions against the comparator's input (worst 25.2 mV), with D last moving 30.9 ns after PH1 fell, past the 15 ns that the decision bench holds.
+     - high
+     - Windows of 700 decisions of the same tone at tt reproduced it twice in 5600 decisions (against 49.2 and 55.4 mV, D moving 32.3 and 32.5 ns after PH1 fell). In each, one trapezoidal step of 2.3 to 2.9 ns, taken as the summer's plates began to open, moved the locked NAND latch while both its gated inputs stayed at VDD and the StrongARM held, which no path in the circuit can do. The same window with only that cycle's steps under 0.5 ns made the same 273 decisions before it and kept D. The modulator deck now holds every step under about 0.5 ns from 12 to 70 ns after PH1 falls, at about 1.4 times the run time.
+     - The window runs in the design notes ("Locked latches that moved in one step"), `make sine-window K=k`. With the step limit and integrator2 extracted, window 3 at tt and windows 2 and 3 at ff_hot made 0 decisions against the input beyond 2 mV, with D final within 4.60 ns; the modulator bench's loop_decisions row at every corner. The whole record has not been rerun with the step limit, so sine_record_decisions stays in signoff/pending.
+   * - F2
+     - The load-copy CMFB raised the supply current from 37.9 to 45.2 uA at tt and slowed ota1's common-mode loop three times (1 pF of steering gate).
+     - medium
+     - F2_FIX
+     - F2_RUNS
+   * - F3
+     - CI took 213 core-minutes, about 107 minutes of a 2-core machine's 120.
+     - medium
+     - F3_FIX
+     - F3_RUNS
+   * - F4
+     - This page said that the plan was reviewed by reviewers.
+     - low
+     - The first paragraph now says what was done: three independent readings of the plan, each for one kind of failure.
+     - Reading.

@@ -167,7 +167,13 @@ Wrong decisions beyond 2 mV, peak x1 and peak x2 at the decisions (V), on the ex
 
 **Gear in the packet deck.** To cut CI time the packet deck was run with Gear integration at its reltol of 1e-4 beside the trapezoidal deck (`signoff sim signoff/myschop.toml packet --corner tt,ss_cold,ff_hot`, extracted integrator1, both at once). Gear moved the seventeen packet errors by up to 3.7 uV (tt, the first packet: 71.70 against 67.98 uV), moved the packet row at tt from 0.0003 to 0.0014 % FS, and took longer (about 90 s a run against 72 s). The deck stays trapezoidal.
 
-**The transistor sine record.** The record that checks the model on a sine holds 8192 decisions, not 4096: with the model benches' analysis a 4096-point record has only bins 3 to 9 in its 600 Hz band, and a tone with its ±3 bins and the DC bins would leave none for noise and distortion. Its tone sits on bin 6 (187.5 Hz), so that the second and third harmonics fall in band. At 1.95 s a cycle at tt on one core (2.1 s beside a CI run) the 8224 cycles take about 4.5 hours, far over the modulator bench's 90-minute limit, so records/records.toml gives the same deck a bench of its own with a longer limit, outside CI. On one such record the model without noise is not a single figure: over eight draws of the comparator's random band it read 89.30 to 97.09 dB at tt, and the ideal loop 93.89 dB, because without noise the in-band error is the quantization error of those exact decisions, which a tiny change of any term reorders (the same model with its parameters rounded to six digits read 91.7 dB against 93.7 dB). The transistor record itself (4 h 35 min on one core) read 92.73 dB, within that spread, and made 2 of its 8192 decisions against the comparator's input beyond 2 mV, the worst against 25.2 mV, with D last moving 30.9 ns after PH1 fell: a locked latch moved late at tt without device bypass, which the bench's settings were chosen to prevent. Its waveforms around those cycles have not been studied yet, so whether one long step or the circuit moved the latch is open (signoff/pending).
+**The transistor sine record.** The record that checks the model on a sine holds 8192 decisions, not 4096: with the model benches' analysis a 4096-point record has only bins 3 to 9 in its 600 Hz band, and a tone with its ±3 bins and the DC bins would leave none for noise and distortion. Its tone sits on bin 6 (187.5 Hz), so that the second and third harmonics fall in band. At 1.95 s a cycle at tt on one core (2.1 s beside a CI run) the 8224 cycles take about 4.5 hours, far over the modulator bench's 90-minute limit, so records/records.toml gives the same deck a bench of its own with a longer limit, outside CI. On one such record the model without noise is not a single figure: over eight draws of the comparator's random band it read 89.30 to 97.09 dB at tt, and the ideal loop 93.89 dB, because without noise the in-band error is the quantization error of those exact decisions, which a tiny change of any term reorders (the same model with its parameters rounded to six digits read 91.7 dB against 93.7 dB). The transistor record itself (4 h 35 min on one core) read 92.73 dB, within that spread, and made 2 of its 8192 decisions against the comparator's input beyond 2 mV, the worst against 25.2 mV, with D last moving 30.9 ns after PH1 fell: a locked latch moved late at tt without device bypass, which the bench's settings were chosen to prevent. The next note finds the cause.
+
+**Locked latches that moved in one step.** The record's waveforms were not kept, so its tone was run again in windows of 700 decisions: the modulator deck with sine_phase set so that window k starts at the record's decision 700k, after 32 settling cycles from rest, with the comparator's nodes added to the save list (`make sine-window K=k` runs the same deck without the extra saves). Windows 0 to 7 at tt (5600 decisions, schematic integrator2) made two decisions against the comparator's input, against 49.2 and 55.4 mV in windows 2 and 3, with D last moving 32.3 and 32.5 ns after PH1 fell. Both look alike. The StrongARM decided within 3 ns, D moved at 3.3 ns and the lock closed at 6 ns. From then on every node sat still, the steps grew to 3 to 5 ns, and the lock's gate nodes rang by a few millivolts from one step to the next, the trapezoidal rule's point-to-point ringing. Then one step of 2.9 ns (2.3 ns in the other case), from 29.4 to 32.3 ns after PH1 fell, in which the summer's stretched PH1 had just started to fall, took D from 1.80 to 0.15 V and DB from 0 to 1.44 V. Over that step both of the NAND latch's gated inputs stayed at VDD, the lock stayed set and the StrongARM's outputs held. A NAND latch with both inputs high holds its state, and D was held by an on pfet of 1 um, so no path in the circuit can do this. The solution of one long step landed in the latch's other state.
+
+We showed it by rerunning window 2 with only that cycle's steps held under 0.5 ns (a source whose corners are breakpoints every 0.1 ns from 10 to 45 ns after that PH1 fall). Decisions 0 to 272 were the same as before, decision 273 saw the same 49.24 mV, and D stayed high. The modulator deck now carries such a source in every cycle, with corners every nanosecond from 12 to 70 ns after PH1 falls, which spans the plates' opening at every corner (18 to 60 ns). On window 2 it gave no decision against the input and no late move of D (D final within 4.49 ns), and steps of at most 0.53 ns there. It takes the deck about 1.4 times as long (2229 s against 1565 s of CPU for the 733 cycles, beside up to seven other runs), because each breakpoint starts the step small again. The other candidate, chgtol = 1e-16 on the same window, also made no wrong or late decision, but took 3717 s, 2.4 times as long, and still took steps of up to 15 ns in that interval, so it missed the fault by taking other decisions, not by shorter steps. With the limit, the comparator's inputs moved by up to 1.3 mV against the run without it before the two first parted at decision 20, which is the spread of the loop's states at these settings; the chaotic loop then takes other decisions, each right against its own input. With the limit in the deck and integrator2 now extracted, window 3 at tt and windows 2 and 3 at ff_hot (the windows of the two cases, 2100 decisions) made no decision against the input beyond 2 mV and no late move of D (D final within 4.60 ns at tt and 4.24 ns at ff_hot), with steps of at most 0.53 and 0.70 ns in that interval, in 2111 to 2204 s of CPU a window.
+
+The record itself has not been rerun with the limit (about 6 hours on one core), so sine_record_decisions stays in signoff/pending.
 
 **Model benches and the netlist they are given.** signoff hands a command bench one netlist with the listed cells, each with its subcells, so the shared switch and inverter cells appear several times; ngspice keeps the first copy and warns of the rest. benches/model.py drops a block deck's own include of a cell that the netlist already holds and stops if a file holds only some of its cells.
 
