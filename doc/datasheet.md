@@ -2,7 +2,7 @@
 
 Myschop is a single-bit, second-order, discrete-time delta-sigma modulator with hybrid chopping for the precision channel of a SKY130 microcontroller. It takes a ±200 mV differential input, samples at 256 kHz and gives a bitstream whose filtered mean is the input in a 600 Hz band. The loop is a cascade of integrators with feedforward, so the integrators carry only shaped quantization error. An inner chopper at fs/48 around the first OTA's first stage and a system chopper at fs/192, which inverts the input and both integrator states and is undone by an XOR demodulator, remove the OTA offset and its 1/f noise without trim. A sinc3 decimator by 192 turns the bitstream into 24-bit words at 1333 Hz, and a four-channel input multiplexer selects the input.
 
-Every figure below comes from the CI run named in the README (`.ci/run` on a clean clone of commit 3c857f7, 2026-12-22; every figure the same as in the run of febb0e3 before it) unless the table says otherwise, and each says whether it is from the model, the schematic or the extracted layout. ota1 and integrator1 are simulated from their extracted layout (capacitance only) in every bench that holds them. ota2, integrator2, the summer, the comparator and the input multiplexer are schematic transistors with junction areas and estimated wire loads. The logic is timed by the OpenROAD flow on its routed netlist.
+Every figure below comes from the CI run named in the README (`.ci/run` on a clean clone of commit 3c857f7, 2026-12-22; every figure the same as in the run of febb0e3 before it) unless the table says otherwise, and each says whether it is from the model, the schematic or the extracted layout. ota1 with integrator1, and ota2 with integrator2, are simulated from their extracted layout (capacitance only) in every bench that holds them. The summer, the comparator and the input multiplexer are schematic transistors with junction areas and estimated wire loads. The logic is timed by the OpenROAD flow on its routed netlist.
 
 ## Performance
 
@@ -79,7 +79,7 @@ One transistor-level run of the whole modulator on a sine checks the model on a 
 | ideal loop, every parameter at its default | 93.89 dB | | model; the same run |
 | model, noise draws on | 86.70 dB | | model; the same run |
 
-The transistor record's 92.73 dB lies within the 89.30 to 97.09 dB that the model without noise reads over eight draws of its comparator band, 1 dB below the model's own draw and the ideal loop's 93.89 dB. Without noise both are limited by the quantization error of their own decisions, which no two runs share, so one record of 8192 decisions agrees only within that spread; the second and third harmonic bins read -100.3 and -94.7 dBc on transistors against -102.1 and -95.6 dBc in the model, where the ideal loop's quantization error alone reads -94.1 dBc in the third-harmonic bins, so no distortion stands out above it. The transistor record made 2 of its 8192 decisions against the comparator's input beyond 2 mV, the worst against 25.2 mV, and D last moved 30.9 ns after PH1 fell in one cycle, beyond the 15 ns of the decision row: as in the hot, fast crossings (design notes, "Latches flipped at the hot fast crossings"), a locked latch moved late. The cause, simulator or circuit, is not found; the item is open in signoff/pending. With the model's noise draws on, the same record reads 86.70 dB.
+The transistor record's 92.73 dB lies within the 89.30 to 97.09 dB that the model without noise reads over eight draws of its comparator band, 1 dB below the model's own draw and the ideal loop's 93.89 dB. Without noise both are limited by the quantization error of their own decisions, which no two runs share, so one record of 8192 decisions agrees only within that spread; the second and third harmonic bins read -100.3 and -94.7 dBc on transistors against -102.1 and -95.6 dBc in the model, where the ideal loop's quantization error alone reads -94.1 dBc in the third-harmonic bins, so no distortion stands out above it. The transistor record made 2 of its 8192 decisions against the comparator's input beyond 2 mV, the worst against 25.2 mV, and D last moved 30.9 ns after PH1 fell in one cycle, beyond the 15 ns of the decision row: as in the hot, fast crossings (design notes, "Latches flipped at the hot fast crossings"), a locked latch moved late. Windows of the same tone found the cause (design notes, "Locked latches that moved in one step"): one trapezoidal step of 2 to 3 ns, taken as the summer's plates began to open, carried the locked NAND latch into its other state with both its inputs at VDD, which no path in the circuit can do. The modulator deck now keeps its steps under about 0.5 ns from 12 to 70 ns after PH1 falls, and windows 2 and 3 of the tone then made no such decision at tt or ff_hot. The record has not been made again with that limit, so the item stays open in signoff/pending. With the model's noise draws on, the same record reads 86.70 dB.
 
 ![Transistor sine record and the model on the same record (doc/plot_record.py)](sine_record.png)
 
@@ -165,14 +165,14 @@ The comparator's stated resolution is 2 mV at its input (the summer's output): t
 |---|---|---|---|
 | ota1 | two-stage Miller OTA, pfet pair 600/0.25 with cascodes, lvt inner choppers, tail-steering SC CMFB on load-copy devices, 2.5 pF Miller capacitors with 10 kOhm nulling resistors | 28 to 34 uA over temperature | gain 96.1 dB, unity gain of the loop 1.4 to 3.4 MHz, phase margin 67.2 deg differential and 82.9 deg common mode at worst, tail margin 32 mV to its 1 % knee at ss_cold, -40 C (extracted) |
 | integrator1 | system input chopper, Cs 2 pF cross-coupled, Cref 1 pF, Cint1 4 pF between two break-before-make choppers, delayed top-plate phases, RC-delayed inversion | with ota1 | settling 1.33 us, inversion error up to 0.11 %, series switch 5.0 kOhm at ss_cold, -40 C, slope half-way through a 0.5 V step 1.5 to 5.5 V/us, linear swing at least 1.6 V differential (extracted) |
-| ota2 | two-stage Miller OTA, pfet_01v8_lvt pair, SC CMFB on the pfet loads | 12.3 uA | gain 52.4 dB, unity gain 2.1 to 3.1 MHz |
-| integrator2 | Cs2 0.25 pF, Cint2 1 pF between break-before-make choppers with a hold until 10 ns into PH1 | with ota2 | a2 = 0.248 to 0.250, inversion error up to 0.10 %, linear to 1.45 V differential |
+| ota2 | two-stage Miller OTA, pfet_01v8_lvt pair, SC CMFB on the pfet loads | 12.3 uA | gain 52.5 dB, unity gain 2.5 MHz, phase margin 81.2 deg differential at worst (ff_hot, -40 C) and 106 deg common mode at tt (extracted) |
+| integrator2 | Cs2 0.25 pF, Cint2 1 pF between break-before-make choppers with a hold until 10 ns into PH1 | with ota2 | a2 = 0.249 to 0.252, inversion error up to 0.24 %, settling 0.73 to 1.05 us, linear to 1.32 V differential at ss_cold and 1.45 V at tt (extracted) |
 | summer | 100, 200 and 400 fF branches a side, reset to VCMO in PH2, plates held 18 to 60 ns past PH1 | 0.13 uA | weights within 0.004 %, gain 0.141 from u to the comparator, kickback 0.7 mV |
 | comparator | StrongARM clocked by NAND(PH1, pending), lvt pair, buffered NAND latch with a lock | 0.08 uA | D final 4.45 to 7.86 ns after PH1 falls over the loop's range at every corner and both temperature ends (decision bench); offset sigma about 6 mV from six seeds of the first cut |
 | input_mux | four differential channels of lvt T-switches with a P-to-N shunt, NOR4 interlock | leakage only | on-resistance 0.57 to 3.13 kOhm, input time constant at most 27.3 ns with 1 kOhm sources, leakage error at most 1.12 uV through 10 kOhm at 105 C, crosstalk below 1e-6 uV (symmetric schematic, no mismatch), both channels open for at least 12.2 ns on a select change (schematic) |
 | logic | chop timing and demodulator, sinc3 by 192, select decoder; 194 flip-flops, 13,962 um² of standard cells (flow run of the logic during this step) | | setup slack 5.50 ns on the PH1 to CHOP_SYS path and hold slack 0.26 ns at the slow and fast corners with a 5 % derate, no DRC or antenna violation after routing (routed netlist with extracted parasitics) |
 
-The block figures other than the rows come from the benches integrator2, summer, comparator and packet (`signoff sim signoff/myschop.toml BENCH`), run at the three corners while the blocks were designed.
+The block figures other than the rows come from the benches integrator2, summer, comparator and packet (`signoff sim signoff/myschop.toml BENCH`), run at the three corners while the blocks were designed; those of ota2 and integrator2 from the same benches on their extraction at commit cbaea27.
 
 ## Plots
 
@@ -198,6 +198,10 @@ ota1 and integrator1 are drawn by layout/integrator1.py (`make layout`): ota1 as
 
 ![integrator1 with ota1, as drawn](integrator1_layout.png)
 
+ota2 and integrator2 are drawn by layout/integrator2.py with integrator1's device helpers: the lvt input pair in eight 4/0.5 um fingers in ABBA order with a dummy at each end, in its own n-well inside n-tap and p-tap rings, the loads and output devices interdigitated in rows, and Cint2 and Cs2 in a common-centroid MIM array inside a ring of 14 dummies. Each side's switches have a channel of their own, the N side's the mirror of the P side's, with VSS shields around the summing nodes, plates and outputs. ota2 covers 9,127 um² and integrator2, with ota2, 34,564 um². Both are clean in Magic and KLayout DRC and match their schematics in netgen LVS (signoff/integrator2.toml).
+
+![integrator2 with ota2, as drawn](integrator2_layout.png)
+
 ## Open items
 
-The open items are in signoff/pending: every row of the specification is met and the recorded transistor sine run is made (Model), but that run made 2 late decisions against the comparator's input whose cause is not found. The rest of the modulator beyond the first integrator is not drawn, and the input multiplexer's figures are from its schematic without mismatch.
+The open items are in signoff/pending: every row of the specification is met and the recorded transistor sine run is made (Model); its 2 late decisions came from one long simulator step, which the modulator deck now prevents, but the record has not been made again with that limit. The summer and the comparator are not drawn yet, and the input multiplexer's figures are from its schematic without mismatch.

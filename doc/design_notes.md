@@ -175,6 +175,8 @@ We showed it by rerunning window 2 with only that cycle's steps held under 0.5 n
 
 The record itself has not been rerun with the limit (about 6 hours on one core), so sine_record_decisions stays in signoff/pending.
 
+**Where CI's time goes.** The modulator deck, which the function rows run at three corners and the agreement row nine times, is the largest part. At tt its 224 cycles took 66,059 accepted and 20,927 rejected time points and 378,000 Newton iterations, with 71 % of the time in device evaluation (521 s beside six other runs, before the step limit above). About 295 steps a cycle are accepted, and all but about 25 of them lie within 100 ns of the four clock edges, where the latches and switches move, so the quiet parts of the phases cost little and the settings that the decisions chose set the rest. The step limit of the previous note adds about 40 % to each such run. Each model bench first runs its block decks at its own corner, 171 s a run at tt (packet 63 s, integrator2 40 s, comparator 23 s, settling and summer 18 s each, ota1 6 s, noise 2 s, ota2 1 s), and 21 runs do so (model_sndr 6, model_noise 3, model_agreement 9 and the Cs2 fault 3), about an hour of core time in all. The offset row's 60 runs of 196 cycles are the third part. The levers left are the modulator deck's 32 settling cycles, of which the common-mode loops need about 12 from the present start (a start with the CMFB nodes set would need fewer), the packet deck's idle cycles that the slow common-mode loop forced, and the block decks' lengths; none has been taken yet.
+
 **Model benches and the netlist they are given.** signoff hands a command bench one netlist with the listed cells, each with its subcells, so the shared switch and inverter cells appear several times; ngspice keeps the first copy and warns of the rest. benches/model.py drops a block deck's own include of a cell that the netlist already holds and stops if a file holds only some of its cells.
 
 ## Noise estimate
