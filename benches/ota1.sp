@@ -118,14 +118,14 @@ CWIBO int_b_out 0 3f
 * Each 1e12 H inductor closes a loop at DC only. The summing nodes take VCMI plus or minus half
 * the differential output, so that the differential loop is closed while their common mode stays
 * at VCMI, as the charge on Cs holds it. A path from the output common mode would latch the OTA
-* with its pair cut off. cmfb takes NBIAS plus the output's common-mode error, the level that the
-* switched-capacitor CMFB settles to.
+* with its pair cut off. cmfb takes ota1's reference cmref plus the output's common-mode error,
+* the level that the switched-capacitor CMFB settles to.
 BDCP hold_p 0 V = v(vcmi) - 0.5*(v(outp) - v(outn))
 VOFFSET shift_p hold_p 0
 LDCP shift_p sump 1e12
 BDCN hold_n 0 V = v(vcmi) + 0.5*(v(outp) - v(outn))
 LDCN hold_n sumn 1e12
-BCM cm_hold 0 V = max(0, min(v(vdd), v(nbias) + 0.5*(v(outp)+v(outn)) - v(vcmo)))
+BCM cm_hold 0 V = max(0, min(v(vdd), v(xdut.cmref) + 0.5*(v(outp)+v(outn)) - v(vcmo)))
 LDCCM cm_hold cmfb 1e12
 
 * forcing capacitors for the common-mode loop, made large by alter in their own run only
@@ -285,7 +285,7 @@ let ota_ua = -i(VDD)*1e6
 set ota_ua = "$&ota_ua"
 let tail_vsd = v(vdd) - v(xdut.tail)
 set tail_vsd = "$&tail_vsd"
-echo "note: pair source $&v(xdut.tail) V, tail Vsd $&tail_vsd V, output common mode $&v(outp) V, cmfb $&v(cmfb) V, NBIAS $&v(nbias) V"
+echo "note: pair source $&v(xdut.tail) V, tail Vsd $&tail_vsd V, output common mode $&v(outp) V, cmfb $&v(cmfb) V, NBIAS $&v(nbias) V, cmref $&v(xdut.cmref) V"
 
 * replica current at the tail's Vsd, then the Vsd 1 % below it by bisection
 * Each op makes a new plot, so the bisection keeps its bounds in variables.

@@ -36,10 +36,10 @@ XBIAS nbias 0 bias
 * The input steps 70 ns into the gap before PH1, after x1 has been read at 50 ns:
 * an input step couples into x1 for some tens of ns, and a reading inside that
 * kick put up to 50 uV of the next step into each packet.
-* The operating point leaves the switched-capacitor CMFB open, so the outputs
-* start off VCMO, and the CMFB's stored level then closes about a third of the
-* remaining error a cycle (Cr against Cf); the idle cycles let it settle.
-.param idle=12
+* On the extracted layout the first packets after the operating point carry a
+* start transient of about 130 uV that halves each cycle (not seen on the
+* schematic), so the fit waits five idle cycles.
+.param idle=5
 .csparam idle={idle}
 .param t1={idle*tclk+70n} t2={t1+tclk} t3={t2+tclk} t4={t3+tclk} t5={t4+tclk}
 .param t6={t5+tclk} t7={t6+tclk} t8={t7+tclk} t9={t8+tclk}

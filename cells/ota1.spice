@@ -3,30 +3,30 @@
 .subckt ota1 INP INN OUTP OUTN VCMO NBIAS CHOP CHOPB PH1 PH1B PH2 PH2B CMFB VDD VSS
 
 * bias
-* A copy of one first-stage load (two 7.25/16 fingers, 2.6 to 3.4 uA) into the pfet
-* diode that feeds the tail and the output stage, so that the fixed tail follows the
-* loads over process and temperature rather than the 2/2 bias unit.
-XMNB pb NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=14.5 l=16 nf=2 ad=4.205 as=2.1025 pd=30.16 ps=15.08
-* pfet unit W/L = 8/1 per load current, wide for a small tail Vdsat
-XMPB pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=1.16 pd=16.58 ps=8.29
+* One load finger (7.25/16, half a load current), so that the fixed tail and the
+* output stage follow the loads over process and temperature.
+XMNB pb NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7.25 l=16 ad=2.1025 as=2.1025 pd=15.08 ps=15.08
+* pfet unit 4/1 per half load current, the same finger as MT1 and MPR
+XMPB pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
 * tail
-* fixed part, one load current
-XMT1 tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=1.16 pd=16.58 ps=8.29
-* Common-mode part, one load current at nominal, steered by the CMFB through MNC
-* and MPC (1:2).
-XMTC tail pc VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=2.61 pd=12.58 ps=18.87
-* diode of the steering mirror: half of XMTC's width, for the 1:2 ratio
+* fixed part, half a load current
+XMT1 tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+* steered part, a load and a half at nominal, three MPC fingers
+XMTC tail pc VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=1 nf=3 ad=3.48 as=2.61 pd=25.16 ps=18.87
 XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=0.87 pd=12.58 ps=6.29
-* The switched-capacitor CMFB holds CMFB - NBIAS at the output's common-mode error, so
-* that error is the gate drive MNC needs beyond NBIAS. MNC is one load finger (7.25/16),
-* half a load at NBIAS, so the tail's two parts and the loads are all copies of the same
-* device and the error stays within about 10 mV at every corner. A 2/2-unit MNC had to
-* cover the loads' drift against the unit and left +30 to -56 mV. Its 1 pF of gate on
-* CMFB damps the switches' charge on that node, but it also slows the common-mode loop
-* (crossover 0.32 to 0.68 MHz, from 1.0 to 2.1 MHz), which the settling, packet and
-* offset benches feel.
-XMNC pc CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=7.25 l=16 ad=2.1025 as=2.1025 pd=15.08 ps=15.08
+
+* common-mode steering and its reference
+* MNC needs half a load current to balance the tail, and MPR copies that current into
+* MNR, a copy of MNC, so that cmref is the gate voltage at which MNC carries it. The
+* switched-capacitor CMFB holds CMFB - cmref at the output's common-mode error, which
+* therefore stays within about 10 mV whatever MNC's size. A 2/2 MNC puts 40 fF on CMFB
+* where a load finger put 1 pF, and the 1:3 mirror keeps the common-mode crossover
+* above 1.3 MHz; at 2/2 cmref sits 12 to 33 mV below NBIAS, so M7 keeps most of its
+* current and the benches' start from NBIAS stays near the working point.
+XMNC pc CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+XMNR cmref cmref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+XMPR cmref pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input chopper
 * lvt, 2.5 kOhm at 0.6 V, ss and -40 C, into 0.45 pF of gate: a pole near
@@ -64,20 +64,22 @@ XCO2 an g2 CHOPB CHOP VDD VSS tgate_lvt wn=0.84 wp=1.68
 XCO3 ap g2 CHOP CHOPB VDD VSS tgate_lvt wn=0.84 wp=1.68
 XCO4 an g1 CHOP CHOPB VDD VSS tgate_lvt wn=0.84 wp=1.68
 
-* output stage, 3.5 load currents a side (9 to 12 uA)
-* Weak inversion at 8 to 11 uA: M5's Vgs sets the first stage's output level,
+* output stage, 2.5 load currents a side (6.5 to 8.5 uA)
+* Weak inversion: M5's Vgs sets the first stage's output level,
 * and its gm the second pole.
 XM5P OUTP g1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58
 XM5N OUTN g2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 1 uA at CMFB = NBIAS. Part of the output current follows the CMFB directly: if
+* About 1 uA at CMFB = NBIAS. Part of the output current follows the CMFB directly: if
 * the output common mode runs high at power-up, the summing nodes follow it
 * through Cint1 and can cut off the input pair, and then only these devices pull
 * the outputs down.
 XM7P OUTP CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.145 pd=2.58 ps=1.29
 XM7N OUTN CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.145 pd=2.58 ps=1.29
-* 3.5 times the pfet unit
-XM6P OUTP pb VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=6.09 as=4.06 pd=43.74 ps=29.16
-XM6N OUTN pb VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=4.06 pd=29.16 ps=29.16
+* Five pfet units in 5 um fingers, down from seven, to keep the modulator under
+* 40 uA at tt. Less pull-up current slews the outputs longer when Cint1 is
+* inverted, and at ff and 105 C the summing nodes then leak about 0.1 % of x1.
+XM6P OUTP pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=4.35 as=2.9 pd=31.74 ps=21.16
+XM6N OUTN pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * Miller compensation
 * 2.5 pF: unity gain 2.7 MHz at ss and 105 C, 4.0 MHz at ff and -40 C
@@ -88,8 +90,8 @@ XRZP zp OUTP VSS sky130_fd_pr__res_high_po w=0.35 l=9.76
 XRZN zn OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=9.76
 
 * switched-capacitor CMFB
-* Cf = 0.2 pF holds CMFB at NBIAS plus the output common-mode error; Cr = 0.1 pF
-* takes VCMO - NBIAS in PH2 and shares it in PH1. Minimum lvt gates suffice.
+* Cf = 0.2 pF holds CMFB at cmref plus the output common-mode error; Cr = 0.1 pF
+* takes VCMO - cmref in PH2 and shares it in PH1. Minimum lvt gates suffice.
 XCFP OUTP CMFB sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCFN OUTN CMFB sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCRP rtp rbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -97,9 +99,9 @@ XCRN rtn rbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XSR1 OUTP rtp PH1 PH1B VDD VSS tgate_lvt wn=0.42 wp=0.84
 XSR2 rbp CMFB PH1 PH1B VDD VSS tgate_lvt wn=0.42 wp=0.84
 XSR3 VCMO rtp PH2 PH2B VDD VSS tgate_lvt wn=0.42 wp=0.84
-XSR4 NBIAS rbp PH2 PH2B VDD VSS tgate_lvt wn=0.42 wp=0.84
+XSR4 cmref rbp PH2 PH2B VDD VSS tgate_lvt wn=0.42 wp=0.84
 XSR5 OUTN rtn PH1 PH1B VDD VSS tgate_lvt wn=0.42 wp=0.84
 XSR6 rbn CMFB PH1 PH1B VDD VSS tgate_lvt wn=0.42 wp=0.84
 XSR7 VCMO rtn PH2 PH2B VDD VSS tgate_lvt wn=0.42 wp=0.84
-XSR8 NBIAS rbn PH2 PH2B VDD VSS tgate_lvt wn=0.42 wp=0.84
+XSR8 cmref rbn PH2 PH2B VDD VSS tgate_lvt wn=0.42 wp=0.84
 .ends ota1

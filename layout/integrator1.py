@@ -682,13 +682,14 @@ def nfet_block(layout):
     yq2 = yq + 7250 + 2 * BAR_GAP + BAR_H
     quad_high.draw(c, 0, yq2)
 
-    # bias copy of a load and the CMFB steering finger, the same 7.25/16 fingers as the
-    # loads, above them past a p-tap strip
-    mnb = FingerRow("n", 7.25, 16, ["pb", "VSS", "pb"], ["NBIAS", "NBIAS"], {"NBIAS": 1})
+    # bias copy of a load finger above the loads, past a p-tap strip
+    mnb = FingerRow("n", 7.25, 16, ["pb", "VSS"], ["NBIAS"], {"NBIAS": 1})
     yb = yq2 + 7250 + 2400
     mnb.draw(c, 0, yb)
-    mnc = FingerRow("n", 7.25, 16, ["pc", "VSS"], ["CMFB"], {"CMFB": 1})
-    yc = yb + 7250 + 2 * BAR_GAP + BAR_H
+
+    # CMFB steering device and its replica, sharing a source
+    mnc = FingerRow("n", 2, 2, ["pc", "VSS", "cmref"], ["CMFB", "cmref"], {"CMFB": 1, "cmref": -1})
+    yc = yb + 7250 + 2 * (BAR_GAP + BAR_H) + 500
     mnc.draw(c, 0, yc)
 
     width = max(quad_low.width, small_right, m5.width, mnb.width)
@@ -713,16 +714,17 @@ def nfet_block(layout):
             exits.append((net, y0 + y, 1000))
     strap_exit(c, quad_low.bars["NBIAS"], edge, exits, "NBIAS")
 
-    for row, y0, buses in ((mnb, yb, (("pb", 1300), ("VSS", 3625), ("pb", 5950))),
-                           (mnc, yc, (("pc", 1300), ("VSS", 3625)))):
+    for row, y0, buses, height in ((mnb, yb, (("pb", 1300), ("VSS", 3625)), 1000),
+                                   (mnc, yc, (("pc", 350), ("VSS", 1000), ("cmref", 1650)), 500)):
         for net, y in buses:
-            row.bus(c, net, y, 1000, extend=(0, edge - row.width))
-            exits.append((net, y0 + y, 1000))
+            row.bus(c, net, y, height, extend=(0, edge - row.width))
+            exits.append((net, y0 + y, height))
     strap_exit(c, mnb.bars["NBIAS"], edge, exits, "NBIAS")
     strap_exit(c, mnc.bars["CMFB"], edge, exits, "CMFB")
+    strap_exit(c, mnc.bars["cmref"], edge, exits, "cmref")
 
     bottom = -2500 - 300 - 700
-    top = yc + 7250 + BAR_GAP + BAR_H + 1000
+    top = yc + 2000 + BAR_GAP + BAR_H + 1000
     guard_ring(c, "n", -1500, bottom, right, top)
     for net, y, height in exits:
         if net == "VSS":
@@ -740,20 +742,22 @@ def vdd_pfets(layout):
     block = Block(layout, "ota1_pfets")
     c = block.canvas
     exits = []
-    mpc = FingerRow("p", 6, 1, ["pc", "VDD", "tail", "VDD"], ["pc", "pc", "pc"], {"pc": 1})
-    mpb = FingerRow("p", 8, 1, ["pb", "VDD", "tail"], ["pb", "pb"], {"pb": 1})
+    mpc = FingerRow("p", 6, 1, ["pc", "VDD", "tail", "VDD", "tail"], ["pc"] * 4, {"pc": 1})
+    # The pb gates join below their rows, so that their exits pass under every bus.
+    mpb = FingerRow("p", 4, 1, ["pb", "VDD", "tail"], ["pb", "pb"], {"pb": -1})
     # ABBA, drains OUTP (A) and OUTN (B)
-    m6 = FingerRow("p", 7, 1, ["OUTP", "VDD", "OUTN", "VDD", "OUTP", "VDD", "OUTN", "VDD", "OUTP"],
-                   ["pb"] * 8, {"pb": 1})
+    m6 = FingerRow("p", 5, 1, ["OUTP", "VDD", "OUTN", "VDD", "OUTP", "VDD", "OUTN", "VDD", "OUTP"],
+                   ["pb"] * 8, {"pb": -1})
+    mpr = FingerRow("p", 4, 1, ["cmref", "VDD"], ["pb"], {"pb": -1})
     x = 0
-    for row in (mpc, mpb, m6):
+    for row in (mpc, mpb, m6, mpr):
         row.draw(c, x, 0)
         x += row.width + 1200
     right = x - 1200 + 1500
     edge = right + 410 + 300
-    for net, y in (("pc", 600), ("pb", 1500), ("tail", 2400), ("VDD", 3300), ("OUTN", 4200),
-                   ("OUTP", 5100)):
-        rows = [r for r in (mpc, mpb, m6) if net in r.stripes]
+    for net, y in (("cmref", 500), ("pb", 1400), ("tail", 2300), ("VDD", 3200), ("OUTN", 4100),
+                   ("OUTP", 4900), ("pc", 5900)):
+        rows = [r for r in (mpc, mpb, m6, mpr) if net in r.stripes]
         first = rows[0]
         first.bus(c, net, y, 600, extend=(0, edge - first.x0 - first.width))
         for row in rows[1:]:
@@ -762,7 +766,8 @@ def vdd_pfets(layout):
     strap_exit(c, mpc.bars["pc"], edge, exits, "pc")
     strap_exit(c, mpb.bars["pb"], edge, exits, "pb")
     strap_exit(c, m6.bars["pb"], edge, exits, "pb")
-    bottom, top = -1500, 8000 + BAR_GAP + BAR_H + 1500
+    strap_exit(c, mpr.bars["pb"], edge, exits, "pb")
+    bottom, top = -1500, 6000 + BAR_GAP + BAR_H + 1500
     guard_ring(c, "p", -1500, bottom, right, top)
     c.box(NWELL, -1500 - 410 - 180, bottom - 410 - 180, right + 410 + 180, top + 410 + 180)
     for net, y, height in exits:
@@ -861,8 +866,8 @@ def ota1_switches(layout):
         tgate("XSR1", "OUTP", "rtp", "PH1", "PH1B", 0.42, 0.84),
         tgate("XSR3", "VCMO", "rtp", "PH2", "PH2B", 0.42, 0.84),
         tgate("XSR2", "CMFB", "rbp", "PH1", "PH1B", 0.42, 0.84),
-        tgate("XSR4", "NBIAS", "rbp", "PH2", "PH2B", 0.42, 0.84),
-        tgate("XSR8", "NBIAS", "rbn", "PH2", "PH2B", 0.42, 0.84),
+        tgate("XSR4", "cmref", "rbp", "PH2", "PH2B", 0.42, 0.84),
+        tgate("XSR8", "cmref", "rbn", "PH2", "PH2B", 0.42, 0.84),
         tgate("XSR6", "CMFB", "rbn", "PH1", "PH1B", 0.42, 0.84),
         tgate("XSR7", "VCMO", "rtn", "PH2", "PH2B", 0.42, 0.84),
         tgate("XSR5", "OUTN", "rtn", "PH1", "PH1B", 0.42, 0.84),
@@ -871,13 +876,13 @@ def ota1_switches(layout):
     # Pair gates at the bottom and summing nodes at the top, away from the
     # clocks, each between two VSS shields so that both sides see the same.
     order = ["VSS#0", "gp", "VSS#1", "gn", "VSS#2", "g1", "g2", "rtp", "rtn", "rbp", "rbn",
-             "PH1", "PH2", "PH1B", "PH2B", "CHOP", "CHOPB", "VCMO", "NBIAS", "CMFB", "OUTP",
+             "PH1", "PH2", "PH1B", "PH2B", "CHOP", "CHOPB", "VCMO", "cmref", "CMFB", "OUTP",
              "OUTN", "ap", "an", "VSS#3", "INP", "VSS#4", "INN", "VSS#5"]
     nrow = DoubleRow(layout, "ota1_sw_n", "n", [], [g[0] for g in gates])
     prow = DoubleRow(layout, "ota1_sw_p", "p", [g[1] for g in gates], [])
     stack = Stack(layout, "ota1_switches", [nrow, prow],
                   external={"INP", "INN", "gp", "gn", "ap", "an", "g1", "g2", "OUTP", "OUTN",
-                            "VCMO", "CMFB", "NBIAS", "CHOP", "CHOPB", "PH1", "PH1B", "PH2",
+                            "VCMO", "CMFB", "cmref", "CHOP", "CHOPB", "PH1", "PH1B", "PH2",
                             "PH2B", "rtp", "rtn", "rbp", "rbn"},
                   orders={1: order})
     return stack.build()
@@ -1050,8 +1055,8 @@ def ota1(layout):
 
     # Pair-gate and summing-node trunks each sit between VSS shields, the
     # clocks at the far end.
-    nets = ["VSS", "tail", "pb", "pc", "g1", "g2", "OUTP", "OUTN", "ap", "an", "VSS#0", "gp",
-            "VSS#1", "gn", "VSS#2", "rtp", "rbp", "rtn", "rbn", "CMFB", "VDD", "NBIAS",
+    nets = ["VSS", "tail", "pb", "pc", "cmref", "g1", "g2", "OUTP", "OUTN", "ap", "an", "VSS#0",
+            "gp", "VSS#1", "gn", "VSS#2", "rtp", "rbp", "rtn", "rbn", "CMFB", "VDD", "NBIAS",
             "VSS#3", "INP", "VSS#4", "INN", "VSS#5", "VCMO", "PH1", "PH1B", "PH2", "PH2B",
             "CHOP", "CHOPB"]
     shields = [n for n in nets if n.startswith("VSS#")]
@@ -1118,9 +1123,9 @@ def ota1(layout):
         x = field.x[net]
         w = field.width[net]
         c.pin(M3, x - w / 2, bottom - 200, x + w / 2, bottom + 600, net)
-    lo, hi = field.span["tail"]
-    x = field.x["tail"]
-    c.label(M3, x, (lo + hi) / 2, "tail")
+    for net in ("tail", "cmref"):
+        lo, hi = field.span[net]
+        c.label(M3, field.x[net], (lo + hi) / 2, net)
     top.ports = {net: (field.x[net], bottom - 200, field.width[net]) for net in OTA1_PORTS}
     return top
 

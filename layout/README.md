@@ -4,13 +4,13 @@
 
 ## Floorplan
 
-integrator1 is 254 by 294 um. The capacitor array takes the top, ota1 sits at the bottom left with the switches and local logic to its right, and a field of vertical metal3 trunks runs up the right-hand side. The delay capacitors and the two timing resistors stand in a column beyond the field. Every port of integrator1 is a pin on its trunk at the bottom edge, and the internal nets sump, sumn and ota_cmfb carry labels as well.
+integrator1 is 254 by 305 um. The capacitor array takes the top, ota1 sits at the bottom left with the switches and local logic to its right, and a field of vertical metal3 trunks runs up the right-hand side. The delay capacitors and the two timing resistors stand in a column beyond the field. Every port of integrator1 is a pin on its trunk at the bottom edge, and the internal nets sump, sumn and ota_cmfb carry labels as well. Inside ota1 the nets tail and cmref are labelled on their trunks, so that the ota1 bench reaches them on the extraction.
 
 | Part | Size (um) | Contents |
 |---|---|---|
 | capacitor array | 168 by 141 | Cs, Cref and Cint1 as 28 units of 15.66 um in four rows of seven, point-symmetric about the centre, inside a ring of 26 dummy units on VSS |
 | switches and logic | 25 by 111 | seven double rows: the 32 tgate_lvt switches in three channels, then the phase drivers, delays and break-before-make cell |
-| ota1 | 121 by 136 | its own trunk field, ports at its bottom edge |
+| ota1 | 122 by 146 | its own trunk field, ports at its bottom edge |
 
 ota1 is a column of blocks with its trunk field to the right: the 16 switches at the bottom, then the nfets in a p-tap ring, the input pair over the cascodes in one n-well on the tail, and the VDD pfets at the top. The Miller capacitors stand as two columns of five units, the P side left of the column and the N side right of the field, with the CMFB capacitors above them and the zero resistors below.
 
@@ -22,7 +22,7 @@ ota1 is a column of blocks with its trunk field to the right: the 16 switches at
 | cascodes MC1, MC2 | ten islands of two fingers, interdigitated |
 | loads MN3, MN4 | two fingers each, cross-coupled in two rows |
 | output stage M5, M6 | ABBA in one diffusion each |
-| mirrors and pulls | MPB with MT1, MPC with MTC, and M7P with M7N share a source diffusion |
+| mirrors and pulls | MPB with MT1, MPC with MTC, MNC with its replica MNR, and M7P with M7N share a source diffusion; MPR is a lone finger of MPB's size |
 | Cs, Cref, Cint1 | common centroid, dummy ring |
 
 The n-well of the pair and cascodes has its own n-tap ring on the tail and a p-tap ring outside it, and the nfet and pfet blocks have their own rings. A tap strip runs through the pair's well and the nfet block, so that no diffusion lies more than 15 um from a tap.
