@@ -14,6 +14,7 @@ XMPB pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=0.58 pd=8.58 ps=4.
 XMT1 tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
 * steered part, a load and a half at nominal, three MPC fingers
 XMTC tail pc VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=1 nf=3 ad=3.48 as=2.61 pd=25.16 ps=18.87
+* steering mirror's diode, one finger of MTC's three
 XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=0.87 pd=12.58 ps=6.29
 
 * common-mode steering and its reference
@@ -22,7 +23,7 @@ XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=0.87 pd=12.58 ps=6
 * switched-capacitor CMFB holds CMFB - cmref at the output's common-mode error, which
 * therefore stays within about 10 mV whatever MNC's size. A 2/2 MNC puts 40 fF on CMFB
 * where a load finger put 1 pF, and the 1:3 mirror keeps the common-mode crossover
-* above 1.3 MHz; at 2/2 cmref sits 12 to 33 mV below NBIAS, so M7 keeps most of its
+* above 1.1 MHz. At 2/2 cmref sits 12 to 33 mV below NBIAS, so M7 keeps most of its
 * current and the benches' start from NBIAS stays near the working point.
 XMNC pc CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
 XMNR cmref cmref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
@@ -90,7 +91,7 @@ XRZP zp OUTP VSS sky130_fd_pr__res_high_po w=0.35 l=9.76
 XRZN zn OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=9.76
 
 * switched-capacitor CMFB
-* Cf = 0.2 pF holds CMFB at cmref plus the output common-mode error; Cr = 0.1 pF
+* Cf = 0.2 pF holds CMFB at cmref plus the output common-mode error, and Cr = 0.1 pF
 * takes VCMO - cmref in PH2 and shares it in PH1. Minimum lvt gates suffice.
 XCFP OUTP CMFB sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCFN OUTN CMFB sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

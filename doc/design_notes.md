@@ -48,7 +48,7 @@ Each note records a failure met while the design was built, with its cause and t
 
 **Offset deck run time.** The offset deck now integrates with Gear's second-order formula at reltol = 1e-3, trtol = 20 and chgtol = 1e-13. It takes 0.58 times the steps and 0.59 times the Newton iterations of the trapezoidal deck at reltol = 3e-4, and reads 0.80, 1.08 and 1.95 uV with no mismatch at tt, ss_cold and ff_hot (`signoff sim signoff/myschop.toml offset --samples 0`, extracted layout). Over three samples at each corner it stays within 2.3 uV of the full-accuracy deck (tt 0.16, 1.25, 0.18 against 1.41, 1.61, 1.00 uV; ss_cold 0.79, 0.14, 3.13 against 0.94, 0.82, 0.86; ff_hot 1.01, 1.97, 2.81 against 2.93, 3.77, 3.10). Looser settings read low with no mismatch but missed with mismatch at ss_cold: reltol = 2e-3 by up to 8.1 uV and 1.5e-3 by 6.2 uV, and chgtol = 1e-12 read 5.5 uV with no mismatch there. Device bypass moved the ff_hot floor to 5.2 uV. The step limit, the first step and the solver change nothing, because nearly all steps fall within 70 ns of the four clock edges, where device evaluation takes 71 % of the time. A twofold cut needs fewer edge events a cycle, not looser tolerances.
 
-**Output common mode at the edge of the start-up band.** The start-up bench now ramps the supply, references and bias from every node at 0 V, and repeats the ramp with each OTA's common-mode node held at either rail through the ramp. At ss, 1.62 V and -40 C the switched-capacitor CMFB of ota1 needed its control node 47 mV above NBIAS, so x1's common mode sat 46 to 48 mV from VCMO and its ripple crossed the 50 mV band up to 105 us after the ramp, missing the 100 us row. Resizing the steering device MNC only moved the error about: at 2/2 um the first CI run on the extracted layout found no settling at tt and at ff_hot, 105 C, and the crossing at ff, 1.62 V, 105 C left x1's common mode 54 mV low; at 1.75/2 um it settled 56 mV low at ff_hot, 105 C. The cause is in the CMFB's structure. The switched-capacitor network holds CMFB - NBIAS at the output's common-mode error, so that error is the gate drive that MNC needs beyond NBIAS to carry the steered current, which is the loads' current less the fixed tail. The loads (14.5/16 um) carry 2.6 to 3.4 uA at NBIAS over the corners and temperatures, while the fixed tail and MNC were copies of the 2/2 unit at 2 uA, and the difference moved with temperature by more than the band. In the ota1 bench's operating point CMFB - NBIAS ran from -16 mV (ff_hot, 105 C) to +31 mV (ss_cold, -40 C), and in the transient the switches' charge on the 60 fF CMFB node added about -40 mV at ff_hot, 105 C. The first fix made MNB a copy of a load and MNC one 7.25/16 um load finger, so that the loads and both parts of the tail were copies of one device (the next note gives what that cost). In the circuit as it now is, the fixed tail still follows the loads and the reference follows MNC instead. MNB is one load finger, half a load current, into a 4/1 pfet diode; MT1 copies it (half a load), and MTC, three fingers against MPC's one, steers a load and a half, so MNC must carry half a load current. MPR, a copy of the pfet diode, feeds that current into MNR, a copy of MNC (both 2/2 um), and the switched-capacitor network takes its reference from MNR's gate (cmref) in place of NBIAS. The common-mode error is then the difference between two copies of one small device at the same current, whatever their size: the ota1 bench's operating point leaves the output common mode -5.0 to +7.5 mV from VCMO at every corner and both temperature ends, against -2.9 to +10.3 mV with the load copies (`signoff sim signoff/myschop.toml ota1 --corner tt,ss_cold,ff_hot --at temp=-40,105`, extracted ota1). cmref sits 12 to 33 mV below NBIAS, lowest at 105 C, so M7 keeps most of its 1 uA. The 2/2-unit MNC had also cost sampling linearity at ss_cold (0.0050 to 0.0094 % FS on the schematic); the packet row reads 0.0040 % FS there now (extracted).
+**Output common mode at the edge of the start-up band.** The start-up bench now ramps the supply, references and bias from every node at 0 V, and repeats the ramp with each OTA's common-mode node held at either rail through the ramp. At ss, 1.62 V and -40 C the switched-capacitor CMFB of ota1 needed its control node 47 mV above NBIAS, so x1's common mode sat 46 to 48 mV from VCMO and its ripple crossed the 50 mV band up to 105 us after the ramp, missing the 100 us row. Resizing the steering device MNC only moved the error about: at 2/2 um the first CI run on the extracted layout found no settling at tt and at ff_hot, 105 C, and the crossing at ff, 1.62 V, 105 C left x1's common mode 54 mV low; at 1.75/2 um it settled 56 mV low at ff_hot, 105 C. The cause is in the CMFB's structure. The switched-capacitor network holds CMFB - NBIAS at the output's common-mode error, so that error is the gate drive that MNC needs beyond NBIAS to carry the steered current, which is the loads' current less the fixed tail. The loads (14.5/16 um) carry 2.6 to 3.4 uA at NBIAS over the corners and temperatures, while the fixed tail and MNC were copies of the 2/2 unit at 2 uA, and the difference moved with temperature by more than the band. In the ota1 bench's operating point CMFB - NBIAS ran from -16 mV (ff_hot, 105 C) to +31 mV (ss_cold, -40 C), and in the transient the switches' charge on the 60 fF CMFB node added about -40 mV at ff_hot, 105 C. The first fix made MNB a copy of a load and MNC one 7.25/16 um load finger, so that the loads and both parts of the tail were copies of one device (the next note gives what that cost). In the circuit as it now is, the fixed tail still follows the loads and the reference follows MNC instead. MNB is one load finger, half a load current, into a 4/1 pfet diode. MT1 copies it (half a load), and MTC, three fingers against MPC's one, steers a load and a half, so MNC must carry half a load current. MPR, a copy of the pfet diode, feeds that current into MNR, a copy of MNC (both 2/2 um), and the switched-capacitor network takes its reference from MNR's gate (cmref) in place of NBIAS. The common-mode error is then the difference between two copies of one small device at the same current, whatever their size: the ota1 bench's operating point leaves the output common mode -5.0 to +7.5 mV from VCMO at every corner and both temperature ends, against -2.9 to +10.3 mV with the load copies (`signoff sim signoff/myschop.toml ota1 --corner tt,ss_cold,ff_hot --at temp=-40,105`, extracted ota1). cmref sits 12 to 33 mV below NBIAS, lowest at 105 C, so M7 keeps most of its 1 uA. The 2/2-unit MNC had also cost sampling linearity at ss_cold (0.0050 to 0.0094 % FS on the schematic), and the packet row now reads 0.0040 % FS there (extracted).
 
 **Packet bench start.** With the slower common-mode loop the packet bench read 0.29 % FS at ss_cold on the extracted layout. Its operating point leaves the switched-capacitor CMFB open, the outputs started at 1.3 V, stayed near 1.45 V for a cycle and a half and undershot to 0.62 V at the first packet, so the packets were taken with the common mode 60 to 280 mV off. The CMFB's stored level closes about a third of its error a cycle (Cr against Cf), so the bench was given 12 idle cycles (five since the replica-referenced CMFB, see "Packet bench start on the extracted layout"). The packets also depended on where x1 started, so each fitted packet now starts from x1 near 0 and the next brings it back; the part that follows x1 is printed on its own as packet_state_ppm (18 to 56 ppm of x1 a cycle on the extracted layout).
 
@@ -74,9 +74,9 @@ The modulator bench reads 38.2 uA at tt, against 45.2 uA, with no wrong decision
 
 **Common-mode crossover under 1 MHz with a 1:2 mirror.** With MNC carrying half the tail (a load current) through the 1:2 mirror, two fingers of 1/2 um gave a crossover of 0.90 MHz at ss_cold, 105 C on the schematic, because the small device sits in moderate inversion at cmref near NBIAS. Shorter fingers in weak inversion reached 1.19 MHz but put cmref 66 to 96 mV below NBIAS, where M7 nearly turns off and the benches' start from NBIAS lies far from the working point. A fixed tail of half a load and a 1:3 mirror steer a load and a half for the same MNC current, which gives 1.36 MHz there on the schematic and 1.19 MHz on the extracted layout.
 
-**Inversion error from the smaller output stage.** With 2.5 load currents a side the outputs slew longer when Cint1 is inverted, the summing nodes stay up to 0.75 V apart for about 0.5 us, and at ff and 105 C their switches leak part of x1 away. On the schematic at ff_hot, 105 C the inversion error is 0.26, 0.11, 0.043 and 0.012 % with 2, 2.5, 3 and 3.5 load currents a side; on the extracted layout the worst is now +0.115 % (ff_hot, 105 C), against -0.111 % (ss_cold, -40 C) before. The model, which applies the inversion error, reads 85.02 dB at ff_hot, 105 C against 85.23 dB with the load-copy circuit (`signoff sim signoff/myschop.toml model_sndr --corner ff_hot --at temp=105`). The output stage stays at 2.5 load currents, because 3 would take the modulator above 40 uA at tt. The same slewing and 56 degrees of differential margin make settling at 105 C slower (0.85 and 0.87 us at ff_hot and tt, against 0.49 and 0.59 us).
+**Inversion error from the smaller output stage.** With 2.5 load currents a side the outputs slew longer when Cint1 is inverted, the summing nodes stay up to 0.75 V apart for about 0.5 us, and at ff and 105 C their switches leak part of x1 away. On the schematic at ff_hot, 105 C the inversion error is 0.26, 0.11, 0.043 and 0.012 % with 2, 2.5, 3 and 3.5 load currents a side. On the extracted layout the worst is now +0.115 % (ff_hot, 105 C), against -0.111 % (ss_cold, -40 C) before. The model, which applies the inversion error, reads 85.02 dB at ff_hot, 105 C against 85.23 dB with the load-copy circuit (`signoff sim signoff/myschop.toml model_sndr --corner ff_hot --at temp=105`). The output stage stays at 2.5 load currents, because 3 would take the modulator above 40 uA at tt. The same slewing and 56 degrees of differential margin make settling at 105 C slower (0.85 and 0.87 us at ff_hot and tt, against 0.49 and 0.59 us).
 
-**Packet bench start on the extracted layout.** With the faster loop the bench was run again with one idle cycle, as before the load-copy CMFB. At ss_cold it reads 0.0075 % FS, against 0.28 % FS for the load-copy circuit, but at tt and ff_hot it reads 0.028 and 0.032 % FS, against 0.016 and 0.016 % FS for the load-copy circuit, and misses the 0.01 % FS row. The first fitted packet is 128 uV high and the second 61 uV, halving each cycle. The new circuit does not show this on the schematic (0.0003 and 0.0004 % FS with one idle cycle), and MNC and MNR of 2/3 um, which move cmref towards NBIAS, left 0.015 and 0.026 % FS on the extracted layout, so it is a start transient of the drawn integrator from the bench's operating point and not the common-mode loop; its cause has not been traced. The bench now waits five idle cycles: 0.0012, 0.0040 and 0.0022 % FS at tt, ss_cold and ff_hot (`signoff sim signoff/myschop.toml packet`, extracted integrator1), against 0.0006 and 0.0009 % FS at tt and ff_hot with twelve. The load-copy circuit reads 0.0004, 0.0081 and 0.0006 % FS with five.
+**Packet bench start on the extracted layout.** With the faster loop the bench was run again with one idle cycle, as before the load-copy CMFB. At ss_cold it reads 0.0075 % FS, against 0.28 % FS for the load-copy circuit, but at tt and ff_hot it reads 0.028 and 0.032 % FS, against 0.016 and 0.016 % FS for the load-copy circuit, and misses the 0.01 % FS row. The first fitted packet is 128 uV high and the second 61 uV, halving each cycle. The new circuit does not show this on the schematic (0.0003 and 0.0004 % FS with one idle cycle), and MNC and MNR of 2/3 um, which move cmref towards NBIAS, left 0.015 and 0.026 % FS on the extracted layout, so it is a start transient of the drawn integrator from the bench's operating point and not the common-mode loop. Its cause has not been traced. The bench now waits five idle cycles: 0.0012, 0.0040 and 0.0022 % FS at tt, ss_cold and ff_hot (`signoff sim signoff/myschop.toml packet`, extracted integrator1), against 0.0006 and 0.0009 % FS at tt and ff_hot with twelve. The load-copy circuit reads 0.0004, 0.0081 and 0.0006 % FS with five.
 
 ## OTA2 and the second integrator
 
@@ -206,7 +206,7 @@ The first integrator's in-band input-referred noise was estimated at both temper
 | ff_hot | -40 C | 4.22 | 0.40 | 1.94 | 1.37 | 2.17 | 5.32 |
 | ff_hot | 105 C | 5.50 | 0.35 | 2.47 | 1.75 | 2.17 | 6.65 |
 
-These runs were made before ota1's load-copy CMFB; that change and the later replica-referenced CMFB with its smaller output stage moved only common-mode and second-stage devices, and the estimate was not rerun. The worst sum, 6.7 uVrms at ff_hot and 105 C, is under the 7 uVrms at which ota1 would have been resized, under the plan's 6.8 uVrms and the specification's 8 uVrms. It leaves out integrator2, the summer and the comparator, whose noise the loop shapes, and it is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient. The PH2 figure integrates the full bandwidth of the switch and OTA noise, where a real switch turning off over a nanosecond filters the highest frequencies, so it reads somewhat high.
+These runs were made before ota1's load-copy CMFB. That change and the later replica-referenced CMFB with its smaller output stage moved only common-mode and second-stage devices, and the estimate was not rerun. The worst sum, 6.7 uVrms at ff_hot and 105 C, is under the 7 uVrms at which ota1 would have been resized, under the plan's 6.8 uVrms and the specification's 8 uVrms. It leaves out integrator2, the summer and the comparator, whose noise the loop shapes, and it is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient. The PH2 figure integrates the full bandwidth of the switch and OTA noise, where a real switch turning off over a nanosecond filters the highest frequencies, so it reads somewhat high.
 
 ## Layout and extraction
 
