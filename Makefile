@@ -29,11 +29,14 @@ build/rtl/myschop_logic.vvp: $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s myschop_logic -o $@ $^
 
-# ota1 and integrator1, device cells from Magic's generators
-layout: kit build/layout/integrator1.gds
+# ota1 and integrator1, the summer and the comparator; device cells from Magic's generators
+layout: kit build/layout/integrator1.gds build/layout/comparator.gds
 
 build/layout/integrator1.gds: layout/integrator1.py build/layout/devices/.done
 	$(PYTHON) layout/integrator1.py --devices build/layout/devices --out $@
+
+build/layout/comparator.gds: layout/comparator.py layout/integrator1.py build/layout/devices/.done
+	$(PYTHON) layout/comparator.py --devices build/layout/devices --out $@
 
 build/layout/devices/.done: layout/devices.tcl
 	@rm -rf $(@D) && mkdir -p $(@D)
@@ -42,7 +45,7 @@ build/layout/devices/.done: layout/devices.tcl
 	@touch $@
 
 # extracted netlists that the benches simulate
-pex: build/layout/integrator1.pex.spice
+pex: build/layout/integrator1.pex.spice build/layout/summer.pex.spice build/layout/comparator.pex.spice
 
 build/layout/integrator1.pex.spice: build/layout/integrator1.gds layout/extract.tcl layout/pex.py cells/ota1.spice cells/integrator1.spice
 	@mkdir -p build/layout/pex
@@ -51,9 +54,17 @@ build/layout/integrator1.pex.spice: build/layout/integrator1.gds layout/extract.
 	$(PYTHON) layout/pex.py build/layout/pex/ota1.magic.spice --cell ota1 --schematic cells/ota1.spice --out build/layout/ota1.pex.spice
 	$(PYTHON) layout/pex.py build/layout/pex/integrator1.magic.spice --cell integrator1 --schematic cells/integrator1.spice --out $@
 
+build/layout/summer.pex.spice build/layout/comparator.pex.spice &: build/layout/comparator.gds layout/extract.tcl layout/pex.py cells/summer.spice cells/comparator.spice
+	@mkdir -p build/layout/pex_comparator
+	GDS=$(abspath $<) OUT=$(abspath build/layout/pex_comparator) CELLS="summer comparator" magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl > build/layout/pex_comparator/magic.log 2>&1
+	$(PYTHON) layout/pex.py build/layout/pex_comparator/summer.magic.spice --cell summer --schematic cells/summer.spice --out build/layout/summer.pex.spice
+	$(PYTHON) layout/pex.py build/layout/pex_comparator/comparator.magic.spice --cell comparator --schematic cells/comparator.spice --out build/layout/comparator.pex.spice
+
 # picture of the layout for the documents
 layout-png: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/integrator1.gds -rd out=doc/integrator1_layout.png
+	klayout -zz -r layout/plot.py -rd gds=build/layout/comparator.gds -rd out=doc/comparator_layout.png
 
 # whole modulator at the typical corner, 100 mV DC input
 sim: rtl pex

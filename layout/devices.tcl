@@ -20,6 +20,7 @@ device mim_15p66 cap_mim_m3_1 {w 15.66 l 15.66}
 device mim_13p99 cap_mim_m3_1 {w 13.99 l 13.99}
 device mim_9p85 cap_mim_m3_1 {w 9.85 l 9.85}
 device mim_6p92 cap_mim_m3_1 {w 6.92 l 6.92}
+device mim_4p85 cap_mim_m3_1 {w 4.85 l 4.85}
 
 # Timing resistor, 386 um in nine legs, so that its ends lie at opposite
 # corners. Magic counts each bend short, so the legs are drawn long enough
@@ -28,5 +29,8 @@ device res_timing res_high_po_0p35 {l 43.24 nx 9 snake 1 guard 0}
 
 # Miller zero resistor
 device res_zero res_high_po_0p35 {l 9.76 guard 0}
+
+# comparator lock delay
+device res_lock res_high_po_0p35 {l 21.4 guard 0}
 
 quit -noprompt

@@ -1,4 +1,4 @@
-# Capacitance-only extraction of ota1 and integrator1 for simulation, run by `make pex`.
+# Capacitance-only extraction of drawn cells for simulation, run by `make pex`.
 # Parallel fingers of one device are merged into one instance with a multiplier, which
 # simulates the same circuit with a fraction of the device evaluations. Coupling below
 # 0.1 fF is left out: it is 1.4 % of the capacitance and half of the capacitors.
@@ -8,7 +8,12 @@ crashbackups stop
 cd $env(OUT)
 drc off
 gds read $env(GDS)
-foreach cell {ota1 integrator1} {
+# CELLS names the cells to extract, ota1 and integrator1 unless given
+set cells {ota1 integrator1}
+if {[info exists env(CELLS)]} {
+    set cells $env(CELLS)
+}
+foreach cell $cells {
     load $cell
     select top cell
     expand
