@@ -209,3 +209,25 @@ These runs were made before ota1's load-copy CMFB; that change moved only common
 **Extraction that lists every finger.** The kit's extraction lists each finger of a multi-finger device as its own instance, 80 for the input pair alone, which made the settling bench 4 times and the offset deck 3.5 times slower than on the schematic. `make pex` extracts with Magic itself, merges parallel fingers into one instance with a multiplier and gives it mult, so that the kit's mismatch scales with the finger count as before, and leaves out coupling below 0.1 fF (1.4 % of the capacitance, half of the capacitors). With KLU the offset deck then takes about the schematic's time.
 
 **Phase a turn off.** On the extracted ota1 the unwrapped common-mode loop phase started a turn high and the margin read 436 degrees. The bench now takes the phase at crossover into (-360, 0] before it forms the margin.
+
+### Summer and comparator layout
+
+The figures below come from `signoff sim signoff/comparator.toml decision` on the extracted summer and comparator, at tt and 27 C unless stated.
+
+**Resistor pads contacted twice.** The lock delay's resistor comes from Magic's generator with its own mcons and metal1 pads, and the helper written for the timing resistors added a second set of mcons over them (ct.1_b, ct.2 and mcon.2). The comparator stacks vias on the generator's pads instead.
+
+**Summer output offset from the enable tracks.** In the first cut the switch channel held ph2buf two tracks from SUMN and the comparator's clock track ran beside INP, and the summer's outputs read 13 to 17 mV below the schematic at every small input. The enables now sit below the outputs behind two shields, and INP and INN each lie between shields, well away from the clock.
+
+**Comparator offset from wiring.** With the mirrored rows but one channel for the whole StrongARM, the extracted comparator decided high for inputs down to -3.7 mV. Symmetrising the extracted capacitances of the inputs, drains and latch nodes in a copy of the netlist removed the errors, so the cause was wiring. The clock coupled 0.5 fF more to one drain and the tail 0.4 fF more to the other, each several times the differential charge of a 2 mV input. The pair now has its own channel with both drain tracks across its full width, the B fingers' drains together in the middle, the tail devices at the ends, and the clock crossing on a jumper beyond the pair. The drains now differ by under 0.3 fF.
+
+**Tail switch under the lvt marker.** A row draws one lvt marker over all its lvt devices, so a standard tail switch placed between the pair's fingers became an nfet_01v8_lvt and LVS failed. The comparator's ring row opens the marker over standard devices between lvt ones.
+
+**Slow decisions from trunked logic nets.** Routed through the trunk field, the comparator's clock carried 35 fF and set and reset about 30 fF each, against a few fF of gates, and D settled up to 15 ns after PH1 fell with 2 mV in. Removing only the clock's wiring capacitance from the netlist brought that to 7.8 ns. Nets shared between channels that are not ports now cross on metal3 jumpers over the rows, and the clock driver stands over the clock's jumper (clock 15 fF, set and reset 8 to 9 fF).
+
+**Channel shields that were never drawn.** A shield in a channel's order is given only the right-hand end of the channel as its reach, so the channel router drew it as a stub at the channel's edge, and neighbouring signal tracks were not shielded at all (INP coupled 2.3 fF to VDD two tracks away). The summer and comparator channels now stretch their shields over the whole channel. integrator1's channels are built the same way and have not been changed.
+
+**Branch weights from neighbouring units.** Each MIM unit's bottom-plate strip faced the next unit's top plate, which added a few tenths of a fF across branches. The x1 branch came out 0.6 % heavier than x2 against u, and the cancelling classes of the decision bench read 0.6 to 1.0 mV off. Metal4 VSS lines between the columns bring the three branches within 0.15 fF a unit of each other.
+
+**Common mode turned into a difference.** SUMN and INN carried 1.4 to 2 fF more wiring than SUMP and INP (a reset switch's VCMO stub beside SUMP, longer exits to the farther trunk), so the jump of u's common mode to 1.5 or 0.3 V moved the difference by 0.25 to 0.5 mV. The reset switches stand apart, the exit to the nearer trunk runs on part of the way, and the two sides (output and input together) now agree within 0.3 fF.
+
+**Signal divided by the output wiring.** The bench's smallest classes give 2.47 mV at the comparator on the schematic, against a resolution of 2 mV, so every fF on the outputs counts. The bottom plates and shielded tracks first put 117 fF on each output and left 2.0 to 2.2 mV. Empty tracks beside the output tracks and trunks and beside the comparator inputs bring the outputs to 103 fF and the inputs to 12 fF, and the smallest input is now 2.006 mV (ff_hot, -40 C) to 2.16 mV (ss_cold), with no wrong decision at any corner or temperature. The margin is thin. A further cut would need the outputs on the MIM top plates, which means exchanging the capacitor terminals in cells/summer.spice.

@@ -1,8 +1,10 @@
-# Layout of ota1 and integrator1
+# Layout of the drawn blocks
 
-`make layout` builds build/layout/integrator1.gds, with the cells ota1 and integrator1, in a few seconds. Magic's own sky130A generators make the MIM units and the high-resistance poly resistors (layout/devices.tcl), and layout/integrator1.py reads them, draws every transistor itself and does all the wiring with klayout.db. The GDS is never committed.
+`make layout` builds build/layout/integrator1.gds, with the cells ota1 and integrator1, and build/layout/comparator.gds, with the cells summer and comparator, in a few seconds. Magic's own sky130A generators make the MIM units and the high-resistance poly resistors (layout/devices.tcl), and layout/integrator1.py and layout/comparator.py read them, draw every transistor themselves and do all the wiring with klayout.db. layout/comparator.py reuses the row, channel, trunk and capacitor helpers of layout/integrator1.py. The GDS is never committed.
 
-## Floorplan
+## ota1 and integrator1
+
+### Floorplan
 
 integrator1 is 254 by 294 um. The capacitor array takes the top, ota1 sits at the bottom left with the switches and local logic to its right, and a field of vertical metal3 trunks runs up the right-hand side. The delay capacitors and the two timing resistors stand in a column beyond the field. Every port of integrator1 is a pin on its trunk at the bottom edge, and the internal nets sump, sumn and ota_cmfb carry labels as well.
 
@@ -14,7 +16,7 @@ integrator1 is 254 by 294 um. The capacitor array takes the top, ota1 sits at th
 
 ota1 is a column of blocks with its trunk field to the right: the 16 switches at the bottom, then the nfets in a p-tap ring, the input pair over the cascodes in one n-well on the tail, and the VDD pfets at the top. The Miller capacitors stand as two columns of five units, the P side left of the column and the N side right of the field, with the CMFB capacitors above them and the zero resistors below.
 
-## Matching
+### Matching
 
 | Devices | Arrangement |
 |---|---|
@@ -27,14 +29,36 @@ ota1 is a column of blocks with its trunk field to the right: the 16 switches at
 
 The n-well of the pair and cascodes has its own n-tap ring on the tail and a p-tap ring outside it, and the nfet and pfet blocks have their own rings. A tap strip runs through the pair's well and the nfet block, so that no diffusion lies more than 15 um from a tap.
 
-## Wiring
+### Wiring
 
 Within a device li and metal1 join the fingers. Small devices stand in rows whose pins end as metal1 stubs in a channel of metal2 tracks; matched devices join their fingers on metal2 buses laid across the diffusion. Every net that leaves a block runs on metal2 to a vertical metal3 trunk, and capacitor plates and long lines over other blocks run on metal4.
 
 The plates of the array reach metal3 tracks in two channels between the rows. A VSS shield lies between any two tracks, and between the trunks of any two capacitor nets, because a track beside its partner plate adds the same few tens of fF to every capacitor whatever its size, and so changes the ratios. The summing nodes and the pair gates are shielded on both sides in the same way, so that both halves see the same coupling to the clocks.
 
+## Summer and comparator
+
+Both cells use the same scheme as integrator1: rows of single-finger devices on metal2 channels, a field of metal3 trunks to the right with every port as a pin at its bottom end, and capacitors reached on metal4. The plate nets of the summer and the comparator's latch nodes setb and resetb carry labels, since the benches set their initial conditions.
+
+| Cell | Size (um) | Contents |
+|---|---|---|
+| summer | 131 by 96 | 36 units of 100 fF (6.92 um) above the switch rows, the stretch capacitor right of the field |
+| comparator | 81 by 51 | StrongARM, lock logic and NAND latch in four double rows, the lock delay's resistor and capacitors right of the field |
+
+The summer's fourteen units stand in two rows of seven inside a ring of dummy units on VSS, P and N each common-centroid:
+
+| Row | Units |
+|---|---|
+| upper | x2P x1P x2N uP x2N x1N x2P |
+| lower | x2N x1N x2P uN x2P x1P x2N |
+
+The plates reach metal3 tracks in the channel between the rows with a VSS shield between any two tracks, and the output tracks and trunks keep an empty track on either side of their shields, because their wiring to ground only divides the signal. Metal4 VSS lines run between the unit columns, since each unit's bottom-plate strip otherwise couples to the next unit's top plate and moves the branch weights by about 0.5 %.
+
+The comparator's StrongARM is one double row of nfets in a p-tap ring, with its pfets across the channel above. The pair is ABBA in fingers of 1 um, the A drains outwards and the B drains together in the middle, with a neutralisation device at each end and the tail devices beyond them. The latch nfets face up onto a short channel of their own, mirrored about the middle, so that setb and resetb see few tracks. Both drain tracks of the pair's channel run its full width. The drains, the clock and the decision nets cross between channels on metal3 jumpers over the rows rather than through the trunk field, which keeps the clock near 15 fF.
+
+Extracted wiring, from `signoff run signoff/comparator.toml`: the outputs carry about 103 fF each (the bottom plates are on them), the comparator inputs 12 fF, setb and resetb 6.4 fF, the drains 9.1 to 9.3 fF and the clock 15 fF. The summer's gain into the comparator is 0.88 to 0.90 of the schematic's.
+
 ## Checks
 
-`signoff run signoff/ota1.toml` and `signoff run signoff/integrator1.toml` run DRC (KLayout's deck and Magic's full rules), LVS, extraction and the block's own row on the extracted netlist. The layout fault in tests/faults enters one Cint1 unit in the array table as a Cs unit, which LVS catches.
+`signoff run signoff/ota1.toml`, `signoff run signoff/integrator1.toml` and `signoff run signoff/comparator.toml` run DRC (KLayout's deck and Magic's full rules), LVS, extraction and the block's own row on the extracted netlist. The layout fault in tests/faults enters one Cint1 unit in the array table as a Cs unit, which LVS catches.
 
-doc/integrator1_layout.png is drawn from the built GDS by layout/plot.py (`make layout-png`).
+doc/integrator1_layout.png and doc/comparator_layout.png are drawn from the built GDS by layout/plot.py (`make layout-png`).
