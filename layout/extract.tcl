@@ -9,6 +9,7 @@ crashbackups stop
 cd $env(OUT)
 drc off
 gds read $env(GDS)
+# CELLS names the cells to extract, ota1 and integrator1 unless given
 set cells {ota1 integrator1}
 if {[info exists env(CELLS)]} {
     set cells $env(CELLS)
