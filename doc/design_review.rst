@@ -124,13 +124,13 @@ test or run that now covers it.
    * - F2
      - The load-copy CMFB raised the supply current from 37.9 to 45.2 uA at tt and slowed ota1's common-mode loop three times (1 pF of steering gate).
      - medium
-     - F2_FIX
-     - F2_RUNS
+     - MNC is now 2/2 um (about 40 fF on CMFB). The switched-capacitor CMFB takes its reference from MNR, a copy of MNC that MPR feeds half a load current, so the output common-mode error stays within about 10 mV whatever MNC's size. The tail mirror is 1:3 and the output stage carries 2.5 load currents a side. On the extracted layout the modulator draws 38.2 uA at tt (40.5 and 41.4 uA at ss_cold and ff_hot), ota1's common-mode crossover is 1.19 to 2.38 MHz and settling 0.54 to 0.87 us. The packet bench's idle cycles went from 12 to 5, not to 1: with one, a start transient of the extracted layout alone (the first packet 128 uV high, halving each cycle) still misses 0.01 % FS at tt and ff_hot, and its cause is not traced. The worst differential phase margin fell from 67.2 to 55.9 deg.
+     - The ota1, settling and startup rows at every corner and both temperature ends, and the packet, supply_current and modulator rows at every corner, in the CI run named in the README; the comparisons with 326a972 under the same commands are in the design notes.
    * - F3
      - CI took 213 core-minutes, about 107 minutes of a 2-core machine's 120.
      - medium
-     - F3_FIX
-     - F3_RUNS
+     - Not met in this step, and the step's other repairs made it longer: the clean-clone run of e85f5cf took 281 core-minutes of user time (42 min 43 s on 8 cores), against 213. The step limit of F1 makes each of the twelve modulator decks about 1.4 times as long (the agreement runs 849 s against 628 s at the median), and integrator2's extraction adds to every deck that holds it. The design notes ("Where CI's time goes") give the breakdown and the levers not yet taken: the modulator deck's settling cycles, the packet deck's idle cycles and the block decks' lengths.
+     - The README's CI table, from the run named there.
    * - F4
      - This page said that the plan was reviewed by reviewers.
      - low

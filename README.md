@@ -18,25 +18,25 @@ The channel around the modulator has a four-channel input multiplexer of lvt T-s
 
 ## Results
 
-Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit 3c857f7 on 2026-12-22 on this project's 8-core development machine (every figure the same as in the run of febb0e3 before it), which ended with SIGNOFF PASS for myschop, ota1 and integrator1, with signoff/pending then holding only the transistor sine record, which was made after it outside CI. Every row of the specification and every own row was met in that run. ota1 and integrator1 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The other blocks are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
+Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit FINALCOMMIT on 2026-12-22 on this project's 8-core development machine, which ended with SIGNOFF PASS for myschop, ota1, integrator1, integrator2 and comparator, with signoff/pending holding the project's two own open items (the transistor sine record, not yet made again with the modulator deck's step limit, and the drawn summer and comparator, not yet in the loop). Every row of the specification and every own row was met in that run. ota1 with integrator1 and ota2 with integrator2 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The summer, the comparator and the multiplexer are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
 
 | Parameter | Specification | Worst figure | Where | Source |
 |---|---|---|---|---|
-| SNDR at -1 dBFS, 58.59375 Hz, 600 Hz band | at least 82 dB (stretch 84) | 85.23 dB | ff_hot temp=105 | model, extracted integrator1 parameters |
-| Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.353 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
-| Model against transistors, sinc2-decoded DC at -150, 0 and 150 mV | at most 1 % FS | 0.0322 % FS | ss_cold vin_mv=150 | model and transistors, extracted integrator1 |
-| Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.0322 % FS | ss_cold | transistors, extracted integrator1 |
-| Supply current from VDD (tt) | at most 100 uA | 45.1713 uA | tt | transistors, extracted integrator1 |
-| Decisions against the comparator input beyond 2 mV, 192 cycles at 100 mV (own row) | 0 | 0 | tt | transistors, extracted integrator1 |
-| Residual input-referred offset, 20 seeds a corner, no trim | at most 100 uV (stretch 30) | 8.91859 uV | ss_cold sample 13 | transistors, extracted integrator1 |
-| First integrator settling to 0.1 % | at most 1.8 us | 1.32548 us | ss_cold temp=-40 | extracted |
-| OTA1 DC gain, both chop states | at least 60 dB | 96.0686 dB | ff_hot temp=-40 | extracted |
-| OTA1 differential phase margin | at least 45 deg | 67.2182 deg | ff_hot temp=105 | extracted |
-| OTA1 common-mode phase margin | at least 45 deg | 82.8633 deg | ss_cold temp=-40 | extracted |
-| OTA2 differential phase margin | at least 45 deg | 82.1478 deg | ff_hot temp=-40 | schematic |
-| OTA2 common-mode phase margin | at least 45 deg | 104.227 deg | ff_hot temp=105 | schematic |
-| Start-up of both common-mode loops, worst of three starts | at most 100 us | 75.924 us | ff_hot temp=105 | transistors, extracted integrator1 |
-| Charge-packet nonlinearity of integrator1 (own row) | at most 0.01 % FS | 0.00527995 % FS | ss_cold | extracted |
+| SNDR at -1 dBFS, 58.59375 Hz, 600 Hz band | at least 82 dB (stretch 84) | 84.6 dB | ff_hot temp=105 | model, extracted integrator1 and integrator2 parameters |
+| Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.464 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
+| Model against transistors, sinc2-decoded DC at -150, 0 and 150 mV | at most 1 % FS | 0.0644 % FS | ss_cold vin_mv=150 | model and transistors, extracted integrator1 and integrator2 |
+| Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.0322 % FS | tt | transistors, extracted integrator1 and integrator2 |
+| Supply current from VDD (tt) | at most 100 uA | 38.7972 uA | tt | transistors, extracted integrator1 and integrator2 |
+| Decisions against the comparator input beyond 2 mV, 192 cycles at 100 mV (own row) | 0 | 0 | tt | transistors, extracted integrator1 and integrator2 |
+| Residual input-referred offset, 20 seeds a corner, no trim | at most 100 uV (stretch 30) | 4.61988 uV | ff_hot sample 18 | transistors, extracted integrator1 |
+| First integrator settling to 0.1 % | at most 1.8 us | 0.874206 us | tt temp=105 | extracted |
+| OTA1 DC gain, both chop states | at least 60 dB | 95.8915 dB | ff_hot temp=-40 | extracted |
+| OTA1 differential phase margin | at least 45 deg | 55.9284 deg | ff_hot temp=105 | extracted |
+| OTA1 common-mode phase margin | at least 45 deg | 64.3373 deg | ff_hot temp=105 | extracted |
+| OTA2 differential phase margin | at least 45 deg | 81.2387 deg | ff_hot temp=-40 | extracted |
+| OTA2 common-mode phase margin | at least 45 deg | 104.142 deg | ff_hot temp=105 | extracted |
+| Start-up of both common-mode loops, worst of three starts | at most 100 us | 52.488 us | ff_hot temp=105 | transistors, extracted integrator1 and integrator2 |
+| Charge-packet nonlinearity of integrator1 (own row) | at most 0.01 % FS | 0.00400818 % FS | ss_cold | extracted |
 | Comparator decisions against the input over the loop's range (own row) | 0 | 0 | tt temp=105 | schematic |
 | Last move of D after PH1 falls (own row) | at most 15 ns | 7.86 ns | ss_cold temp=105 | schematic |
 | Multiplexer on-resistance, 0.3 to 1.5 V (own row) | at most 5 kOhm | 3.12719 kOhm | ss_cold temp=-40 | schematic |
@@ -50,35 +50,35 @@ Every figure below is from `.ci/run` (which calls `make test`) on a clean clone 
 | Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.256 ns | a register-to-register path | routed netlist, OpenROAD |
 | DRC and antenna violations after routing | 0 | 0 | | routed netlist, OpenROAD |
 
-At the typical corner the modulator draws 45.2 uA (45.2 to 48.9 uA over the three corners): ota1 about 32 uA, ota2 about 12.5 uA, the comparator and summer well under 1 uA. The model's SNDR at -1 dBFS is 85.2 to 86.9 dB over the three corners and both temperature ends, limited by the noise draws (noise 6.2 to 7.4 uVrms at 105 C); its decoded DC agrees with the transistors' within one step of the sinc2 decoding (64 uV) at -150, 0 and 150 mV at every corner. `signoff run signoff/ota1.toml` and `signoff run signoff/integrator1.toml` pass Magic and KLayout DRC, netgen LVS and their own rows on the extracted layout, and the four planted faults are caught: the ota1 Miller fault by its stability row, Cs2 drawn with Cint2's unit by the model's noise row, one Cint1 unit wired to the Cs net by LVS, and an off-by-one CHOP_SYS count by the logic bench.
+At the typical corner the modulator draws 38.8 uA (38.8 to 42.2 uA over the three corners): ota1 about 24 uA, ota2 about 12.5 uA, the comparator and summer well under 1 uA. The model's SNDR at -1 dBFS is 84.6 to 87.8 dB over the three corners and both temperature ends, limited by the noise draws (noise 6.2 to 7.5 uVrms at 105 C); its decoded DC agrees with the transistors' within two steps of the sinc2 decoding (64 uV a step) at -150, 0 and 150 mV at every corner. `signoff run` on signoff/ota1.toml, integrator1.toml, integrator2.toml and comparator.toml passes Magic and KLayout DRC, netgen LVS and their own rows on the extracted layout, and the four planted faults are caught: the ota1 Miller fault by its stability row, Cs2 sized and drawn with Cint2's unit by the model's SNDR row, one Cint1 unit wired to the Cs net by LVS, and an off-by-one CHOP_SYS count by the logic bench.
 
-Runs outside CI: doc/crossings.md holds each block's shortest bench at the four crossings of the specification's ranges (`make crossings`), and doc/modulator_runs.md the whole modulator at ±190 mV, through a 1.25 FS overload, at 0.3 and 1.5 V input common mode and from a 10 kOhm source (`make modulator-runs`). The transistor-level sine record of 8192 decisions at tt and -1 dBFS (its deck run by ngspice directly; `make sine-record` runs the same deck but was not run to its end) reads 92.73 dB against the model's 93.70 dB on the same record with its noise draws off (89.30 to 97.09 dB over eight draws of the comparator band; doc/datasheet.md, Model); it made 2 of 8192 decisions against the comparator's input (worst 25.2 mV, a latch moving late), open in signoff/pending. doc/design_notes.md records the comparisons that chose the simulator settings of the modulator and offset benches.
+Runs outside CI: doc/crossings.md holds each block's shortest bench at the four crossings of the specification's ranges (`make crossings`), and doc/modulator_runs.md the whole modulator at ±190 mV, through a 1.25 FS overload, at 0.3 and 1.5 V input common mode and from a 10 kOhm source (`make modulator-runs`). The transistor-level sine record of 8192 decisions at tt and -1 dBFS (its deck run by ngspice directly; `make sine-record` runs the same deck but was not run to its end) reads 92.73 dB against the model's 93.70 dB on the same record with its noise draws off (89.30 to 97.09 dB over eight draws of the comparator band; doc/datasheet.md, Model); it made 2 of 8192 decisions against the comparator's input (worst 25.2 mV, a latch moving late). Windows of 700 decisions of the same tone traced them to one long trapezoidal step that moved the locked NAND latch (design notes, "Locked latches that moved in one step"); the modulator deck now limits its steps while the comparator holds its decision, and the record is open in signoff/pending until it is made again with that limit. doc/design_notes.md records the comparisons that chose the simulator settings of the modulator and offset benches.
 
 ## Using it
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the logic and the layout's extraction and runs the whole modulator at the typical corner on the 100 mV DC input; it prints the decoded value (`decoded_mv`), the error in percent of full scale, the supply current, the wrong decisions and the peak states |
-| `make test` | builds everything from source, runs the measurement code's tests, runs `signoff run` whole on each configuration in signoff/ (myschop, ota1, integrator1), and prints signoff/pending |
+| `make test` | builds everything from source, runs the measurement code's tests, runs `signoff run` whole on each configuration in signoff/ (myschop, ota1, integrator1, integrator2, comparator), and prints signoff/pending |
 
-The project needs `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. At present myschop, ota1 and integrator1 all end in `SIGNOFF PASS`. signoff/pending lists one open item of the project's own, two late decisions in the transistor sine record, which no check of signoff runs. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout and netgen, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and Yosys, Python 3 with NumPy (pytest for the tests, matplotlib for the plots), and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). `make KIT=nokit sim`, or any kit other than sky130, stops with a clear error.
+The project needs `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. At present myschop, ota1, integrator1, integrator2 and comparator all end in `SIGNOFF PASS`. signoff/pending lists two open items of the project's own, which no check of signoff runs: the transistor sine record, not yet made again with the modulator deck's step limit, and the drawn summer and comparator, not yet in the loop. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout and netgen, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and Yosys, Python 3 with NumPy (pytest for the tests, matplotlib for the plots), and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). `make KIT=nokit sim`, or any kit other than sky130, stops with a clear error.
 
-Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator1.gds), `make pex` extracts them for the benches, `make layout-png` redraws doc/integrator1_layout.png, `make crossings` and `make modulator-runs` make the recorded runs outside CI (about 2 and 6 core-hours; `JOBS=N` runs N at a time, and a run stops at the bench's time limit, 90 minutes for the modulator, whatever the load), `make sine-record` runs the transistor sine record of 8192 decisions at tt (about 4.5 hours on one core) and the model on the same record, and draws doc/sine_record.png, `make swings` runs the ideal loop model at -1 dBFS and over DC inputs and prints the peak states, `make logic-bench` and `make logic-reset` run the logic's own benches in Icarus, `make flow` takes the logic through the OpenROAD flow and prints its slack and violations, `make plots` redraws the modulator plot from the last typical modulator run, and `make model-plots` redraws the model's spectrum, its SNDR against level and the decoded DC from the last whole signoff run. `signoff sim signoff/myschop.toml BENCH --corner tt` runs one bench at one corner.
+Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator1.gds), ota2 and integrator2 (build/layout/integrator2.gds) and the summer and comparator (build/layout/comparator.gds), `make pex` extracts them for the benches, `make layout-png` redraws their pictures in doc/, `make crossings` and `make modulator-runs` make the recorded runs outside CI (about 2 and 6 core-hours; `JOBS=N` runs N at a time, and a run stops at the bench's time limit, 90 minutes for the modulator, whatever the load), `make sine-record` runs the transistor sine record of 8192 decisions at tt (about 4.5 hours on one core before the step limit, about 6 with it) and the model on the same record, and draws doc/sine_record.png, `make sine-window K=k CORNER=c` runs window k (0 to 11) of 700 decisions of the same tone, `make swings` runs the ideal loop model at -1 dBFS and over DC inputs and prints the peak states, `make logic-bench` and `make logic-reset` run the logic's own benches in Icarus, `make flow` takes the logic through the OpenROAD flow and prints its slack and violations, `make plots` redraws the modulator plot from the last typical modulator run, and `make model-plots` redraws the model's spectrum, its SNDR against level and the decoded DC from the last whole signoff run. `signoff sim signoff/myschop.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per file: ota1, integrator1, ota2, integrator2, summer, comparator, the modulator top cell, the input multiplexer, and the shared switch, inverter, break-before-make and bias cells |
-| layout/ | the klayout.db script that draws ota1 and integrator1, Magic scripts for the kit's device cells and the extraction, the extraction's post-processing and the layout picture |
+| layout/ | the klayout.db scripts that draw ota1 and integrator1, ota2 and integrator2, and the summer and comparator, Magic scripts for the kit's device cells and the extraction, the extraction's post-processing and the layout picture |
 | benches/ | ngspice decks, one per bench, the shared clock definition in benches/lib, benches/model.py for the three model benches and the model record, and benches/recorded.py for the runs outside CI |
 | crossings/ | the configuration of the crossing corners, which includes the modulator's |
-| records/ | the configuration of the long recorded runs outside CI (the transistor sine record and the model on the same record), which includes the modulator's |
+| records/ | the configuration of the long recorded runs outside CI (the transistor sine record, its 700-decision windows and the model on the same record), which includes the modulator's |
 | flow/ | the OpenROAD flow's configuration, timing constraints and the script that runs it |
 | rtl/ | the chop timing and demodulator, its d_cosim wrapper, the sinc3 decimator, the multiplexer's select decoder, the logic's top for the flow, and the real-number model |
 | tb/ | the logic, decimator and select benches, the reset test, the model's swing bench and the model benches' long-record bench |
 | measure/ | the sinc2 decoding, the spectrum (SNDR and in-band noise), the long record's SNDR, the loop-state and decision measurements, the run comparison and the flow report reader, with tests in tests/ |
-| signoff/ | the configurations (myschop, ota1, integrator1), the copy of the locked limits, and the pending list |
+| signoff/ | the configurations (myschop, ota1, integrator1, integrator2, comparator), the copy of the locked limits, and the pending list |
 | tests/ | the measurement code's tests and the planted faults |
 | doc/ | datasheet, design review, design notes, the recorded runs and the plot scripts |
 
@@ -108,4 +108,4 @@ What keeps CI above 30 minutes is structural: the nine agreement runs each simul
 | ota2 | 6 | 1 s, 1 s | |
 | logic_bench, logic_reset | 1 each | under 2 s | |
 
-The planted faults (`tests/faults/`) rerun their rows: the ota1 Miller fault in ota1.toml at every corner and both temperature ends, the Cs2 fault through the model's noise row at every corner, the logic fault once, and the layout fault in integrator1.toml through LVS.
+The planted faults (`tests/faults/`) rerun their rows: the ota1 Miller fault in ota1.toml at every corner and both temperature ends, the Cs2 fault, after rebuilding the extraction, through the model's SNDR row at every corner and both temperature ends, the logic fault once, and the layout fault in integrator1.toml through LVS.

@@ -10,21 +10,21 @@ Conditions: VDD 1.62 to 1.98 V, -40 to 105 C, tt, ss and ff corners as in the sp
 
 | Parameter | Specification | Worst figure | Where | Source |
 |---|---|---|---|---|
-| SNDR at -1 dBFS, 58.59375 Hz, 600 Hz band | at least 82 dB (stretch 84) | 85.23 dB | ff_hot temp=105 | model, extracted integrator1 parameters |
-| Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.353 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
-| Model against transistors, sinc2-decoded DC at -150, 0 and 150 mV | at most 1 % FS | 0.0322 % FS | ss_cold vin_mv=150 | model and transistors, extracted integrator1 |
-| Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.0322 % FS | ss_cold | transistors, extracted integrator1 |
-| Supply current from VDD (tt) | at most 100 uA | 45.1713 uA | tt | transistors, extracted integrator1 |
-| Decisions against the comparator input beyond 2 mV, 192 cycles at 100 mV (own row) | 0 | 0 | tt | transistors, extracted integrator1 |
-| Residual input-referred offset, 20 seeds a corner, no trim | at most 100 uV (stretch 30) | 8.91859 uV | ss_cold sample 13 | transistors, extracted integrator1 |
-| First integrator settling to 0.1 % | at most 1.8 us | 1.32548 us | ss_cold temp=-40 | extracted |
-| OTA1 DC gain, both chop states | at least 60 dB | 96.0686 dB | ff_hot temp=-40 | extracted |
-| OTA1 differential phase margin | at least 45 deg | 67.2182 deg | ff_hot temp=105 | extracted |
-| OTA1 common-mode phase margin | at least 45 deg | 82.8633 deg | ss_cold temp=-40 | extracted |
-| OTA2 differential phase margin | at least 45 deg | 82.1478 deg | ff_hot temp=-40 | schematic |
-| OTA2 common-mode phase margin | at least 45 deg | 104.227 deg | ff_hot temp=105 | schematic |
-| Start-up of both common-mode loops, worst of three starts | at most 100 us | 75.924 us | ff_hot temp=105 | transistors, extracted integrator1 |
-| Charge-packet nonlinearity of integrator1 (own row) | at most 0.01 % FS | 0.00527995 % FS | ss_cold | extracted |
+| SNDR at -1 dBFS, 58.59375 Hz, 600 Hz band | at least 82 dB (stretch 84) | 84.6 dB | ff_hot temp=105 | model, extracted integrator1 and integrator2 parameters |
+| Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.464 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
+| Model against transistors, sinc2-decoded DC at -150, 0 and 150 mV | at most 1 % FS | 0.0644 % FS | ss_cold vin_mv=150 | model and transistors, extracted integrator1 and integrator2 |
+| Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.0322 % FS | tt | transistors, extracted integrator1 and integrator2 |
+| Supply current from VDD (tt) | at most 100 uA | 38.7972 uA | tt | transistors, extracted integrator1 and integrator2 |
+| Decisions against the comparator input beyond 2 mV, 192 cycles at 100 mV (own row) | 0 | 0 | tt | transistors, extracted integrator1 and integrator2 |
+| Residual input-referred offset, 20 seeds a corner, no trim | at most 100 uV (stretch 30) | 4.61988 uV | ff_hot sample 18 | transistors, extracted integrator1 |
+| First integrator settling to 0.1 % | at most 1.8 us | 0.874206 us | tt temp=105 | extracted |
+| OTA1 DC gain, both chop states | at least 60 dB | 95.8915 dB | ff_hot temp=-40 | extracted |
+| OTA1 differential phase margin | at least 45 deg | 55.9284 deg | ff_hot temp=105 | extracted |
+| OTA1 common-mode phase margin | at least 45 deg | 64.3373 deg | ff_hot temp=105 | extracted |
+| OTA2 differential phase margin | at least 45 deg | 81.2387 deg | ff_hot temp=-40 | extracted |
+| OTA2 common-mode phase margin | at least 45 deg | 104.142 deg | ff_hot temp=105 | extracted |
+| Start-up of both common-mode loops, worst of three starts | at most 100 us | 52.488 us | ff_hot temp=105 | transistors, extracted integrator1 and integrator2 |
+| Charge-packet nonlinearity of integrator1 (own row) | at most 0.01 % FS | 0.00400818 % FS | ss_cold | extracted |
 | Comparator decisions against the input over the loop's range (own row) | 0 | 0 | tt temp=105 | schematic |
 | Last move of D after PH1 falls (own row) | at most 15 ns | 7.86 ns | ss_cold temp=105 | schematic |
 | Multiplexer on-resistance, 0.3 to 1.5 V (own row) | at most 5 kOhm | 3.12719 kOhm | ss_cold temp=-40 | schematic |
@@ -38,7 +38,7 @@ Conditions: VDD 1.62 to 1.98 V, -40 to 105 C, tt, ss and ff corners as in the sp
 | Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.256 ns | a register-to-register path | routed netlist, OpenROAD |
 | DRC and antenna violations after routing | 0 | 0 | | routed netlist, OpenROAD |
 
-On transistors at 100 mV, read as the comparator decides, x1 reached 0.405 to 0.409 V and x2 0.123 to 0.129 V differential over the corners. The model at -1 dBFS keeps x1 within 0.52 to 0.54 V and x2 within 0.27 to 0.30 V over the six corner runs of model_sndr. The runs at ±190 mV, through a 1.25 FS overload and at the input common-mode ends are in doc/modulator_runs.md, and the four crossings of the corners in doc/crossings.md.
+On transistors at 100 mV, read as the comparator decides, x1 reached 0.406 to 0.416 V and x2 0.126 to 0.130 V differential over the corners. The model at -1 dBFS keeps x1 within 0.52 to 0.54 V and x2 within 0.27 to 0.30 V over the six corner runs of model_sndr. The runs at ±190 mV, through a 1.25 FS overload and at the input common-mode ends are in doc/modulator_runs.md, and the four crossings of the corners in doc/crossings.md.
 
 ## Model
 
@@ -153,7 +153,7 @@ The comparator's stated resolution is 2 mV at its input (the summer's output): t
 | State inversion and inner chop 230 to 360 ns into PH1 | the next stage and the summer kick the summing nodes as PH1 rises, and a swap inside the kick costs several percent of x1 |
 | Inner-chop edges 12 cycles from system edges | an inner edge just after a state inversion swaps the gate charge of a displaced summing node |
 | Bottom-plate sampling on locally delayed phases | the input switches leave no signal-dependent charge on Cs |
-| OTA1's fixed tail and CMFB steering device are copies of the load finger (7.25/16) | the switched-capacitor CMFB leaves the output common mode off by the steering device's gate drive beyond NBIAS; with copies of one device that drive, and the error, stay within about 10 mV at every corner |
+| OTA1's CMFB takes its reference from a replica of its 2/2 steering device, fed half a load current from the bias diode | the switched-capacitor CMFB leaves the output common mode off by the steering device's gate drive beyond its reference; a replica makes that drive, and the error, about 10 mV at every corner with a steering gate of 40 fF, so the common-mode loop crosses over at 1.2 to 2.4 MHz |
 | StrongARM with a buffered NAND latch that locks about 2 ns after the decision | full-swing D and DB without a state-dependent load on the latch, and no change of D once decided, until the next reset |
 | Sinc3 by 192 | one system-chop period, so the residue of the chopped offset at fs/192 and its harmonics falls on the filter's zeros; the word rate of 1333 Hz is just above twice the 600 Hz band |
 | Multiplexer lines as T-switches, two lvt gates with the off channel's inner nodes shorted P to N | a single gate leaked 52 uV of differential error through 10 kOhm at ss, 105 C; the shunt turns the off channels' leakage into common mode |
@@ -163,8 +163,8 @@ The comparator's stated resolution is 2 mV at its input (the summer's output): t
 
 | Block | Contents | Current at tt | Key figures (bench, worst corner) |
 |---|---|---|---|
-| ota1 | two-stage Miller OTA, pfet pair 600/0.25 with cascodes, lvt inner choppers, tail-steering SC CMFB on load-copy devices, 2.5 pF Miller capacitors with 10 kOhm nulling resistors | 28 to 34 uA over temperature | gain 96.1 dB, unity gain of the loop 1.4 to 3.4 MHz, phase margin 67.2 deg differential and 82.9 deg common mode at worst, tail margin 32 mV to its 1 % knee at ss_cold, -40 C (extracted) |
-| integrator1 | system input chopper, Cs 2 pF cross-coupled, Cref 1 pF, Cint1 4 pF between two break-before-make choppers, delayed top-plate phases, RC-delayed inversion | with ota1 | settling 1.33 us, inversion error up to 0.11 %, series switch 5.0 kOhm at ss_cold, -40 C, slope half-way through a 0.5 V step 1.5 to 5.5 V/us, linear swing at least 1.6 V differential (extracted) |
+| ota1 | two-stage Miller OTA, pfet pair 600/0.25 with cascodes, lvt inner choppers, tail-steering SC CMFB through a 1:3 mirror with a replica reference, 2.5 load currents a side in the output stage, 2.5 pF Miller capacitors with 10 kOhm nulling resistors | 23.7 uA | gain 95.9 dB, common-mode crossover 1.19 to 2.38 MHz, phase margin 55.9 deg differential and 64.3 deg common mode at worst (ff_hot, 105 C), tail margin 32 mV to its 1 % knee at ss_cold, -40 C (extracted) |
+| integrator1 | system input chopper, Cs 2 pF cross-coupled, Cref 1 pF, Cint1 4 pF between two break-before-make choppers, delayed top-plate phases, RC-delayed inversion | with ota1 | settling 0.87 us at worst (tt, 105 C), inversion error up to 0.115 % (ff_hot, 105 C), series switch 5.0 kOhm at ss_cold, -40 C, slope half-way through a 0.5 V step 1.5 to 5.5 V/us, linear swing at least 1.6 V differential (extracted) |
 | ota2 | two-stage Miller OTA, pfet_01v8_lvt pair, SC CMFB on the pfet loads | 12.3 uA | gain 52.5 dB, unity gain 2.5 MHz, phase margin 81.2 deg differential at worst (ff_hot, -40 C) and 106 deg common mode at tt (extracted) |
 | integrator2 | Cs2 0.25 pF, Cint2 1 pF between break-before-make choppers with a hold until 10 ns into PH1 | with ota2 | a2 = 0.249 to 0.252, inversion error up to 0.24 %, settling 0.73 to 1.05 us, linear to 1.32 V differential at ss_cold and 1.45 V at tt (extracted) |
 | summer | 100, 200 and 400 fF branches a side, reset to VCMO in PH2, plates held 18 to 60 ns past PH1 | 0.13 uA | weights within 0.004 %, gain 0.141 from u to the comparator, kickback 0.7 mV |
@@ -178,7 +178,7 @@ The block figures other than the rows come from the benches integrator2, summer,
 
 ![Model spectrum at -1 dBFS, ff_hot, 105 C](model_spectrum.png)
 
-The model's spectrum at the corner with the lowest SNDR of the CI run (ff_hot, 105 C, 85.2 dB), 2^16 points with a Hann window, drawn from that run's record. The floor in band is the noise draws; the quantization noise rises at 40 dB a decade above the band.
+The model's spectrum at the corner with the lowest SNDR of the CI run (ff_hot, 105 C, 84.6 dB), 2^16 points with a Hann window, drawn from that run's record. The floor in band is the noise draws; the quantization noise rises at 40 dB a decade above the band.
 
 ![Model SNDR against input level, ff_hot, 105 C](model_sndr_level.png)
 

@@ -181,7 +181,7 @@ Wrong decisions beyond 2 mV, peak x1 and peak x2 at the decisions (V), on the ex
 
 **Slew rate read from the switches' kick.** The settling bench's first slew figure was the peak slope of x1 in the step, 63 V/us at tt, which is the charge kick of the phase edge and not the OTA. With it the model never slewed. The bench now reads the slope half-way through the step (1.5 to 2.0 V/us at tt), and the model solves for the time constant that, after slewing at that rate, meets the bench's 0.1 % time.
 
-**An inversion fault that moved nothing.** The first candidate for the model's circuit fault drove the cross switches of Cint1 from the complement of the straight switches' line, without break-before-make. On the extracted layout at tt it moved the inversion error of x1 from -0.092 % to -0.096 %, far too little to reach a model row: the staggered inversion already lets the output side switch while the summing-side plates float, so an overlap of one inverter delay shares almost no charge. The fault kept is a unit-size slip in Cs2, which the integrator2 bench reads as a2 = 0.497 and which raises the model's noise at ss_cold, 105 C from 6.2 to 19.9 uVrms.
+**An inversion fault that moved nothing.** The first candidate for the model's circuit fault drove the cross switches of Cint1 from the complement of the straight switches' line, without break-before-make. On the extracted layout at tt it moved the inversion error of x1 from -0.092 % to -0.096 %, far too little to reach a model row: the staggered inversion already lets the output side switch while the summing-side plates float, so an overlap of one inverter delay shares almost no charge. The fault kept is a unit-size slip in Cs2, which the integrator2 bench reads as a2 = 0.497 and which raises the model's noise at ss_cold, 105 C from 6.2 to 19.9 uVrms. Since integrator2 is drawn, the slip is in its schematic and its layout alike, and the fault rebuilds the extraction. On that extraction (a2 = 0.497) the model with its input shorted fell into an idle pattern of about ten decisions and read 0.000 uVrms in band at all three corners, so the noise row no longer sees it; the SNDR row does, 61.4 to 63.6 dB against 82 dB (`signoff sim signoff/myschop.toml model_sndr` on the patched tree, three corners, both temperature ends), and the fault now names that row.
 
 **Comparator deck with a shorter offset ramp.** To save time the model benches once ran the comparator deck over a +-6 mV ramp in 6 cycles instead of +-30 mV in 30 (the offset is near zero without mismatch). In the CI run of 1cc9bed on this machine 12 of its 18 runs stopped with "timestep too small" at 41.01 us, 22 ns after the first PH1 fall after the ramp, on the branch of the PH2 clock source; over +-10 mV in 10 cycles three of nine corners and temperatures stopped the same way at 56.64 us, again at the first decision after the ramp. The deck runs Gear at reltol 1e-5 with 5 ns steps. The 30-cycle deck has not met it in any run recorded here, and the model benches ran it unchanged again; the cause is not found. Since the hysteresis sweep above, the deck without mismatch ends after the sweep and runs no ramp.
 
