@@ -18,7 +18,7 @@ The channel around the modulator has a four-channel input multiplexer of lvt T-s
 
 ## Results
 
-Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit FINALCOMMIT on 2026-12-22 on this project's 8-core development machine, which ended with SIGNOFF PASS for myschop, ota1, integrator1, integrator2 and comparator, with signoff/pending holding the project's two own open items (the transistor sine record, not yet made again with the modulator deck's step limit, and the drawn summer and comparator, not yet in the loop). Every row of the specification and every own row was met in that run. ota1 with integrator1 and ota2 with integrator2 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The summer, the comparator and the multiplexer are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
+Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit 6611ecd on 2026-12-22 on this project's 8-core development machine, which ended with SIGNOFF PASS for myschop, ota1, integrator1, integrator2 and comparator, with signoff/pending holding the project's two own open items (the transistor sine record, not yet made again with the modulator deck's step limit, and the drawn summer and comparator, not yet in the loop). Every row of the specification and every own row was met in that run. ota1 with integrator1 and ota2 with integrator2 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The summer, the comparator and the multiplexer are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
 
 | Parameter | Specification | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator
 
 ## CI
 
-`.ci/run` installs what it needs and calls `make test`, which runs `signoff run` on signoff/myschop.toml with integrator1.toml and ota1.toml beside it (each of their logs is printed whole as soon as its run ends).
+`.ci/run` installs what it needs and calls `make test`, which runs `signoff run` on signoff/myschop.toml with ota1.toml, integrator1.toml, integrator2.toml and comparator.toml beside it (each of their logs is printed whole as soon as its run ends).
 
 CI's own run of 8cb12ab passed in 2335 s (39 min), against the 30 minutes that CI aims at. The times per run below are from the run of febb0e3 on the development machine (8 cores, nothing else running), whose whole `.ci/run` took 34 min 2 s: 31 min 15 s for the rows of myschop (224 core-minutes), 2 min 40 s for its two planted faults, and under a minute to build. The run of 3c857f7 named under Results took 49 min 37 s (46 min 24 s for the rows, 340 core-minutes, and 45 min 34 s for af29a0c before it) because it shared the machine with the two single-core runs of the transistor sine record (doc/datasheet.md), which made each run about 1.5 times as long; its times are not used here. The one change of run time since febb0e3 is the comparator deck inside each model bench, which now ends after its hysteresis sweep when there is no mismatch: 24 s instead of 41 s alone at tt, about 5 core-minutes over the 18 model runs.
 

@@ -2,7 +2,7 @@
 
 Myschop is a single-bit, second-order, discrete-time delta-sigma modulator with hybrid chopping for the precision channel of a SKY130 microcontroller. It takes a ±200 mV differential input, samples at 256 kHz and gives a bitstream whose filtered mean is the input in a 600 Hz band. The loop is a cascade of integrators with feedforward, so the integrators carry only shaped quantization error. An inner chopper at fs/48 around the first OTA's first stage and a system chopper at fs/192, which inverts the input and both integrator states and is undone by an XOR demodulator, remove the OTA offset and its 1/f noise without trim. A sinc3 decimator by 192 turns the bitstream into 24-bit words at 1333 Hz, and a four-channel input multiplexer selects the input.
 
-Every figure below comes from the CI run named in the README (`.ci/run` on a clean clone of commit 3c857f7, 2026-12-22; every figure the same as in the run of febb0e3 before it) unless the table says otherwise, and each says whether it is from the model, the schematic or the extracted layout. ota1 with integrator1, and ota2 with integrator2, are simulated from their extracted layout (capacitance only) in every bench that holds them. The summer, the comparator and the input multiplexer are schematic transistors with junction areas and estimated wire loads. The logic is timed by the OpenROAD flow on its routed netlist.
+Every figure below comes from the CI run named in the README (`.ci/run` on a clean clone of commit 6611ecd, 2026-12-22) unless the table says otherwise, and each says whether it is from the model, the schematic or the extracted layout. ota1 with integrator1, and ota2 with integrator2, are simulated from their extracted layout (capacitance only) in every bench that holds them. The summer, the comparator and the input multiplexer are schematic transistors with junction areas and estimated wire loads. The logic is timed by the OpenROAD flow on its routed netlist.
 
 ## Performance
 
@@ -59,7 +59,7 @@ The real-number model (rtl/myschop_model.sv) carries the long records. It runs t
 
 The comparator bench sweeps its input in 0.2 mV steps up from -0.7 to +0.7 mV and back, each sweep starting after a decision the other way; at every corner and temperature of the model benches both sweeps tripped between -0.1 and +0.1 mV, so the model's offset and hysteresis read 0 within that step (design notes, "Comparator hysteresis, measured"). Its random band stays at the 1 mV of the bench's alternating steps, as the whole loop on transistors decides near 2 mV less surely. Integrator 2, the summer and the comparator add noise that the loop shapes, and the model leaves it out (1 uVrms or less in the plan's budget).
 
-Each model bench (`benches/model.py`) runs the ota1, ota2, settling, integrator2, packet, summer, comparator and noise decks at its own corner on signoff's netlist (integrator1 and ota1 extracted), writes the parameters into its log and then runs the model in Icarus through tb/model_tb.sv:
+Each model bench (`benches/model.py`) runs the ota1, ota2, settling, integrator2, packet, summer, comparator and noise decks at its own corner on signoff's netlist (integrator1 with ota1, and integrator2 with ota2, extracted), writes the parameters into its log and then runs the model in Icarus through tb/model_tb.sv:
 
 | Bench | Record | Figure |
 |---|---|---|
@@ -202,6 +202,10 @@ ota2 and integrator2 are drawn by layout/integrator2.py with integrator1's devic
 
 ![integrator2 with ota2, as drawn](integrator2_layout.png)
 
+The summer and the comparator are drawn by layout/comparator.py as two cells of one GDS. The comparator (81 by 51 um) has its lvt input pair in ABBA order of 1 um fingers inside a p-tap ring, the neutralisation devices at the row ends and the latch rows mirrored about the middle. The summer (131 by 96 um) has its 14 capacitor units in a common-centroid array of two rows inside a ring of 22 dummy units. Both are clean in Magic and KLayout DRC, match their schematics in netgen LVS and make no wrong decision on their extraction at any corner or temperature end (signoff/comparator.toml), but the extracted pair decides in 15.1 to 23.7 ns, over the 15 ns of decision_time, because the summer's outputs carry about 103 fF of wiring, so the loop still simulates their schematics.
+
+![The summer and the comparator, as drawn](comparator_layout.png)
+
 ## Open items
 
-The open items are in signoff/pending: every row of the specification is met and the recorded transistor sine run is made (Model); its 2 late decisions came from one long simulator step, which the modulator deck now prevents, but the record has not been made again with that limit. The summer and the comparator are not drawn yet, and the input multiplexer's figures are from its schematic without mismatch.
+The open items are in signoff/pending: every row of the specification is met and the recorded transistor sine run is made (Model); its 2 late decisions came from one long simulator step, which the modulator deck now prevents, but the record has not been made again with that limit. The summer and the comparator are drawn and pass DRC, LVS and decision_errors on their extraction (signoff/comparator.toml), but their extraction decides in 15.1 to 23.7 ns against the 15 ns of decision_time, so the loop still simulates their schematics, and the input multiplexer's figures are from its schematic without mismatch.
