@@ -86,26 +86,25 @@ Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator
 
 `.ci/run` installs what it needs and calls `make test`, which runs `signoff run` on signoff/myschop.toml with ota1.toml, integrator1.toml, integrator2.toml and comparator.toml beside it (each of their logs is printed whole as soon as its run ends).
 
-CI's own run of 8cb12ab passed in 2335 s (39 min), against the 30 minutes that CI aims at. The times per run below are from the run of febb0e3 on the development machine (8 cores, nothing else running), whose whole `.ci/run` took 34 min 2 s: 31 min 15 s for the rows of myschop (224 core-minutes), 2 min 40 s for its two planted faults, and under a minute to build. The run of 3c857f7 named under Results took 49 min 37 s (46 min 24 s for the rows, 340 core-minutes, and 45 min 34 s for af29a0c before it) because it shared the machine with the two single-core runs of the transistor sine record (doc/datasheet.md), which made each run about 1.5 times as long; its times are not used here. The one change of run time since febb0e3 is the comparator deck inside each model bench, which now ends after its hysteresis sweep when there is no mismatch: 24 s instead of 41 s alone at tt, about 5 core-minutes over the 18 model runs.
+The clean-clone `.ci/run` of 6611ecd on the development machine (8 cores, nothing else running) took 49 min 14 s and 306 core-minutes of user and system time, against 213 core-minutes for the run of 326a972 that the design review measured and the 120 that CI aims at (doc/design_review.rst, F3). The step limit that closed the late decisions makes each of the twelve modulator decks about 1.4 times as long, and integrator2's extraction and the drawn blocks' own configurations add the rest. The table gives each bench of myschop's rows from the same run, as the span of its run folder's files; times are wall times beside up to seven other runs, so their sum is above the core time. doc/design_notes.md ("Where CI's time goes") has the breakdown of a modulator deck and the levers not yet taken. Looser simulator settings were not used for time: the modulator's were chosen against its decisions and the offset deck's against full-accuracy runs.
 
-What keeps CI above 30 minutes is structural: the nine agreement runs each simulate the whole modulator on transistors besides their block decks, and with the three modulator runs they are over half of the core time; the offset row's 60 runs on the extracted integrator take a quarter. signoff starts the runs in the order of the rows, and the locked function row that runs the modulator bench at the three corners comes after the offset row, so those three runs start about 23 minutes in and their 8 minutes close the run with most cores idle. Looser simulator settings were not used for time: the modulator's were chosen against its decisions and the offset deck's against full-accuracy runs, and Gear integration in the packet deck moved its packets by up to 3.7 uV and took longer (design notes). Times per run are wall times beside up to seven other runs.
-
-| Bench | Runs | Time per run (median, longest) | Note |
-|---|---|---|---|
-| model_agreement | 9 | 628 s, 669 s | block decks, the transistor modulator deck and the model (each model bench's comparator deck about 17 s shorter since) |
-| model_sndr | 6 | 198 s, 208 s | block decks and a 2^16-point model record |
-| model_noise | 3, and 3 in the Cs2 fault | 194 s, 195 s | the same |
-| modulator | 3 | 470 s, 478 s | reltol 5e-4, no device bypass |
-| offset | 60 | 57 s, 63 s | Gear, reltol 1e-3 |
-| startup | 6 | 58 s, 85 s | three starts a run |
-| packet | 3 | 58 s, 62 s | seventeen packets and nine climbing ones |
-| input_mux | 6 | 28 s, 29 s | switching copies, transient only |
-| input_mux_static | 6 | 13 s, 58 s | DC sweeps on the static copy |
-| logic_flow | 1 | 148 s | the OpenROAD flow at both corners |
-| decision | 6 | 16 s, 19 s | |
-| settling | 6, and 6 in integrator1.toml | 18 s, 20 s (51 s, 54 s beside myschop's first runs) | |
-| ota1 | 6, and 6 each in ota1.toml and in the ota1 fault | 5 s, 6 s | |
-| ota2 | 6 | 1 s, 1 s | |
-| logic_bench, logic_reset | 1 each | under 2 s | |
+| Bench | Runs | Time per run (median, longest) | Run-minutes | Note |
+|---|---|---|---|---|
+| model_agreement | 9 | 818 s, 935 s | 125.3 | block decks, the transistor modulator deck with its step limit and the model |
+| offset | 60 | 69 s, 89 s | 69.3 | Gear, reltol 1e-3 |
+| modulator | 3 | 885 s, 886 s | 44.0 | reltol 5e-4, no device bypass, steps under 0.5 ns while the comparator holds |
+| model_sndr | 6 | 178 s, 193 s | 18.1 | block decks and a 2^16-point model record |
+| model_noise | 3 | 178 s, 179 s | 8.1 | the same |
+| startup | 6 | 69 s, 99 s | 7.3 | three starts a run |
+| input_mux | 6 | 34 s, 37 s | 3.3 | switching copies, transient only |
+| logic_flow | 1 | 161 s, 161 s | 2.7 | the OpenROAD flow at both corners |
+| packet | 3 | 49 s, 53 s | 2.5 | seventeen packets and nine climbing ones, five idle cycles |
+| decision | 6 | 21 s, 25 s | 2.1 |  |
+| settling | 6 | 20 s, 25 s | 2.1 |  |
+| input_mux_static | 6 | 15 s, 64 s | 2.0 | DC sweeps on the static copy |
+| ota1 | 6 | 5 s, 7 s | 0.5 |  |
+| ota2 | 6 | 1 s, 1 s | 0.1 |  |
+| logic_bench | 1 | 1 s, 1 s | 0.0 |  |
+| logic_reset | 1 | 0 s, 0 s | 0.0 |  |
 
 The planted faults (`tests/faults/`) rerun their rows: the ota1 Miller fault in ota1.toml at every corner and both temperature ends, the Cs2 fault, after rebuilding the extraction, through the model's SNDR row at every corner and both temperature ends, the logic fault once, and the layout fault in integrator1.toml through LVS.
