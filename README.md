@@ -26,7 +26,7 @@ Every figure below is from `.ci/run` (which calls `make test`) on a clean clone 
 | Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.464 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
 | Model against transistors, sinc2-decoded DC at -150, 0 and 150 mV | at most 1 % FS | 0.0644 % FS | ss_cold vin_mv=150 | model and transistors, extracted integrator1 and integrator2 |
 | Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.0322 % FS | tt | transistors, extracted integrator1 and integrator2 |
-| Supply current from VDD (tt) | at most 100 uA | 38.7972 uA | tt | transistors, extracted integrator1 and integrator2 |
+| Supply current from VDD (tt) | at most 100 uA | 38.8015 uA | tt | transistors, extracted integrator1 and integrator2 |
 | Decisions against the comparator input beyond 2 mV, 192 cycles at 100 mV (own row) | 0 | 0 | tt | transistors, extracted integrator1 and integrator2 |
 | Residual input-referred offset, 20 seeds a corner, no trim | at most 100 uV (stretch 30) | 4.61988 uV | ff_hot sample 18 | transistors, extracted integrator1 |
 | First integrator settling to 0.1 % | at most 1.8 us | 0.874206 us | tt temp=105 | extracted |
