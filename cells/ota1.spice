@@ -26,7 +26,9 @@ XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=0.87 pd=12.58 ps=6
 * above 1.1 MHz. At 2/2 cmref sits 12 to 33 mV below NBIAS, so M7 keeps most of its
 * current and the benches' start from NBIAS stays near the working point.
 XMNC pc CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+* replica of MNC, diode-connected
 XMNR cmref cmref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+* half a load current into the replica, the same 4/1 finger as MPB
 XMPR cmref pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input chopper

@@ -172,7 +172,7 @@ The comparator's stated resolution is 2 mV at its input (the summer's output): t
 | input_mux | four differential channels of lvt T-switches with a P-to-N shunt, NOR4 interlock | leakage only | on-resistance 0.57 to 3.13 kOhm, input time constant at most 27.3 ns with 1 kOhm sources, leakage error at most 1.12 uV through 10 kOhm at 105 C, crosstalk below 1e-6 uV (symmetric schematic, no mismatch), both channels open for at least 12.2 ns on a select change (schematic) |
 | logic | chop timing and demodulator, sinc3 by 192, select decoder; 194 flip-flops, 13,962 um² of standard cells (flow run of the logic during this step) | | setup slack 5.50 ns on the PH1 to CHOP_SYS path and hold slack 0.26 ns at the slow and fast corners with a 5 % derate, no DRC or antenna violation after routing (routed netlist with extracted parasitics) |
 
-The block figures other than the rows come from the benches integrator2, summer, comparator and packet (`signoff sim signoff/myschop.toml BENCH`), run at the three corners while the blocks were designed; those of ota2 and integrator2 from the same benches on their extraction at commit cbaea27.
+The block figures other than the rows come from the benches integrator2, summer, comparator and packet (`signoff sim signoff/myschop.toml BENCH`), run at the three corners while the blocks were designed; those of integrator2 from its bench on the extraction at commit cbaea27 (`signoff sim signoff/myschop.toml integrator2 --corner tt,ss_cold,ff_hot`) and those of ota2 from its bench on the extraction at ee1657f. The drawn integrator2 moved by a few hundredths of a femtofarad since, when integrator1's helpers changed in 6611ecd; the CI run's ota2 rows are in the table above.
 
 ## Plots
 
