@@ -18,7 +18,7 @@ The channel around the modulator has a four-channel input multiplexer of lvt T-s
 
 ## Results
 
-Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit 6611ecd on 2026-12-22 on this project's 8-core development machine, which ended with SIGNOFF PASS for myschop, ota1, integrator1, integrator2 and comparator, with signoff/pending holding the project's two own open items (the transistor sine record, not yet made again with the modulator deck's step limit, and the drawn summer and comparator, not yet in the loop). Every row of the specification and every own row was met in that run. ota1 with integrator1 and ota2 with integrator2 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The summer, the comparator and the multiplexer are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
+Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit 6611ecd on 2026-12-22 on this project's 8-core development machine, which ended with SIGNOFF PASS for myschop, ota1, integrator1, integrator2 and comparator, with signoff/pending then holding the project's two own open items (the transistor sine record, not yet made again with the modulator deck's step limit, and the drawn summer and comparator, not yet in the loop); CI's core time and the packet bench's idle cycles were listed there after it. Every row of the specification and every own row was met in that run. ota1 with integrator1 and ota2 with integrator2 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The summer, the comparator and the multiplexer are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
 
 | Parameter | Specification | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ Runs outside CI: doc/crossings.md holds each block's shortest bench at the four 
 | `make sim` | builds the logic and the layout's extraction and runs the whole modulator at the typical corner on the 100 mV DC input; it prints the decoded value (`decoded_mv`), the error in percent of full scale, the supply current, the wrong decisions and the peak states |
 | `make test` | builds everything from source, runs the measurement code's tests, runs `signoff run` whole on each configuration in signoff/ (myschop, ota1, integrator1, integrator2, comparator), and prints signoff/pending |
 
-The project needs `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. At present myschop, ota1, integrator1, integrator2 and comparator all end in `SIGNOFF PASS`. signoff/pending lists two open items of the project's own, which no check of signoff runs: the transistor sine record, not yet made again with the modulator deck's step limit, and the drawn summer and comparator, not yet in the loop. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout and netgen, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and Yosys, Python 3 with NumPy (pytest for the tests, matplotlib for the plots), and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). `make KIT=nokit sim`, or any kit other than sky130, stops with a clear error.
+The project needs `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. At present myschop, ota1, integrator1, integrator2 and comparator all end in `SIGNOFF PASS`. signoff/pending lists four open items of the project's own, which no check of signoff runs: the transistor sine record, not yet made again with the modulator deck's step limit, the drawn summer and comparator, not yet in the loop, CI's core time, and the packet bench's idle cycles. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout and netgen, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and Yosys, Python 3 with NumPy (pytest for the tests, matplotlib for the plots), and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). `make KIT=nokit sim`, or any kit other than sky130, stops with a clear error.
 
 Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator1.gds), ota2 and integrator2 (build/layout/integrator2.gds) and the summer and comparator (build/layout/comparator.gds), `make pex` extracts them for the benches, `make layout-png` redraws their pictures in doc/, `make crossings` and `make modulator-runs` make the recorded runs outside CI (about 2 and 6 core-hours; `JOBS=N` runs N at a time, and a run stops at the bench's time limit, 90 minutes for the modulator, whatever the load), `make sine-record` runs the transistor sine record of 8192 decisions at tt (about 4.5 hours on one core before the step limit, about 6 with it) and the model on the same record, and draws doc/sine_record.png, `make sine-window K=k CORNER=c` runs window k (0 to 11) of 700 decisions of the same tone, `make swings` runs the ideal loop model at -1 dBFS and over DC inputs and prints the peak states, `make logic-bench` and `make logic-reset` run the logic's own benches in Icarus, `make flow` takes the logic through the OpenROAD flow and prints its slack and violations, `make plots` redraws the modulator plot from the last typical modulator run, and `make model-plots` redraws the model's spectrum, its SNDR against level and the decoded DC from the last whole signoff run. `signoff sim signoff/myschop.toml BENCH --corner tt` runs one bench at one corner.
 
