@@ -8,6 +8,7 @@ first integrator state inversion with an inner-chop edge next to the system edge
 .include cells/inverter.spice
 .include cells/tgate.spice
 .include cells/tgate_lvt.spice
+.include cells/tgate_well.spice
 
 * Two copies of the first integrator see the same clocks, input and CHOP_SYS.
 * Copy a gets its CHOP_OTA edge 5 ns before the CHOP_SYS edge, copy b 150 ns

@@ -4,6 +4,7 @@ input multiplexer into the sampling input of integrator1: crosstalk, settling an
 .include cells/input_mux.spice
 .include cells/inverter.spice
 .include cells/tgate_lvt.spice
+.include cells/tgate_well.spice
 
 * integrator1's input side
 * System chopper in its straight state, Cs of 2 pF a side with cross-coupled
@@ -25,17 +26,17 @@ XCD2B ph2_d2 VSS sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XD2C ph2_d2 ph2db VDD VSS inverter wn=1 wp=2
 XD2D ph2db ph2d VDD VSS inverter wn=1 wp=2
 
-XSYS1 INP UCP VDD VSS VDD VSS tgate_lvt wn=4 wp=8
-XSYS2 INN UCN VDD VSS VDD VSS tgate_lvt wn=4 wp=8
-XSYS3 INP UCN VSS VDD VDD VSS tgate_lvt wn=4 wp=8
-XSYS4 INN UCP VSS VDD VDD VSS tgate_lvt wn=4 wp=8
+XSYS1 INP UCP VDD VSS VDD VSS tgate_well wn=16 wp=48
+XSYS2 INN UCN VDD VSS VDD VSS tgate_well wn=16 wp=48
+XSYS3 INP UCN VSS VDD VDD VSS tgate_well wn=16 wp=48
+XSYS4 INN UCP VSS VDD VDD VSS tgate_well wn=16 wp=48
 CWUCP UCP VSS 5f
 CWUCN UCN VSS 5f
 
-XSTA1 cs_top_a UCP ph1d ph1db VDD VSS tgate_lvt wn=2 wp=4
-XSTA2 cs_top_a UCN ph2d ph2db VDD VSS tgate_lvt wn=2 wp=4
-XSTB1 cs_top_b UCN ph1d ph1db VDD VSS tgate_lvt wn=2 wp=4
-XSTB2 cs_top_b UCP ph2d ph2db VDD VSS tgate_lvt wn=2 wp=4
+XSTA1 UCP cs_top_a ph1d ph1db VDD VSS tgate_well wn=12 wp=32
+XSTA2 UCN cs_top_a ph2d ph2db VDD VSS tgate_well wn=12 wp=32
+XSTB1 UCN cs_top_b ph1d ph1db VDD VSS tgate_well wn=12 wp=32
+XSTB2 UCP cs_top_b ph2d ph2db VDD VSS tgate_well wn=12 wp=32
 XSBA1 cs_bot_a VCMI PH1 ph1b VDD VSS tgate_lvt wn=2 wp=4
 XSBA2 cs_bot_a VCMI PH2 ph2b VDD VSS tgate_lvt wn=2 wp=4
 XSBB1 cs_bot_b VCMI PH1 ph1b VDD VSS tgate_lvt wn=2 wp=4

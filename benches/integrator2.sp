@@ -3,6 +3,7 @@ integrator2 gain, swing, state inversion and settling
 .include benches/lib/phases.spice
 .include cells/inverter.spice
 .include cells/tgate_lvt.spice
+.include cells/tgate_tied.spice
 .include cells/bias.spice
 .include cells/ota2.spice
 .include cells/integrator2.spice

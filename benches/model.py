@@ -172,10 +172,10 @@ def settling_tau_ns(settle_us, slew_v_per_us, step_v):
     return 0.5 * (low + high) * 1e3
 
 
-def block_parameters(workdir, header, netlist):
+def block_parameters(workdir, header, netlist, vicm=None):
     """Model parameters from the block benches of this corner."""
-    def deck(name, wanted):
-        return run_deck(name, workdir / name, header, netlist, wanted)
+    def deck(name, wanted, overrides=None):
+        return run_deck(name, workdir / name, header, netlist, wanted, overrides)
 
     params = {}
     notes = []
@@ -211,8 +211,10 @@ def block_parameters(workdir, header, netlist):
 
     # charge packet of the first integrator against u and against x1 at the start
     # and end of the packet, least squares over the bench's seventeen packets;
-    # the same run's climbing packets give the first integrator's linear swing
-    packet, packet_notes = deck("packet", ["packet_gain_err_pct", "x1_swing_v"])
+    # the same run's climbing packets give the first integrator's linear swing.
+    # The input common mode of the row, where it sets one, goes to this deck.
+    packet, packet_notes = deck("packet", ["packet_gain_err_pct", "x1_swing_v"],
+                                {"vicm": f"{vicm:g}"} if vicm is not None else None)
     params["X1_CLIP"] = packet["x1_swing_v"]
     errors = np.array(numbers_after(packet_notes, "note: packet errors", len(PACKET_INPUTS))) * 1e-6
     fit = packet_fit(np.array(PACKET_INPUTS), errors)
@@ -314,7 +316,8 @@ def main(argv=None):
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
     try:
-        params, notes = block_parameters(workdir / "blocks", header, netlist)
+        vicm = float(os.environ["SIGNOFF_VICM"]) if "SIGNOFF_VICM" in os.environ else None
+        params, notes = block_parameters(workdir / "blocks", header, netlist, vicm)
         for note in notes:
             print(f"note: {note}")
         print("note: model parameters " + " ".join(f"{key}={value:.6g}"

@@ -2,6 +2,8 @@ Myschop modulator and demodulator at a DC input
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/tgate.spice
 .include cells/tgate_lvt.spice
+.include cells/tgate_well.spice
+.include cells/tgate_tied.spice
 .include cells/inverter.spice
 .include cells/nonoverlap.spice
 .include cells/bias.spice

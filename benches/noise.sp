@@ -3,6 +3,7 @@ ota1 and switch noise in the integrating phase, both chop states
 .include cells/bias.spice
 .include cells/tgate.spice
 .include cells/tgate_lvt.spice
+.include cells/tgate_well.spice
 
 * supplies and references
 * The bench's source resistors are noiseless: their noise is the source's, not the modulator's.
@@ -40,14 +41,14 @@ VPROBEN outn ota_outn dc 0 ac 0
 IPROBEN 0 outn dc 0 ac 0
 
 * system input chopper, straight state
-XSYSP u_line_p ucp straight straightb vdd 0 tgate_lvt wn=4 wp=8
-XSYSN u_line_n ucn straight straightb vdd 0 tgate_lvt wn=4 wp=8
+XSYSP u_line_p ucp straight straightb vdd 0 tgate_well wn=16 wp=48
+XSYSN u_line_n ucn straight straightb vdd 0 tgate_well wn=16 wp=48
 
 * Cs, cross-coupled
-XSTOPP1 cs_top_p ucp ph1 ph1b vdd 0 tgate_lvt wn=2 wp=4
-XSTOPP2 cs_top_p ucn ph2 ph2b vdd 0 tgate_lvt wn=2 wp=4
-XSTOPN1 cs_top_n ucn ph1 ph1b vdd 0 tgate_lvt wn=2 wp=4
-XSTOPN2 cs_top_n ucp ph2 ph2b vdd 0 tgate_lvt wn=2 wp=4
+XSTOPP1 ucp cs_top_p ph1 ph1b vdd 0 tgate_well wn=12 wp=32
+XSTOPP2 ucn cs_top_p ph2 ph2b vdd 0 tgate_well wn=12 wp=32
+XSTOPN1 ucn cs_top_n ph1 ph1b vdd 0 tgate_well wn=12 wp=32
+XSTOPN2 ucp cs_top_n ph2 ph2b vdd 0 tgate_well wn=12 wp=32
 XSBOTP1 cs_bot_p vcmi ph1 ph1b vdd 0 tgate_lvt wn=2 wp=4
 XSBOTP2 cs_bot_p sumn ph2 ph2b vdd 0 tgate_lvt wn=2 wp=4
 XSBOTN1 cs_bot_n vcmi ph1 ph1b vdd 0 tgate_lvt wn=2 wp=4

@@ -8,6 +8,7 @@ first integrator residual offset over one system-chop period
 .include cells/inverter.spice
 .include cells/tgate.spice
 .include cells/tgate_lvt.spice
+.include cells/tgate_well.spice
 
 * supplies and references, feedback idle
 * With REFP and REFN both at VCMO, Cref moves no charge whichever way D points.

@@ -8,6 +8,9 @@ first integrator charge packet against the input, feedback idle
 .include cells/inverter.spice
 .include cells/tgate.spice
 .include cells/tgate_lvt.spice
+.include cells/tgate_well.spice
+.include cells/tgate_tied.spice
+.include cells/summer.spice
 
 * supplies and references, feedback idle
 * With REFP and REFN both at VCMO, Cref moves no charge whichever way D points.
@@ -21,7 +24,7 @@ RREFN vcmo_source refn 1k
 IBIAS 0 nbias 2u
 XBIAS nbias 0 bias
 
-* input through 1 kOhm a line, common mode 0.9 V
+* input through 1 kOhm a line, common mode vicm
 * u steps in the gaps before PH1: 0 for the idle cycles, then +200, -200, -200,
 * +200, +100, -100, -100, +100 and 0 mV. The odd packets (+200, -200, +100, -100
 * and 0 mV) each start from x1 near 0 and make the fit; the even ones bring x1
@@ -39,19 +42,19 @@ XBIAS nbias 0 bias
 * On the extracted layout the first packets after the operating point carry a
 * start transient of about 130 uV that halves each cycle (not seen on the
 * schematic), so the fit waits five idle cycles.
-.param idle=5
+.param idle=5 vicm=0.9
 .csparam idle={idle}
 .param t1={idle*tclk+70n} t2={t1+tclk} t3={t2+tclk} t4={t3+tclk} t5={t4+tclk}
 .param t6={t5+tclk} t7={t6+tclk} t8={t7+tclk} t9={t8+tclk}
 .param t10={t9+tclk} t12={t10+2*tclk} t16={t12+4*tclk}
 .param climb=9
 .csparam climb={climb}
-VINP inp_source 0 PWL(0 0.9 {t1} 0.9 {t1+10n} 1.0 {t2} 1.0 {t2+10n} 0.8 {t4} 0.8 {t4+10n} 1.0
-+ {t5} 1.0 {t5+10n} 0.95 {t6} 0.95 {t6+10n} 0.85 {t8} 0.85 {t8+10n} 0.95 {t9} 0.95 {t9+10n} 0.9
-+ {t10} 0.9 {t10+10n} 1.0 {t12} 1.0 {t12+10n} 0.8 {t16} 0.8 {t16+10n} 1.0)
-VINN inn_source 0 PWL(0 0.9 {t1} 0.9 {t1+10n} 0.8 {t2} 0.8 {t2+10n} 1.0 {t4} 1.0 {t4+10n} 0.8
-+ {t5} 0.8 {t5+10n} 0.85 {t6} 0.85 {t6+10n} 0.95 {t8} 0.95 {t8+10n} 0.85 {t9} 0.85 {t9+10n} 0.9
-+ {t10} 0.9 {t10+10n} 0.8 {t12} 0.8 {t12+10n} 1.0 {t16} 1.0 {t16+10n} 0.8)
+VINP inp_source 0 PWL(0 {vicm} {t1} {vicm} {t1+10n} {vicm+0.1} {t2} {vicm+0.1} {t2+10n} {vicm-0.1} {t4} {vicm-0.1} {t4+10n} {vicm+0.1}
++ {t5} {vicm+0.1} {t5+10n} {vicm+0.05} {t6} {vicm+0.05} {t6+10n} {vicm-0.05} {t8} {vicm-0.05} {t8+10n} {vicm+0.05} {t9} {vicm+0.05} {t9+10n} {vicm}
++ {t10} {vicm} {t10+10n} {vicm+0.1} {t12} {vicm+0.1} {t12+10n} {vicm-0.1} {t16} {vicm-0.1} {t16+10n} {vicm+0.1})
+VINN inn_source 0 PWL(0 {vicm} {t1} {vicm} {t1+10n} {vicm-0.1} {t2} {vicm-0.1} {t2+10n} {vicm+0.1} {t4} {vicm+0.1} {t4+10n} {vicm-0.1}
++ {t5} {vicm-0.1} {t5+10n} {vicm-0.05} {t6} {vicm-0.05} {t6+10n} {vicm+0.05} {t8} {vicm+0.05} {t8+10n} {vicm-0.05} {t9} {vicm-0.05} {t9+10n} {vicm}
++ {t10} {vicm} {t10+10n} {vicm-0.1} {t12} {vicm-0.1} {t12+10n} {vicm+0.1} {t16} {vicm+0.1} {t16+10n} {vicm-0.1})
 RINP inp_source inp 1k
 RINN inn_source inn 1k
 
@@ -69,21 +72,11 @@ XBSYS low 0 0 vdd vdd chop_sys sky130_fd_sc_hd__buf_2
 * device under test
 XDUT inp inn ucp ucn outp outn d db refp refn vcmi vcmo nbias ph1 ph2 chop_ota chop_sys vdd 0 integrator1
 
-* summer u and x1 branches, 100 and 200 fF, with the x2 branch and comparator behind them
-XSUTP ucp su_top_p ph1 ph1b vdd 0 tgate_lvt
-XSUTN ucn su_top_n ph1 ph1b vdd 0 tgate_lvt
-XSUSH su_top_p su_top_n ph2 ph2b vdd 0 tgate_lvt
-XCSUP su_top_p sum_side_p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCSUN su_top_n sum_side_n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XSXTP outp sx_top_p ph1 ph1b vdd 0 tgate_lvt
-XSXTN outn sx_top_n ph1 ph1b vdd 0 tgate_lvt
-XSXSH sx_top_p sx_top_n ph2 ph2b vdd 0 tgate_lvt
-XCSXP sx_top_p sum_side_p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCSXN sx_top_n sum_side_n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCS2XP sum_side_p vcmi sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
-XCS2XN sum_side_n vcmi sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
-XSRSP sum_side_p vcmi ph2 ph2b vdd 0 tgate_lvt
-XSRSN sum_side_n vcmi ph2 ph2b vdd 0 tgate_lvt
+* the summer, with x2 at rest
+* Its own cell, so that the u branch's switches load the input lines as in the loop.
+* The comparator behind it is left out for run time: its input pair is about 20 fF a
+* side on the summer's outputs, and its kicks settle within nanoseconds of PH1 falling.
+XSUM ucp ucn outp outn vcmo vcmo sump sumn vcmi vcmo ph1 ph2 vdd 0 summer
 XIPH1B ph1 ph1b vdd 0 inverter
 XIPH2B ph2 ph2b vdd 0 inverter
 
@@ -99,12 +92,15 @@ XS2SN cs2_bot_n vcmi ph2 ph2b vdd 0 tgate wn=1 wp=2
 XCS2P cs2_top_p cs2_bot_p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCS2N cs2_top_n cs2_bot_n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* wire loads between blocks: 10 fF on each output, 5 fF on UCP and UCN
+* wire loads between blocks: 10 fF on each output, 5 fF on UCP and UCN, and 3 fF with
+* the comparator's 20 fF on each summer output
 * Nets inside integrator1 carry no estimate, because its layout brings their own.
 CWOUTP outp 0 10f
 CWOUTN outn 0 10f
 CWUCP ucp 0 5f
 CWUCN ucn 0 5f
+CWSP sump 0 23f
+CWSN sumn 0 23f
 
 * x1 = 0 at the start
 * The CMFB node floats while both phases are low; 1 GOhm to NBIAS gives it a DC

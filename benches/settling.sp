@@ -8,6 +8,7 @@ first integrator settling after a full-scale step, and the state inversion
 .include cells/inverter.spice
 .include cells/tgate.spice
 .include cells/tgate_lvt.spice
+.include cells/tgate_well.spice
 
 * supplies and references
 VDD vdd 0 {vdd}

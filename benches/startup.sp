@@ -4,6 +4,8 @@ start-up of both integrators' common-mode loops from a supply ramp
 .include cells/inverter.spice
 .include cells/tgate.spice
 .include cells/tgate_lvt.spice
+.include cells/tgate_well.spice
+.include cells/tgate_tied.spice
 .include cells/nonoverlap.spice
 .include cells/bias.spice
 .include cells/ota1.spice

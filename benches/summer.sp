@@ -3,6 +3,7 @@ summer into the comparator: branch weights and kickback
 .include cells/comparator.spice
 .include cells/inverter.spice
 .include cells/tgate_lvt.spice
+.include cells/tgate_tied.spice
 .include benches/lib/phases.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

@@ -53,19 +53,20 @@ XDSB sys_rc sys_late VDD VSS inverter
 XBBM sys_late straight straight_b cross cross_b out_straight out_straight_b out_cross out_cross_b VDD VSS nonoverlap
 
 * system input chopper
-* lvt, because the input common mode spans 0.3 to 1.5 V. With a top-plate gate
-* and 1 kOhm of source it charges Cs with a time constant below 30 ns.
-XSYS1 INP UCP sys_b sys VDD VSS tgate_lvt wn=4 wp=8
-XSYS2 INN UCN sys_b sys VDD VSS tgate_lvt wn=4 wp=8
-XSYS3 INP UCN sys sys_b VDD VSS tgate_lvt wn=4 wp=8
-XSYS4 INN UCP sys sys_b VDD VSS tgate_lvt wn=4 wp=8
+* The lines span 0.2 to 1.6 V. At 16/48 um each gate stays under 5 kOhm at ss, 1.62 V,
+* -40 C, and with the top-plate gate under 13 kOhm, which keeps Cs's time constant behind
+* the multiplexer and 1 kOhm of source near 20 ns.
+XSYS1 INP UCP sys_b sys VDD VSS tgate_well wn=16 wp=48
+XSYS2 INN UCN sys_b sys VDD VSS tgate_well wn=16 wp=48
+XSYS3 INP UCN sys sys_b VDD VSS tgate_well wn=16 wp=48
+XSYS4 INN UCP sys sys_b VDD VSS tgate_well wn=16 wp=48
 
 * Cs, 2 pF a side, cross-coupled
-* top-plate gates 8 kOhm at worst (0.85 V, ss, 1.62 V, -40 C), bottom-plate gates 1 kOhm at VCMI
-XSTA1 cs_top_a UCP ph1d ph1db VDD VSS tgate_lvt wn=2 wp=4
-XSTA2 cs_top_a UCN ph2d ph2db VDD VSS tgate_lvt wn=2 wp=4
-XSTB1 cs_top_b UCN ph1d ph1db VDD VSS tgate_lvt wn=2 wp=4
-XSTB2 cs_top_b UCP ph2d ph2db VDD VSS tgate_lvt wn=2 wp=4
+* top-plate gates 7.1 kOhm at worst (0.92 V, ss, 1.62 V, -40 C), bottom-plate gates 1 kOhm at VCMI
+XSTA1 UCP cs_top_a ph1d ph1db VDD VSS tgate_well wn=12 wp=32
+XSTA2 UCN cs_top_a ph2d ph2db VDD VSS tgate_well wn=12 wp=32
+XSTB1 UCN cs_top_b ph1d ph1db VDD VSS tgate_well wn=12 wp=32
+XSTB2 UCP cs_top_b ph2d ph2db VDD VSS tgate_well wn=12 wp=32
 XSBA1 cs_bot_a VCMI PH1 ph1b VDD VSS tgate_lvt wn=2 wp=4
 XSBA2 cs_bot_a sumn PH2 ph2b VDD VSS tgate_lvt wn=2 wp=4
 XSBB1 cs_bot_b VCMI PH1 ph1b VDD VSS tgate_lvt wn=2 wp=4

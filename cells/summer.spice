@@ -27,13 +27,12 @@ XMEN2 nandstack slowb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 XPH1EB ph1e ph1eb VDD VSS inverter wn=2 wp=4
 
 * u branch, 100 fF a side
-* The input switches are lvt gates of W = 4/8 um (about 0.6 kOhm typical, 3 kOhm at ss, -40 C).
-* They keep the plates stiff against the comparator's sub-nanosecond kicks at the start of
-* evaluation and in regeneration, which 2/4 um gates let through at 1.1 mV. The shorting and
-* reset switches carry no signal and are minimum size.
-XSUP UCP plateup ph1e ph1eb VDD VSS tgate_lvt wn=4 wp=8
-XSUN UCN plateun ph1e ph1eb VDD VSS tgate_lvt wn=4 wp=8
-XSUS plateup plateun ph2buf ph2b VDD VSS tgate_lvt
+* The input switches, 8/32 um, stay under 8.3 kOhm over the lines' range at ss, 1.62 V,
+* -40 C and keep the plates stiff against the comparator's sub-nanosecond kicks at the
+* start of evaluation and in regeneration. The shorting switch carries no signal.
+XSUP UCP plateup ph1e ph1eb VDD VSS tgate_tied wn=8 wp=32
+XSUN UCN plateun ph1e ph1eb VDD VSS tgate_tied wn=8 wp=32
+XSUS plateup plateun ph2buf ph2b VDD VSS tgate_tied wn=1 wp=2
 XCUP plateup SUMP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCUN plateun SUMN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 

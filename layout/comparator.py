@@ -10,8 +10,8 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from integrator1 import (  # noqa: E402
     CAPM, LI, LICON, LVTN, M1, M2, M3, M4, MCON, PSDM, TAP, TAP_H, VIA3,
-    TRACK, Block, Canvas, Channel, Device, DoubleRow, MimGroup, MimUnit, Row, Stack, TrunkField,
-    inverter, plate_tab, snap, stack, tgate)
+    TRACK, Block, Canvas, Channel, Device, DoubleRow, IslandRow, MimGroup, MimUnit, Row, Stack,
+    TrunkField, align_groups, inverter, plate_tab, snap, stack, tgate, tgate_tied)
 
 
 def columns(pairs, shift=0):
@@ -645,10 +645,12 @@ def summer_caps(layout):
 
 
 def summer_devices():
+    inputs = [
+        ("UCP", tgate_tied("XSUP", "UCP", "plateup", "ph1e", "ph1eb", 8, 32, 1, 4)),
+        ("plateup", tgate_tied("XSUS", "plateup", "plateun", "ph2buf", "ph2b", 1, 2, 1, 1)),
+        ("UCN", tgate_tied("XSUN", "UCN", "plateun", "ph1e", "ph1eb", 8, 32, 1, 4)),
+    ]
     plates = [
-        tgate("XSUP", "UCP", "plateup", "ph1e", "ph1eb", 4, 8),
-        tgate("XSUS", "plateup", "plateun", "ph2buf", "ph2b", 0.42, 0.84),
-        tgate("XSUN", "UCN", "plateun", "ph1e", "ph1eb", 4, 8),
         tgate("XSX1P", "X1P", "platex1p", "ph1e", "ph1eb", 4, 8),
         tgate("XSX1S", "platex1p", "platex1n", "ph2buf", "ph2b", 0.42, 0.84),
         tgate("XSX1N", "X1N", "platex1n", "ph1e", "ph1eb", 4, 8),
@@ -671,16 +673,18 @@ def summer_devices():
          pfet("XMEP2", 0.42, 0.15, "ph1e", "slowb", "VDD", back={"s"})),
         inverter("XPH1EB", "ph1e", "ph1eb", 2, 4),
     ]
-    return plates, logic
+    return inputs, plates, logic
 
 
-# Switch channel, bottom first: the outputs between VSS shields, then the
+# Switch channels, bottom first: the outputs between VSS shields, then the
 # enables that the channel's stub crossings put below the plates, the
-# plates, the other enables and the inputs.
+# plates, the other enables and the inputs. The u branch has a channel of its
+# own between its standard pfets' wells and its nfets.
+INPUT_TRACKS = ["UCP", "UCN", "VSS#u0", "ph1eb", "ph2b", "VSS#u1", "plateup", "VSS#u2", "ph1e",
+                "ph2buf", "VSS#u3", "plateun", "VSS#u4"]
 SWITCH_TRACKS = ["VSS#s0", "ph2buf", "ph1e", "VSS#s1", "VSS#s2", "SUMP", "VSS#s3", "SUMN",
-                 "VSS#s4", "VSS#s5", "plateun", "platex1n", "platex2n", "plateup", "platex1p",
-                 "platex2p", "VSS#s6", "ph1eb", "ph2b", "VSS#s7", "UCP", "UCN", "X1P", "X1N", "X2P",
-                 "X2N", "VCMO"]
+                 "VSS#s4", "VSS#s5", "platex1n", "platex2n", "platex1p", "platex2p", "VSS#s6",
+                 "ph1eb", "ph2b", "VSS#s7", "X1P", "X1N", "X2P", "X2N", "VCMO"]
 
 SUMMER_PORTS = ["UCP", "UCN", "X1P", "X1N", "X2P", "X2N", "SUMP", "SUMN", "VCMI", "VCMO", "PH1",
                 "PH2", "VDD", "VSS"]
@@ -692,7 +696,8 @@ SUMMER_FIELD = (["VSS"] + [n for net in SUMMER_TRACKS for n in (
 
 
 def summer(layout):
-    plates, logic = summer_devices()
+    inputs, plates, logic = summer_devices()
+    align_groups([list(zip(n, p)) + [(None, q) for q in p[len(n):]] for _, (n, p) in inputs])
     columns(plates, shift=450)
     columns(logic)
     # The reset switches stand apart, so that neither output's stubs run beside
@@ -700,13 +705,15 @@ def summer(layout):
     for device in plates[-1]:
         device.x += 1500
     levels = [
-        DoubleRow(layout, "summer_n0", "n", [], [n for n, _ in plates]),
+        IslandRow(layout, "summer_w0", [(net, p) for net, (_, p) in inputs]),
+        DoubleRow(layout, "summer_n0", "n", [d for _, (n, _) in inputs for d in n],
+                  [n for n, _ in plates]),
         DoubleRow(layout, "summer_p1", "p", [p for _, p in plates], [p for _, p in logic]),
         DoubleRow(layout, "summer_n2", "n", [n for n, _ in logic], []),
     ]
     rows = LocalStack(layout, "summer_devices", levels,
                           external=set(SUMMER_PORTS) | set(SUMMER_SIGNALS) | {"slow"},
-                          orders={1: SWITCH_TRACKS})
+                          orders={1: INPUT_TRACKS, 2: SWITCH_TRACKS})
     block = rows.build()
     caps = summer_caps(layout)
 

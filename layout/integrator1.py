@@ -4,6 +4,7 @@
 import argparse
 import os
 import sys
+from itertools import zip_longest
 
 import klayout.db as db
 
@@ -148,14 +149,15 @@ def stripe_contacts(canvas, xc, y0, y1, metal_min=370):
 
 
 class Device:
-    def __init__(self, name, kind, w, l, d, g, s, lvt=False, back=()):
+    def __init__(self, name, kind, w, l, d, g, s, lvt=False, back=(), both=()):
         self.name = name
         self.kind = kind          # "n" or "p"
         self.w = snap(w * 1000)
         self.l = snap(l * 1000)
         self.nets = {"d": d, "g": g, "s": s}
         self.lvt = lvt
-        self.back = set(back)     # subset of {"s", "d"}
+        self.back = set(back) | set(both)   # subset of {"s", "d"}
+        self.both = set(both)     # back terminals that also reach the front
         self.x = None
 
     def half_width(self):
@@ -168,6 +170,27 @@ def tgate(name, a, b, en, enb, wn, wp):
     """Transmission gate of tgate_lvt: the nfet and the pfet, source on A."""
     return (Device(name + "_n", "n", wn, 0.15, b, en, a, lvt=True),
             Device(name + "_p", "p", wp, 0.35, b, enb, a, lvt=True))
+
+
+def tgate_well(name, a, b, en, enb, wn, wp, fn, fp):
+    """Transmission gate of tgate_well: its nfet in fn fingers and pfet in fp, then the
+    well's nfet and pfet to A and its pfet to VDD. The pair's pfet and the well's pfet to
+    A stand in the well itself, whose tap rail is the net name_well. Fingers keep every
+    diffusion within the 15 um of a tap that latch-up rules allow."""
+    well = name.lower() + "_well"
+    return ([Device(f"{name}_n{k}", "n", wn / fn, 0.15, b, en, a, lvt=True) for k in range(fn)],
+            [Device(f"{name}_p{k}", "p", wp / fp, 0.18, b, enb, a) for k in range(fp)],
+            Device(name + "_wn", "n", 0.42, 0.15, well, en, a, lvt=True),
+            Device(name + "_wp", "p", 0.42, 0.35, well, enb, a, both={"d"}),
+            Device(name + "_wv", "p", 0.42, 0.35, well, en, "VDD", back={"s"}))
+
+
+def tgate_tied(name, a, b, en, enb, wn, wp, fn, fp):
+    """Transmission gate of tgate_tied in fn and fp fingers: the pfets in a well of their
+    own, whose tap rail the first pfet's source ties to A."""
+    return ([Device(f"{name}_n{k}", "n", wn / fn, 0.15, b, en, a, lvt=True) for k in range(fn)],
+            [Device(f"{name}_p{k}", "p", wp / fp, 0.18, b, enb, a, both={"s"} if k == 0 else ())
+             for k in range(fp)])
 
 
 def inverter(name, a, y, wn=0.42, wp=0.84):
@@ -230,7 +253,8 @@ class Row:
             bottom, top = stripe_contacts(c, xs, 0, w)
             if side in device.back:
                 c.box(M1, xs - 115, back_rail, xs + 115, bottom + 10)
-                continue
+                if side not in device.both:
+                    continue
             xo = x + sign * max(half + 145, 420)
             if xo != xs:
                 c.box(M1, xs, top - 260, xo, top)
@@ -281,6 +305,59 @@ class DoubleRow:
         return result
 
 
+class IslandRow:
+    """One row of pfets facing up, in groups, each group in an n-well of its own.
+
+    groups is a list of (body net, devices), left to right, with the devices
+    already placed. Every group shares the row's front line. The stack ties
+    the rightmost group's rail to its body net, and the other rails reach
+    their nets through a device terminal marked both."""
+
+    WELL_GAP = 1700           # device edge to device edge between groups: 1.27 um of well spacing
+
+    def __init__(self, layout, name, groups):
+        self.groups = [(net, DoubleRow(layout, f"{name}_{k}", "p", [], devices, body=net))
+                       for k, (net, devices) in enumerate(groups)]
+        self.canvas = Canvas(layout, name)
+        self.body = groups[-1][0]
+        front = max(d.w for _, devices in groups for d in devices) + HEAD_TOP
+        for _, row in self.groups:
+            row.upper.front = front
+
+    def build(self):
+        spans = []
+        for _, row in self.groups:
+            row.build()
+            self.canvas.place(row.canvas)
+            spans.append((row.left, row.right))
+        for (_, right), (left, _) in zip(spans, spans[1:]):
+            if left - right < self.WELL_GAP:
+                raise RuntimeError(f"{self.canvas.name}: wells closer than {self.WELL_GAP} nm")
+        self.left, self.right = spans[0][0], spans[-1][1]
+        self.top = max(row.top for _, row in self.groups)
+        self.bottom = min(row.bottom for _, row in self.groups)
+
+    def pins(self):
+        return [pin for _, row in self.groups for pin in row.pins()]
+
+
+def align_groups(groups, shift=450):
+    """align() group by group, with room for the wells between groups; either device of
+    a pair may be None."""
+    x = 0
+    for k, pairs in enumerate(groups):
+        if k:
+            x += IslandRow.WELL_GAP
+        for first, second in pairs:
+            half = max(d.half_width() for d in (first, second) if d)
+            x += half
+            if first:
+                first.x = x
+            if second:
+                second.x = x + shift
+            x += half + shift + Row.GAP
+
+
 def body_strip(c, kind, left, right, y):
     """Tap strip with its metal1 rail, centred on y: p-tap for nfets, n-tap in the well for pfets."""
     c.box(TAP, left, y - TAP_H / 2, right, y + TAP_H / 2)
@@ -313,6 +390,7 @@ class Channel:
         self.reach = {}           # net -> x that its track must reach
         self.tracks = {}          # net -> track index
         self.order = None         # nets bottom first, one track each, if given
+        self.full = set()         # nets whose tracks run the whole channel
 
     def add(self, x, net, facing):
         self.pins.append((x, net, facing))
@@ -333,10 +411,11 @@ class Channel:
                 if nu != nd and abs(xu - xd) < STUB + 160:
                     below.setdefault(nd, set()).add(nu)
         if self.order:
-            # shields: tracks with no pins over the whole channel
+            # shields: tracks with no pins over the whole channel, also where the
+            # stack already gave them a reach to its edge
             xs = [x for x, _, _ in self.pins]
             for net in self.order:
-                if net.startswith("VSS#") and net not in span:
+                if net.startswith("VSS#") or (net in self.full and net in span):
                     span[net] = (min(xs), max(xs + [self.reach.get(net, max(xs))]))
             missing = set(span) - set(self.order)
             if missing:
@@ -782,14 +861,17 @@ class Stack:
     """Double rows one above the other with a channel between each pair.
 
     Nets that leave the stack, or meet in more than one channel, run out on
-    their channel tracks to the stack's right edge."""
+    their channel tracks to the stack's right edge. The nets in full run the
+    whole channel, like the shields, so that the two sides of a pair cross the
+    same stubs."""
 
-    def __init__(self, layout, name, levels, external=(), margin=1500, orders=None):
+    def __init__(self, layout, name, levels, external=(), margin=1500, orders=None, full=()):
         self.orders = orders or {}
         self.block = Block(layout, name)
         self.levels = levels      # DoubleRow, bottom first
         self.external = set(external)
         self.margin = margin
+        self.full = set(full)
 
     def build(self):
         c = self.block.canvas
@@ -821,6 +903,7 @@ class Stack:
                 if net in self.external or seen[net] > 1:
                     channel.reach[net] = right
             channel.order = self.orders.get(channels.index(channel))
+            channel.full = self.full
             for net in channel.order or ():
                 if net.startswith("VSS#"):
                     channel.reach[net] = right
@@ -1316,22 +1399,26 @@ def cap_array(layout):
 
 
 def integrator_switches():
-    """tgate_lvt pairs, (nfet, pfet) each, in three channels.
+    """The input side's tgate_well gates, then tgate_lvt pairs, (nfet, pfet) each.
 
-    A (left) is the capacitor side or an input, B (right) the shared node."""
+    A (left) is the input side, the capacitor side or an input, B (right) the shared node,
+    except where a b side mirrors an a side."""
+    well_gates = [
+        tgate_well("XSYS1", "INP", "UCP", "sys_b", "sys", 16, 48, 2, 4),
+        tgate_well("XSYS4", "INN", "UCP", "sys", "sys_b", 16, 48, 2, 4),
+        tgate_well("XSYS2", "INN", "UCN", "sys_b", "sys", 16, 48, 2, 4),
+        tgate_well("XSYS3", "INP", "UCN", "sys", "sys_b", 16, 48, 2, 4),
+        tgate_well("XSTA1", "UCP", "cs_top_a", "ph1d", "ph1db", 12, 32, 1, 4),
+        tgate_well("XSTB2", "UCP", "cs_top_b", "ph2d", "ph2db", 12, 32, 1, 4),
+        tgate_well("XSTA2", "UCN", "cs_top_a", "ph2d", "ph2db", 12, 32, 1, 4),
+        tgate_well("XSTB1", "UCN", "cs_top_b", "ph1d", "ph1db", 12, 32, 1, 4),
+    ]
     sys_gates = [
-        tgate("XSYS1", "INP", "UCP", "sys_b", "sys", 4, 8),
-        tgate("XSYS4", "INN", "UCP", "sys", "sys_b", 4, 8),
-        tgate("XSYS2", "INN", "UCN", "sys_b", "sys", 4, 8),
-        tgate("XSYS3", "INP", "UCN", "sys", "sys_b", 4, 8),
-        tgate("XSTA1", "cs_top_a", "UCP", "ph1d", "ph1db", 2, 4),
-        tgate("XSTB2", "cs_top_b", "UCP", "ph2d", "ph2db", 2, 4),
-        tgate("XSTA2", "cs_top_a", "UCN", "ph2d", "ph2db", 2, 4),
-        tgate("XSTB1", "cs_top_b", "UCN", "ph1d", "ph1db", 2, 4),
         tgate("XSBA1", "cs_bot_a", "VCMI", "PH1", "ph1b", 2, 4),
         tgate("XSBA2", "cs_bot_a", "sumn", "PH2", "ph2b", 2, 4),
-        tgate("XSBB2", "cs_bot_b", "sump", "PH2", "ph2b", 2, 4),
-        tgate("XSBB1", "cs_bot_b", "VCMI", "PH1", "ph1b", 2, 4),
+        # the b side mirrors the a side, bottom plate on the right
+        tgate("XSBB2", "sump", "cs_bot_b", "PH2", "ph2b", 2, 4),
+        tgate("XSBB1", "VCMI", "cs_bot_b", "PH1", "ph1b", 2, 4),
     ]
     ref_gates = [
         tgate("XRSA1", "REFP", "ref_sel_a", "D", "DB", 1, 2),
@@ -1357,7 +1444,7 @@ def integrator_switches():
         tgate("XIOB2", "int_out_b", "OUTP", "out_cross", "out_cross_b", 3, 6),
         tgate("XIOB1", "int_out_b", "OUTN", "out_straight", "out_straight_b", 3, 6),
     ]
-    return sys_gates, ref_gates, int_gates
+    return well_gates, sys_gates, ref_gates, int_gates
 
 
 def integrator_logic():
@@ -1433,12 +1520,26 @@ def integrator_logic():
 
 
 def integrator_stack(layout):
-    sys_gates, ref_gates, int_gates = integrator_switches()
+    well_gates, sys_gates, ref_gates, int_gates = integrator_switches()
     drivers, bbm_inverters, bbm_devices = integrator_logic()
+    # each gate's pfets in its own well, and the wells' pulls to VDD in one more
+    align_groups([list(zip_longest(n, p)) + [(wn, wp)] for n, p, wn, wp, _ in well_gates] +
+                 [[(None, wv) for *_, wv in well_gates]])
     for group in (sys_gates, ref_gates, int_gates):
         align(group)
+    # the mirrored b side of the bottom-plate gates takes the shift the other way
+    for n, p in sys_gates[2:]:
+        n.x, p.x = p.x, n.x
     for group in (drivers, bbm_inverters, bbm_devices):
         align(group, shift=0)
+    # The other rows end where the wells do, so that tracks that leave for the
+    # trunk field run no further than their own rows.
+    right = max(d.x + d.half_width() for g in well_gates for d in g[1] + [g[3], g[4]])
+    for group in (sys_gates, ref_gates, int_gates, drivers, bbm_inverters, bbm_devices):
+        devices = [d for pair in group for d in pair]
+        shift = right - max(d.x + d.half_width() for d in devices)
+        for d in devices:
+            d.x += shift
 
     def ns(group):
         return [g[0] for g in group]
@@ -1446,8 +1547,11 @@ def integrator_stack(layout):
     def ps(group):
         return [g[1] for g in group]
 
+    wells = [(g[2].name[:-3].lower() + "_well", g[1] + [g[3]]) for g in well_gates]
     levels = [
-        DoubleRow(layout, "int1_n0", "n", [], ns(sys_gates)),
+        IslandRow(layout, "int1_w0", wells + [("VDD", [g[4] for g in well_gates])]),
+        DoubleRow(layout, "int1_n0", "n", [d for g in well_gates for d in g[0] + [g[2]]],
+                  ns(sys_gates)),
         DoubleRow(layout, "int1_p1", "p", ps(sys_gates), ps(ref_gates)),
         DoubleRow(layout, "int1_n2", "n", ns(ref_gates), ns(int_gates)),
         DoubleRow(layout, "int1_p3", "p", ps(int_gates), ps(drivers)),
@@ -1460,23 +1564,28 @@ def integrator_stack(layout):
         "OUTP", "OUTN", "PH1", "PH2", "ph1b", "ph2b", "CHOP_SYS", "CHOP_OTA", "ota_chop",
         "ota_chop_b", "ph1_d1", "ph1_d2", "ph2_d1", "ph2_d2", "ota_rc_in", "ota_rc",
         "sys_rc_in", "sys_rc", "xbbm_m1x", "xbbm_m1d", "xbbm_m0x", "xbbm_m0d"}
-    # Clock tracks are fenced off from the capacitor and summing-node tracks
-    # by VSS shields, which matter most for the plates that float during the
-    # state inversion.
+    # Clock and well tracks are fenced off from the input, capacitor and
+    # summing-node tracks by VSS shields, which matter most for the plates that
+    # float during the state inversion.
     orders = {
-        1: ["UCP", "UCN", "VSS#1a", "VCMI", "VSS#1f", "sumn", "sump", "VSS#1b", "PH1", "PH2", "ph1b",
-            "ph2b", "ph1d", "ph2d", "ph1db", "ph2db", "sys_b", "sys", "VSS#1c", "INP", "INN",
-            "VSS#1d", "cs_top_a", "cs_top_b", "VSS#1e", "cs_bot_a", "cs_bot_b"],
-        2: ["ref_bot_a", "ref_bot_b", "VSS#2a", "ref_top_a", "ref_top_b", "VSS#2b", "REFP",
+        1: ["INP", "INN", "VSS#0a", "sys", "sys_b", "xsys1_well", "xsys4_well", "xsys2_well",
+            "xsys3_well", "VSS#0b", "UCP", "UCN", "VSS#0c", "ph1db", "ph2db", "ph1d", "ph2d",
+            "xsta1_well", "xstb2_well", "xsta2_well", "xstb1_well", "VSS#0d", "cs_top_a",
+            "cs_top_b"],
+        2: ["VCMI", "VSS#1f", "sumn", "sump", "VSS#1b", "PH1", "PH2", "ph1b", "ph2b", "VSS#1e",
+            "cs_bot_a", "cs_bot_b"],
+        3: ["ref_bot_a", "ref_bot_b", "VSS#2a", "ref_top_a", "ref_top_b", "VSS#2b", "REFP",
             "REFN", "VSS#2c", "D", "DB", "PH1", "PH2", "ph1b", "ph2b", "ph1d", "ph2d", "ph1db",
             "ph2db", "VSS#2d", "VCMO", "ref_sel_a", "ref_sel_b", "VSS#2e", "VCMI", "VSS#2f",
             "sumn", "sump", "VSS#2g"],
-        3: ["VSS#3e", "sumn", "sump", "VSS#3a", "OUTP", "OUTN", "VSS#3b", "straight", "cross",
+        4: ["VSS#3e", "sumn", "sump", "VSS#3a", "OUTP", "OUTN", "VSS#3b", "straight", "cross",
             "out_straight", "out_cross", "straight_b", "cross_b", "out_straight_b",
             "out_cross_b", "VSS#3c", "int_out_a", "int_out_b", "VSS#3d", "int_sum_a",
             "int_sum_b"],
     }
-    stack = Stack(layout, "integrator1_switches", levels, external=external, orders=orders)
+    # the bottom-plate and summing-node pairs of Cs's own channel
+    stack = Stack(layout, "integrator1_switches", levels, external=external, orders=orders,
+                  full={"cs_bot_a", "cs_bot_b", "sump", "sumn"})
     return stack.build()
 
 
@@ -1559,11 +1668,17 @@ def integrator1(layout, ota):
     x_field = max(caps.edge + ca_dx, stack.edge + st_dx) + 1500
     field = TrunkField(c, x_field, INTEGRATOR1_FIELD, pitch=700)
 
+    # A shield's exit runs on as far as its neighbours' exits, so that they stay
+    # apart from each other up to the nearer one's trunk.
     for net, y, height in stack.exits:
-        net = "VSS" if net.startswith("VSS#") else net
-        x = field.x[net]
-        c.box(M2, stack.edge + st_dx, st_dy + y - height / 2, x + field.width[net] / 2,
-              st_dy + y + height / 2)
+        x = field.x["VSS" if net.startswith("VSS#") else net]
+        end = x + field.width["VSS" if net.startswith("VSS#") else net] / 2
+        if net.startswith("VSS#"):
+            end = max([end] + [field.x[other] for other, yo, _ in stack.exits
+                               if not other.startswith("VSS#") and other in field.x
+                               and abs(yo - y) <= TRACK_PITCH + 10])
+            net = "VSS"
+        c.box(M2, stack.edge + st_dx, st_dy + y - height / 2, end, st_dy + y + height / 2)
         field.via2(net, st_dy + y, height)
     for net, y, height in caps.exits:
         x = field.x[net]
