@@ -2,6 +2,7 @@ summer and comparator: decisions over the loop's whole input range, late input m
 .include cells/summer.spice
 .include cells/comparator.spice
 .include cells/inverter.spice
+.include cells/tgate.spice
 .include cells/tgate_lvt.spice
 .include cells/tgate_tied.spice
 .include benches/lib/phases.spice

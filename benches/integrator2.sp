@@ -2,6 +2,7 @@ integrator2 gain, swing, state inversion and settling
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/lib/phases.spice
 .include cells/inverter.spice
+.include cells/tgate.spice
 .include cells/tgate_lvt.spice
 .include cells/tgate_tied.spice
 .include cells/bias.spice

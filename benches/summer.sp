@@ -2,6 +2,7 @@ summer into the comparator: branch weights and kickback
 .include cells/summer.spice
 .include cells/comparator.spice
 .include cells/inverter.spice
+.include cells/tgate.spice
 .include cells/tgate_lvt.spice
 .include cells/tgate_tied.spice
 .include benches/lib/phases.spice

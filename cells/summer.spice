@@ -29,10 +29,11 @@ XPH1EB ph1e ph1eb VDD VSS inverter wn=2 wp=4
 * u branch, 100 fF a side
 * The input switches, 8/32 um, stay under 8.3 kOhm over the lines' range at ss, 1.62 V,
 * -40 C and keep the plates stiff against the comparator's sub-nanosecond kicks at the
-* start of evaluation and in regeneration. The shorting switch carries no signal.
+* start of evaluation and in regeneration. The shorting switch carries no signal and is a
+* minimum standard-threshold gate, because it sees both lines while it is off.
 XSUP UCP plateup ph1e ph1eb VDD VSS tgate_tied wn=8 wp=32
 XSUN UCN plateun ph1e ph1eb VDD VSS tgate_tied wn=8 wp=32
-XSUS plateup plateun ph2buf ph2b VDD VSS tgate_tied wn=1 wp=2
+XSUS plateup plateun ph2buf ph2b VDD VSS tgate
 XCUP plateup SUMP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCUN plateun SUMN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 

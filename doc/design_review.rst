@@ -9,7 +9,8 @@ runs of the loop equations. A second review of the plan added the cases S1 and S
 a review of the first cut, which reran the whole modulator with the comparator's
 inputs saved, added M1 to M6, and a review of the finished brief, which ran
 `.ci/run` from a clean clone and read the cells, benches, model, layout and
-documents, added F1 to F4. Each line gives the failing case, how bad it is, what was changed, and the
+documents, added F1 to F4, and runs at a crossing of the supply and common-mode
+ranges added F5. Each line gives the failing case, how bad it is, what was changed, and the
 test or run that now covers it.
 
 .. list-table::
@@ -136,3 +137,8 @@ test or run that now covers it.
      - low
      - The first paragraph now says what was done: three independent readings of the plan, each for one kind of failure.
      - Reading.
+   * - F5
+     - At ff, 1.62 V, 105 C with 1.5 V common mode, the off lvt input pfets conducted between the lines, and the model read 50.0 dB.
+     - high
+     - Standard pfets in switched wells, tied wells in the summer's u branch.
+     - Rows sndr_high_cm_low_supply and function_high_cm_low_supply.

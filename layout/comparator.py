@@ -14,6 +14,12 @@ from integrator1 import (  # noqa: E402
     TrunkField, align_groups, inverter, plate_tab, snap, stack, tgate, tgate_tied)
 
 
+def standard_tgate(name, a, b, en, enb, wn, wp):
+    """Transmission gate of the kit's standard-threshold devices (cells/tgate.spice)."""
+    return (Device(name + "_n", "n", wn, 0.15, b, en, a),
+            Device(name + "_p", "p", wp, 0.15, b, enb, a))
+
+
 def columns(pairs, shift=0):
     """Place (lower, upper) device pairs left to right, either of which may be None."""
     x = 0
@@ -174,6 +180,7 @@ class LocalStack(Stack):
                     if facing == -1:
                         channel.add(x, net, -1)
             channel.order = self.orders.get(k)
+            channel.full = self.full
             channels.append(channel)
 
         # one jumper a shared net, at the middle of its pins, kept apart from the others
@@ -647,10 +654,10 @@ def summer_caps(layout):
 def summer_devices():
     inputs = [
         ("UCP", tgate_tied("XSUP", "UCP", "plateup", "ph1e", "ph1eb", 8, 32, 1, 4)),
-        ("plateup", tgate_tied("XSUS", "plateup", "plateun", "ph2buf", "ph2b", 1, 2, 1, 1)),
         ("UCN", tgate_tied("XSUN", "UCN", "plateun", "ph1e", "ph1eb", 8, 32, 1, 4)),
     ]
     plates = [
+        standard_tgate("XSUS", "plateup", "plateun", "ph2buf", "ph2b", 0.42, 0.84),
         tgate("XSX1P", "X1P", "platex1p", "ph1e", "ph1eb", 4, 8),
         tgate("XSX1S", "platex1p", "platex1n", "ph2buf", "ph2b", 0.42, 0.84),
         tgate("XSX1N", "X1N", "platex1n", "ph1e", "ph1eb", 4, 8),
@@ -680,10 +687,11 @@ def summer_devices():
 # enables that the channel's stub crossings put below the plates, the
 # plates, the other enables and the inputs. The u branch has a channel of its
 # own between its standard pfets' wells and its nfets.
-INPUT_TRACKS = ["UCP", "UCN", "VSS#u0", "ph1eb", "ph2b", "VSS#u1", "plateup", "VSS#u2", "ph1e",
-                "ph2buf", "VSS#u3", "plateun", "VSS#u4"]
+INPUT_TRACKS = ["UCP", "UCN", "VSS#u0", "ph1eb", "VSS#u1", "plateup", "VSS#u2", "ph1e",
+                "VSS#u3", "plateun", "VSS#u4"]
 SWITCH_TRACKS = ["VSS#s0", "ph2buf", "ph1e", "VSS#s1", "VSS#s2", "SUMP", "VSS#s3", "SUMN",
-                 "VSS#s4", "VSS#s5", "platex1n", "platex2n", "platex1p", "platex2p", "VSS#s6",
+                 "VSS#s4", "VSS#s5", "plateun", "platex1n", "platex2n", "plateup", "platex1p",
+                 "platex2p", "VSS#s6",
                  "ph1eb", "ph2b", "VSS#s7", "X1P", "X1N", "X2P", "X2N", "VCMO"]
 
 SUMMER_PORTS = ["UCP", "UCN", "X1P", "X1N", "X2P", "X2N", "SUMP", "SUMN", "VCMI", "VCMO", "PH1",
@@ -701,7 +709,8 @@ def summer(layout):
     columns(plates, shift=450)
     columns(logic)
     # The reset switches stand apart, so that neither output's stubs run beside
-    # the other switch's VCMO stub.
+    # the other switch's VCMO stub. ph1e's jumper stands left of both outputs'
+    # tracks, which start at the reset switches, so that it crosses neither.
     for device in plates[-1]:
         device.x += 1500
     levels = [
@@ -713,7 +722,8 @@ def summer(layout):
     ]
     rows = LocalStack(layout, "summer_devices", levels,
                           external=set(SUMMER_PORTS) | set(SUMMER_SIGNALS) | {"slow"},
-                          orders={1: INPUT_TRACKS, 2: SWITCH_TRACKS})
+                          orders={1: INPUT_TRACKS, 2: SWITCH_TRACKS},
+                          places={"ph1e": (inputs[0][1][0][0].x + plates[1][0].x) / 2})
     block = rows.build()
     caps = summer_caps(layout)
 

@@ -1668,16 +1668,18 @@ def integrator1(layout, ota):
     x_field = max(caps.edge + ca_dx, stack.edge + st_dx) + 1500
     field = TrunkField(c, x_field, INTEGRATOR1_FIELD, pitch=700)
 
-    # A shield's exit runs on as far as its neighbours' exits, so that they stay
-    # apart from each other up to the nearer one's trunk.
+    # The shield between ph2b and Cs's bottom plates runs on as far as their
+    # exits, so that ph2b stays as far from one plate's exit as from the other's.
+    # The other shields stop at the VSS trunk: running them all on as well raised
+    # the inversion error at ff_hot, 105 C from 0.14 to 0.29 %.
     for net, y, height in stack.exits:
         x = field.x["VSS" if net.startswith("VSS#") else net]
         end = x + field.width["VSS" if net.startswith("VSS#") else net] / 2
-        if net.startswith("VSS#"):
+        if net == "VSS#1e":
             end = max([end] + [field.x[other] for other, yo, _ in stack.exits
                                if not other.startswith("VSS#") and other in field.x
                                and abs(yo - y) <= TRACK_PITCH + 10])
-            net = "VSS"
+        net = "VSS" if net.startswith("VSS#") else net
         c.box(M2, stack.edge + st_dx, st_dy + y - height / 2, end, st_dy + y + height / 2)
         field.via2(net, st_dy + y, height)
     for net, y, height in caps.exits:

@@ -144,6 +144,7 @@ The comparator's stated resolution is 2 mV at its input (the summer's output): t
 |---|---|
 | Cs = 2 pF a side, cap_mim_m3_1 | area; the kT/C noise (3.5 uVrms in band in the plan, 2.2 uVrms from the noise bench at tt, 105 C) is accepted within the 8 uVrms budget |
 | Transmission-gate switches, lvt where the node sits between 0.6 and 1.2 V | they cover the signal range on 1.8 V rails; lvt keeps R_on at or below 6 kOhm at ss, 1.62 V, -40 C |
+| On the input lines, an lvt nfet with a standard pfet whose well sits on the line while the gate is on and on VDD while it is off (summer's u branch: well on its input) | a line comes within 20 mV of a 1.62 V supply, where an off lvt pfet conducts between the lines at ff and 105 C; the switched well removes the body effect that would leave a standard pfet off from 0.9 to 1.05 V at ss, 1.62 V, -40 C |
 | OTA input common mode 0.6 V (VCMI), outputs at 0.9 V (VCMO) | keeps the pfet tail in saturation at 1.62 V, slow and cold |
 | OTA1 input pair pfet_01v8, W/L = 600/0.25, with cascodes | a long pfet_01v8 needs 1.12 V of Vsg when slow and cold; the short, wide pair fits the headroom and the cascodes restore the gain |
 | OTA1 loads W/L = 14.5/16 | they set the 1/f noise, and with this area the flicker corner (1.8 to 5.2 kHz) lies below fs/48 |
@@ -164,10 +165,10 @@ The comparator's stated resolution is 2 mV at its input (the summer's output): t
 | Block | Contents | Current at tt | Key figures (bench, worst corner) |
 |---|---|---|---|
 | ota1 | two-stage Miller OTA, pfet pair 600/0.25 with cascodes, lvt inner choppers, tail-steering SC CMFB through a 1:3 mirror with a replica reference, 2.5 load currents a side in the output stage, 2.5 pF Miller capacitors with 10 kOhm nulling resistors | 23.7 uA | gain 95.9 dB, common-mode crossover 1.19 to 2.38 MHz, phase margin 55.9 deg differential and 64.3 deg common mode at worst (ff_hot, 105 C), tail margin 32 mV to its 1 % knee at ss_cold, -40 C (extracted) |
-| integrator1 | system input chopper, Cs 2 pF cross-coupled, Cref 1 pF, Cint1 4 pF between two break-before-make choppers, delayed top-plate phases, RC-delayed inversion | with ota1 | settling 0.87 us at worst (tt, 105 C), inversion error up to 0.115 % (ff_hot, 105 C), series switch 5.0 kOhm at ss_cold, -40 C, slope half-way through a 0.5 V step 1.5 to 5.5 V/us, linear swing at least 1.6 V differential (extracted) |
+| integrator1 | system input chopper and Cs top-plate gates with standard pfets in switched wells, Cs 2 pF cross-coupled, Cref 1 pF, Cint1 4 pF between two break-before-make choppers, delayed top-plate phases, RC-delayed inversion | with ota1 | settling 0.87 us at worst (tt, 105 C), inversion error up to 0.115 % (ff_hot, 105 C), series switch 5.0 kOhm at ss_cold, -40 C, slope half-way through a 0.5 V step 1.5 to 5.5 V/us, linear swing at least 1.6 V differential (extracted) |
 | ota2 | two-stage Miller OTA, pfet_01v8_lvt pair, SC CMFB on the pfet loads | 12.3 uA | gain 52.5 dB, unity gain 2.5 MHz, phase margin 81.2 deg differential at worst (ff_hot, -40 C) and 106 deg common mode at tt (extracted) |
 | integrator2 | Cs2 0.25 pF, Cint2 1 pF between break-before-make choppers with a hold until 10 ns into PH1 | with ota2 | a2 = 0.249 to 0.252, inversion error up to 0.24 %, settling 0.73 to 1.05 us, linear to 1.32 V differential at ss_cold and 1.45 V at tt (extracted) |
-| summer | 100, 200 and 400 fF branches a side, reset to VCMO in PH2, plates held 18 to 60 ns past PH1 | 0.13 uA | weights within 0.004 %, gain 0.141 from u to the comparator, kickback 0.7 mV |
+| summer | 100, 200 and 400 fF branches a side, u-branch gates with standard pfets on wells tied to their inputs, reset to VCMO in PH2, plates held 18 to 60 ns past PH1 | 0.13 uA | weights within 0.004 %, gain 0.141 from u to the comparator, kickback 0.7 mV |
 | comparator | StrongARM clocked by NAND(PH1, pending), lvt pair, buffered NAND latch with a lock | 0.08 uA | D final 4.45 to 7.86 ns after PH1 falls over the loop's range at every corner and both temperature ends (decision bench); offset sigma about 6 mV from six seeds of the first cut |
 | input_mux | four differential channels of lvt T-switches with a P-to-N shunt, NOR4 interlock | leakage only | on-resistance 0.57 to 3.13 kOhm, input time constant at most 27.3 ns with 1 kOhm sources, leakage error at most 1.12 uV through 10 kOhm at 105 C, crosstalk below 1e-6 uV (symmetric schematic, no mismatch), both channels open for at least 12.2 ns on a select change (schematic) |
 | logic | chop timing and demodulator, sinc3 by 192, select decoder; 194 flip-flops, 13,962 um² of standard cells (flow run of the logic during this step) | | setup slack 5.50 ns on the PH1 to CHOP_SYS path and hold slack 0.26 ns at the slow and fast corners with a 5 % derate, no DRC or antenna violation after routing (routed netlist with extracted parasitics) |

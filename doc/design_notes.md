@@ -78,6 +78,8 @@ The modulator bench reads 38.2 uA at tt, against 45.2 uA, with no wrong decision
 
 **Packet bench start on the extracted layout.** With the faster loop the bench was run again with one idle cycle, as before the load-copy CMFB. At ss_cold it reads 0.0075 % FS, against 0.28 % FS for the load-copy circuit, but at tt and ff_hot it reads 0.028 and 0.032 % FS, against 0.016 and 0.016 % FS for the load-copy circuit, and misses the 0.01 % FS row. The first fitted packet is 128 uV high and the second 61 uV, halving each cycle. The new circuit does not show this on the schematic (0.0003 and 0.0004 % FS with one idle cycle), and MNC and MNR of 2/3 um, which move cmref towards NBIAS, left 0.015 and 0.026 % FS on the extracted layout, so it is a start transient of the drawn integrator from the bench's operating point and not the common-mode loop. Its cause has not been traced. The bench now waits five idle cycles: 0.0012, 0.0040 and 0.0022 % FS at tt, ss_cold and ff_hot (`signoff sim signoff/myschop.toml packet`, extracted integrator1), against 0.0006 and 0.0009 % FS at tt and ff_hot with twelve. The load-copy circuit reads 0.0004, 0.0081 and 0.0006 % FS with five.
 
+**Input lines within 20 mV of VDD.** At ff, 1.62 V, 105 C with the input common mode at 1.5 V, the off pfet_01v8_lvt devices of the system chopper, the Cs top-plate gates and the summer's u branch had their gates only 20 to 220 mV above the lines, and each off gate passed some 120 nA per micron of width from the higher line to the lower. About a microampere flowed between the lines, each pin moved towards the other through its 1 kOhm source, and the error grew with the input. On the extracted layout the packet bench read 0.47 % FS of nonlinearity and -2.13 % of gain there, the model 50.0 dB SNDR, and the modulator decoded +190 mV 1.99 % FS low (`signoff sim signoff/myschop.toml packet model_sndr modulator --corner ff_hot --at vdd=1.62 --at vicm=1.5`). The runs before had put the common-mode ends on the whole modulator only at 1.98 V, and the low supply at ff and 105 C only at 0.9 V common mode. The fix has to keep the gates on at ss, 1.62 V, -40 C, where an lvt nfet conducts only up to about 0.85 V and a standard pfet with its well on VDD only from about 1.05 V. Scratch runs on the schematic compared three gates. Standard pfets (L = 0.18 um, four times wider) with their wells on VDD read 0.001 % FS at the hot corner, but left 39 to 87 kOhm between 0.9 and 1.05 V at ss_cold, and the packet read 0.046 % FS there. Pfets with their wells tied to the input side remove the body effect, which brings that gap under 8.3 kOhm, but with the gate off the other side forward-biases its junction into the well by up to 0.2 V, and the packet read 0.0072 % FS at the hot corner with the model at 82.6 dB. The chopper and top-plate gates are now tgate_well, whose well sits on the input side while the gate is on and on VDD while it is off, through two minimum well switches and a pull-up. The packet reads 0.0009 % FS at ff, 1.62 V, 105 C and 1.5 V (0.47 before), and the model 85.1 dB (`signoff sim signoff/myschop.toml packet model_sndr --corner ff_hot --at vdd=1.62 --at vicm=1.5 --at temp=105`, extracted integrator1). The input time constant behind the multiplexer reads 19.3 ns at ss_cold, -40 C (27.3 ns before), on the schematic input side of the input_mux bench.
+
 ## OTA2 and the second integrator
 
 **Input pair headroom.** A pfet_01v8 pair needs 1.08 to 1.32 V of Vsg at ss and -40 C, so ota2 uses a pfet_01v8_lvt pair (16/0.5) with its body on the tail, which leaves about 0.45 V on the tail at ss_cold.
@@ -129,6 +131,8 @@ The modulator bench reads 38.2 uA at tt, against 45.2 uA, with no wrong decision
 **Summer common mode after a jump.** The summer's plates lose only about 3 % of a common-mode offset each cycle, so a 1.2 V jump of u leaves the comparator's inputs near 0.7 V for tens of cycles, where a standard-Vt pair took 15 ns at ss, -40 C. The lvt pair takes 7.9 ns.
 
 **Kickback of a fast comparator.** The faster comparator first raised the kick at the summer's output from 0.67 to 1.27 mV at tt. A 16 um reset nfet, 0.42/1.8 neutralisers (1.2 um gave 2.3 mV) and 4/8 um plate switches bring it to 0.77, 0.76 and 0.94 mV at tt, ss_cold and ff_hot. The 3.1 mV kick of a near-metastable decision at ss_cold that the first cut left open is gone.
+
+**A switched well in the summer.** The summer's u-branch gates first had switched wells too. At ss_cold, -40 C the decision bench then found D last moving 13.8 ns after PH1 fell, against 7.97 ns with tied wells, close to the 15 ns row; the cause was not traced. The u branch's input gates use tgate_tied instead, 8/32 um with each pfet's well on its input side, and at most 0.1 V of forward bias reaches their junctions while they are off. With those gates moved to wells on VDD in a scratch run, the packet's nonlinearity at ff, 1.62 V, 105 C and 1.5 V fell by only 0.0002 % FS, so the tied wells cost little there. Scratch runs of `signoff sim signoff/myschop.toml decision packet --schematic`. The shorting gate between the u plates is a minimum standard-threshold gate in the VDD well (next note).
 
 ## Decisions that depend on the simulator
 
@@ -238,6 +242,10 @@ These runs were made before ota1's load-copy CMFB. That change and the later rep
 
 **Extraction that lists every finger.** The kit's extraction lists each finger of a multi-finger device as its own instance, 80 for the input pair alone, which made the settling bench 4 times and the offset deck 3.5 times slower than on the schematic. `make pex` extracts with Magic itself, merges parallel fingers into one instance with a multiplier and gives it mult, so that the kit's mismatch scales with the finger count as before, and leaves out coupling below 0.1 fF (1.4 % of the capacitance, half of the capacitors). With KLU the offset deck then takes about the schematic's time.
 
+**Shields drawn as stubs.** An ordered channel gave each VSS shield only the stack's right edge as its reach, so the channel router drew it as a stub there, and the tracks either side were not shielded at all. Once the input side's standard pfets moved into a row of wells of their own, Cs's bottom-plate gates had a channel to themselves whose tracks ran some 100 um to the stack's edge, and ph2b coupled 6.3 fF to one bottom plate and 0.55 fF to the other. The packets then carried 2.5 mV a cycle whatever the input, and the model read 81.5 dB at ff, 1.62 V, 105 C. The shared channel helper now draws every ordered shield over the whole channel, which also changes the extraction of ota1, ota2 and integrator2. The other rows of integrator1's switch stack end where the wells do, so that tracks run no further than their own rows, the b side of the bottom-plate gates mirrors the a side, and the shield between ph2b and the bottom plates runs on into the trunk field as far as their exits. The bottom plates now differ by 0.07 fF towards ph2b and the packets carry about 5 uV a cycle (`signoff sim signoff/myschop.toml packet --corner tt`, extracted integrator1). Running every shield's exit on in the same way raised the inversion error at ff_hot, 105 C from 0.14 to 0.29 % and the model's noise there to 10.2 uVrms, so the others stop at the VSS trunk.
+
+**Diffusion far from a tap.** Single pfet fingers of 48 um in the wells' row broke LU.3 (p-diffusion within 15 um of an n-tap). The chopper's pfets are four fingers of 12 um and the top-plate pfets four of 8 um, and the chopper's nfets two of 8 um.
+
 **Phase a turn off.** On the extracted ota1 the unwrapped common-mode loop phase started a turn high and the margin read 436 degrees. The bench now takes the phase at crossover into (-360, 0] before it forms the margin.
 
 **Bench probes into ota2 on the flat extraction.** The integrator2 bench starts ota2's CMFB node and reads its bias node as xdut.xota.cmfb and xdut.xota.pbias, which signoff turns into xota_cmfb and xota_pbias for an extracted cell. Magic named those nets after its own instance of ota2 (ota2_0.cmfb), so the first run on the extracted integrator2 stopped on an `.ic` on a node that did not exist. integrator2 now labels the two nets xota_cmfb and xota_pbias in its top cell.
@@ -260,7 +268,9 @@ The figures below come from `signoff sim signoff/comparator.toml decision` on th
 
 **Slow decisions from trunked logic nets.** Routed through the trunk field, the comparator's clock carried 35 fF and set and reset about 30 fF each, against a few fF of gates, and D settled up to 15 ns after PH1 fell with 2 mV in. Removing only the clock's wiring capacitance from the netlist brought that to 7.8 ns. Nets shared between channels that are not ports now cross on metal3 jumpers over the rows, and the clock driver stands over the clock's jumper (clock 15 fF, set and reset 8 to 9 fF).
 
-**Channel shields that were never drawn.** A shield in a channel's order is given only the right-hand end of the channel as its reach, so the channel router drew it as a stub at the channel's edge, and neighbouring signal tracks were not shielded at all (INP coupled 2.3 fF to VDD two tracks away). The summer and comparator channels now stretch their shields over the whole channel. integrator1's channels are built the same way and have not been changed.
+**Channel shields that were never drawn.** A shield in a channel's order is given only the right-hand end of the channel as its reach, so the channel router drew it as a stub at the channel's edge, and neighbouring signal tracks were not shielded at all (INP coupled 2.3 fF to VDD two tracks away). The summer and comparator channels now stretch their shields over the whole channel, and so does the shared helper that the other blocks use (see "Shields drawn as stubs").
+
+**Offsets from the u branch's new rows.** With the u branch's standard pfets in wells of their own, the extracted summer and comparator made 7 wrong decisions at every corner: the smallest classes read +2.8 and -1.5 mV against 2.48 mV on the schematic. ph1e's metal3 jumper crossed SUMP's track but not SUMN's, whose track starts further right at its reset switch, and coupled 0.30 fF to SUMP against none to SUMN. The jumper now stands left of both outputs' tracks. A shorting gate tied to one plate's well then left 0.2 mV between the classes at 1.5 V common mode (-1.99 mV at ff_hot, -40 C), and a gate split in two halves, one on each plate's well, 0.25 mV the other way at every common mode. The shorting gate is now a minimum standard-threshold gate in the VDD well, among the x branches' shorting gates, and the smallest class reads 2.02 mV (ff_hot, -40 C) to 2.16 mV (ss_cold), with no wrong decision at any corner or temperature (`signoff sim signoff/comparator.toml decision`).
 
 **Branch weights from neighbouring units.** Each MIM unit's bottom-plate strip faced the next unit's top plate, which added a few tenths of a fF across branches. The x1 branch came out 0.6 % heavier than x2 against u, and the cancelling classes of the decision bench read 0.6 to 1.0 mV off. Metal4 VSS lines between the columns bring the three branches within 0.15 fF a unit of each other.
 

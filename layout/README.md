@@ -6,12 +6,12 @@
 
 ### Floorplan
 
-integrator1 is 254 by 305 um. The capacitor array takes the top, ota1 sits at the bottom left with the switches and local logic to its right, and a field of vertical metal3 trunks runs up the right-hand side. The delay capacitors and the two timing resistors stand in a column beyond the field. Every port of integrator1 is a pin on its trunk at the bottom edge, and the internal nets sump, sumn and ota_cmfb carry labels as well. Inside ota1 the nets tail and cmref are labelled on their trunks, so that the ota1 bench reaches them on the extraction.
+integrator1 is 313 by 305 um. The capacitor array takes the top, ota1 sits at the bottom left with the switches and local logic to its right, and a field of vertical metal3 trunks runs up the right-hand side. The delay capacitors and the two timing resistors stand in a column beyond the field. Every port of integrator1 is a pin on its trunk at the bottom edge, and the internal nets sump, sumn and ota_cmfb carry labels as well. Inside ota1 the nets tail and cmref are labelled on their trunks, so that the ota1 bench reaches them on the extraction.
 
 | Part | Size (um) | Contents |
 |---|---|---|
 | capacitor array | 168 by 141 | Cs, Cref and Cint1 as 28 units of 15.66 um in four rows of seven, point-symmetric about the centre, inside a ring of 26 dummy units on VSS |
-| switches and logic | 25 by 111 | seven double rows: the 32 tgate_lvt switches in three channels, then the phase drivers, delays and break-before-make cell |
+| switches and logic | 102 by 136 | a row of n-well islands for the standard pfets of the eight tgate_well gates (chopper and top plates), each with its well switch, and one more island for the wells' pull-ups; then seven double rows: the gates' nfets with the bottom-plate tgate_lvt gates, the other 20 tgate_lvt switches in two more channels, the phase drivers, delays and break-before-make cell |
 | ota1 | 122 by 146 | its own trunk field, ports at its bottom edge |
 
 ota1 is a column of blocks with its trunk field to the right: the 16 switches at the bottom, then the nfets in a p-tap ring, the input pair over the cascodes in one n-well on the tail, and the VDD pfets at the top. The Miller capacitors stand as two columns of five units, the P side left of the column and the N side right of the field, with the CMFB capacitors above them and the zero resistors below.
@@ -27,13 +27,15 @@ ota1 is a column of blocks with its trunk field to the right: the 16 switches at
 | mirrors and pulls | MPB with MT1, MPC with MTC, MNC with its replica MNR, and M7P with M7N share a source diffusion; MPR is a lone finger of MPB's size |
 | Cs, Cref, Cint1 | common centroid, dummy ring |
 
+Each tgate_well pfet, in fingers of 12 um (chopper) or 8 um (top plates) so that no diffusion lies more than 15 um from its tap, shares an island with the minimum pfet that ties the well to the gate's input side; the island's tap rail is the well's net, which reaches the channel through that pfet's terminal. The islands stand 1.7 um apart. The rows above them end at the islands' right-hand edge, so that their tracks to the trunk field run no further than the rows, and the bottom-plate gates' b side is the mirror image of the a side.
+
 The n-well of the pair and cascodes has its own n-tap ring on the tail and a p-tap ring outside it, and the nfet and pfet blocks have their own rings. A tap strip runs through the pair's well and the nfet block, so that no diffusion lies more than 15 um from a tap.
 
 ### Wiring
 
 Within a device li and metal1 join the fingers. Small devices stand in rows whose pins end as metal1 stubs in a channel of metal2 tracks; matched devices join their fingers on metal2 buses laid across the diffusion. Every net that leaves a block runs on metal2 to a vertical metal3 trunk, and capacitor plates and long lines over other blocks run on metal4.
 
-The plates of the array reach metal3 tracks in two channels between the rows. A VSS shield lies between any two tracks, and between the trunks of any two capacitor nets, because a track beside its partner plate adds the same few tens of fF to every capacitor whatever its size, and so changes the ratios. The summing nodes and the pair gates are shielded on both sides in the same way, so that both halves see the same coupling to the clocks.
+The plates of the array reach metal3 tracks in two channels between the rows. A VSS shield lies between any two tracks, and between the trunks of any two capacitor nets, because a track beside its partner plate adds the same few tens of fF to every capacitor whatever its size, and so changes the ratios. The summing nodes and the pair gates are shielded on both sides in the same way, so that both halves see the same coupling to the clocks. Shields in a channel run its whole length. The shield between ph2b and Cs's bottom plates also runs on into the trunk field as far as their exits; the others stop at the VSS trunk.
 
 ## Summer and comparator
 
@@ -41,7 +43,7 @@ Both cells use the same scheme as integrator1: rows of single-finger devices on 
 
 | Cell | Size (um) | Contents |
 |---|---|---|
-| summer | 131 by 96 | 36 units of 100 fF (6.92 um) above the switch rows, the stretch capacitor right of the field |
+| summer | 131 by 119 | 36 units of 100 fF (6.92 um) above the switch rows, the stretch capacitor right of the field; the u branch's standard pfets in three n-well islands tied to UCP, plateup and UCN, below the nfets |
 | comparator | 81 by 51 | StrongARM, lock logic and NAND latch in four double rows, the lock delay's resistor and capacitors right of the field |
 
 The summer's fourteen units stand in two rows of seven inside a ring of dummy units on VSS, P and N each common-centroid:
