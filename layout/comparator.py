@@ -11,26 +11,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from integrator1 import (  # noqa: E402
     CAPM, LI, LICON, LVTN, M1, M2, M3, M4, MCON, PSDM, TAP, TAP_H, VIA3,
     TRACK, Block, Canvas, Channel, Device, DoubleRow, IslandRow, MimGroup, MimUnit, Row, Stack,
-    TrunkField, align_groups, inverter, plate_tab, snap, stack, tgate, tgate_tied)
+    TrunkField, align_groups, columns, inverter, plate_tab, snap, stack, tgate, tgate_tied)
 
 
 def standard_tgate(name, a, b, en, enb, wn, wp):
     """Transmission gate of the kit's standard-threshold devices (cells/tgate.spice)."""
     return (Device(name + "_n", "n", wn, 0.15, b, en, a),
             Device(name + "_p", "p", wp, 0.15, b, enb, a))
-
-
-def columns(pairs, shift=0):
-    """Place (lower, upper) device pairs left to right, either of which may be None."""
-    x = 0
-    for first, second in pairs:
-        half = max(d.half_width() for d in (first, second) if d)
-        x += half
-        if first:
-            first.x = x
-        if second:
-            second.x = x + shift
-        x += half + shift + Row.GAP
 
 
 def nfet(name, w, l, d, g, s, **keys):

@@ -341,21 +341,28 @@ class IslandRow:
         return [pin for _, row in self.groups for pin in row.pins()]
 
 
+def columns(pairs, shift=0, x=0):
+    """Place (lower, upper) device pairs left to right from x, either of which may be None.
+
+    Returns the x where the next pair would start."""
+    for first, second in pairs:
+        half = max(d.half_width() for d in (first, second) if d)
+        x += half
+        if first:
+            first.x = x
+        if second:
+            second.x = x + shift
+        x += half + shift + Row.GAP
+    return x
+
+
 def align_groups(groups, shift=450):
-    """align() group by group, with room for the wells between groups; either device of
-    a pair may be None."""
+    """columns() group by group, with room for the wells between groups."""
     x = 0
     for k, pairs in enumerate(groups):
         if k:
             x += IslandRow.WELL_GAP
-        for first, second in pairs:
-            half = max(d.half_width() for d in (first, second) if d)
-            x += half
-            if first:
-                first.x = x
-            if second:
-                second.x = x + shift
-            x += half + shift + Row.GAP
+        x = columns(pairs, shift, x)
 
 
 def body_strip(c, kind, left, right, y):
@@ -391,6 +398,7 @@ class Channel:
         self.tracks = {}          # net -> track index
         self.order = None         # nets bottom first, one track each, if given
         self.full = set()         # nets whose tracks run the whole channel
+        self.whole_shields = False  # shields run the whole channel even where given a reach
 
     def add(self, x, net, facing):
         self.pins.append((x, net, facing))
@@ -411,11 +419,12 @@ class Channel:
                 if nu != nd and abs(xu - xd) < STUB + 160:
                     below.setdefault(nd, set()).add(nu)
         if self.order:
-            # shields: tracks with no pins over the whole channel, also where the
-            # stack already gave them a reach to its edge
+            # shields: tracks with no pins over the whole channel; where the stack
+            # gave them a reach to its edge, only in a channel with whole_shields
             xs = [x for x, _, _ in self.pins]
             for net in self.order:
-                if net.startswith("VSS#") or (net in self.full and net in span):
+                shield = net.startswith("VSS#") and (net not in span or self.whole_shields)
+                if shield or (net in self.full and net in span):
                     span[net] = (min(xs), max(xs + [self.reach.get(net, max(xs))]))
             missing = set(span) - set(self.order)
             if missing:
@@ -862,16 +871,20 @@ class Stack:
 
     Nets that leave the stack, or meet in more than one channel, run out on
     their channel tracks to the stack's right edge. The nets in full run the
-    whole channel, like the shields, so that the two sides of a pair cross the
-    same stubs."""
+    whole channel, so that the two sides of a pair cross the same stubs. The
+    ordered shields of the channels in whole_shields run the whole channel too;
+    elsewhere a shield that leaves the stack is drawn from the stack's right
+    edge only, as a stub."""
 
-    def __init__(self, layout, name, levels, external=(), margin=1500, orders=None, full=()):
+    def __init__(self, layout, name, levels, external=(), margin=1500, orders=None, full=(),
+                 whole_shields=()):
         self.orders = orders or {}
         self.block = Block(layout, name)
         self.levels = levels      # DoubleRow, bottom first
         self.external = set(external)
         self.margin = margin
         self.full = set(full)
+        self.whole_shields = set(whole_shields)
 
     def build(self):
         c = self.block.canvas
@@ -904,6 +917,7 @@ class Stack:
                     channel.reach[net] = right
             channel.order = self.orders.get(channels.index(channel))
             channel.full = self.full
+            channel.whole_shields = channels.index(channel) in self.whole_shields
             for net in channel.order or ():
                 if net.startswith("VSS#"):
                     channel.reach[net] = right
@@ -957,7 +971,8 @@ def ota1_switches(layout):
     ]
     align(gates)
     # Pair gates at the bottom and summing nodes at the top, away from the
-    # clocks, each between two VSS shields so that both sides see the same.
+    # clocks, each between two VSS shield tracks (stubs at the stack's edge, empty
+    # slots along the channel) so that both sides see the same.
     order = ["VSS#0", "gp", "VSS#1", "gn", "VSS#2", "g1", "g2", "rtp", "rtn", "rbp", "rbn",
              "PH1", "PH2", "PH1B", "PH2B", "CHOP", "CHOPB", "VCMO", "cmref", "CMFB", "OUTP",
              "OUTN", "ap", "an", "VSS#3", "INP", "VSS#4", "INN", "VSS#5"]
@@ -1564,9 +1579,13 @@ def integrator_stack(layout):
         "OUTP", "OUTN", "PH1", "PH2", "ph1b", "ph2b", "CHOP_SYS", "CHOP_OTA", "ota_chop",
         "ota_chop_b", "ph1_d1", "ph1_d2", "ph2_d1", "ph2_d2", "ota_rc_in", "ota_rc",
         "sys_rc_in", "sys_rc", "xbbm_m1x", "xbbm_m1d", "xbbm_m0x", "xbbm_m0d"}
-    # Clock and well tracks are fenced off from the input, capacitor and
-    # summing-node tracks by VSS shields, which matter most for the plates that
-    # float during the state inversion.
+    # In the input channel (1) and Cs's channel (2) whole VSS shields fence the
+    # clock and well tracks off from the input, capacitor and summing-node
+    # tracks. In the Cref (3) and Cint1 (4) channels the shields stay stubs at
+    # the stack's edge, as first drawn: there a whole shield between sump and
+    # OUTP takes away part of sump's coupling to OUTP, which sumn does not have
+    # to OUTN and which the state inversion sees (design notes, "Shields drawn
+    # as stubs").
     orders = {
         1: ["INP", "INN", "VSS#0a", "sys", "sys_b", "xsys1_well", "xsys4_well", "xsys2_well",
             "xsys3_well", "VSS#0b", "UCP", "UCN", "VSS#0c", "ph1db", "ph2db", "ph1d", "ph2d",
@@ -1585,7 +1604,7 @@ def integrator_stack(layout):
     }
     # the bottom-plate and summing-node pairs of Cs's own channel
     stack = Stack(layout, "integrator1_switches", levels, external=external, orders=orders,
-                  full={"cs_bot_a", "cs_bot_b", "sump", "sumn"})
+                  full={"cs_bot_a", "cs_bot_b", "sump", "sumn"}, whole_shields={1, 2})
     return stack.build()
 
 

@@ -176,7 +176,8 @@ def ota2_switches(layout):
         x += 2 * device.half_width() + Row.GAP + 1000
     nrow = DoubleRow(layout, "ota2_sw_n", "n", zeros, [g[0] for g in gates])
     prow = DoubleRow(layout, "ota2_sw_p", "p", [g[1] for g in gates], [])
-    # Outputs, Miller nodes and first-stage outputs each between VSS shields: left
+    # Outputs, Miller nodes and first-stage outputs each between VSS shield tracks
+    # (stubs at the stack's edge, empty slots along the channel): left
     # to the router, OUTP ran beside PH1 and PH2 for the whole channel, about
     # 3 fF each, and OUTN did not.
     orders = {
@@ -534,7 +535,8 @@ def integrator2_stack(layout):
         "X1P", "X1N", "VCMI", "VCMO", "NBIAS", "sump", "sumn", "OUTP", "OUTN", "PH1", "PH2",
         "ph1b", "ph2b", "CHOP_SYS", "ph1_d1", "ph1_d3", "ph2_d1", "ph2_d3", "slow_b"}
 
-    # Every summing-node and plate track lies between VSS shields, away from the
+    # Every summing-node and plate track lies between VSS shield tracks (stubs at
+    # the stack's edge, empty slots along the channel), away from the
     # clocks. The N side's channel is the P side's turned upside down (its pfets
     # lie below), so its order is the P side's reversed, and chopper b's is
     # chopper a's in the same way.

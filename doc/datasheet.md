@@ -199,7 +199,7 @@ ota1 and integrator1 are drawn by layout/integrator1.py (`make layout`): ota1 as
 
 ![integrator1 with ota1, as drawn](integrator1_layout.png)
 
-ota2 and integrator2 are drawn by layout/integrator2.py with integrator1's device helpers: the lvt input pair in eight 4/0.5 um fingers in ABBA order with a dummy at each end, in its own n-well inside n-tap and p-tap rings, the loads and output devices interdigitated in rows, and Cint2 and Cs2 in a common-centroid MIM array inside a ring of 14 dummies. Each side's switches have a channel of their own, the N side's the mirror of the P side's, with VSS shields around the summing nodes, plates and outputs. ota2 covers 9,127 um² and integrator2, with ota2, 34,564 um². Both are clean in Magic and KLayout DRC and match their schematics in netgen LVS (signoff/integrator2.toml).
+ota2 and integrator2 are drawn by layout/integrator2.py with integrator1's device helpers: the lvt input pair in eight 4/0.5 um fingers in ABBA order with a dummy at each end, in its own n-well inside n-tap and p-tap rings, the loads and output devices interdigitated in rows, and Cint2 and Cs2 in a common-centroid MIM array inside a ring of 14 dummies. Each side's switches have a channel of their own, the N side's the mirror of the P side's, with VSS shield tracks, drawn at the channel's edge only, around the summing nodes, plates and outputs. ota2 covers 9,127 um² and integrator2, with ota2, 34,564 um². Both are clean in Magic and KLayout DRC and match their schematics in netgen LVS (signoff/integrator2.toml).
 
 ![integrator2 with ota2, as drawn](integrator2_layout.png)
 

@@ -232,9 +232,9 @@ These runs were made before ota1's load-copy CMFB. That change and the later rep
 
 **Capacitor ratios.** Each capacitor's two plate tracks, laid side by side, added about 60 fF whatever its size, so x1 read 0.5245 V instead of 0.500 V after a full-scale step (Cref/Cint1 4.2 % high). A VSS shield now separates any two tracks or trunks of capacitor nets, and x1 reads 0.5002 V.
 
-**Inversion error from clock tracks.** Clock tracks beside the floating Cint1 plates (5.9 fF from a summing-side plate to its switch's inverted gate) gave an inversion error of 1.7 %. VSS shields between clock and plate tracks bring it to 0.1 % at worst.
+**Inversion error from clock tracks.** Clock tracks beside the floating Cint1 plates (5.9 fF from a summing-side plate to its switch's inverted gate) gave an inversion error of 1.7 %. VSS shield tracks between clock and plate tracks, stubs at the stack's edge whose empty slots keep the clocks two pitches from the plates ("Shields drawn as stubs"), bring it to 0.1 % at worst.
 
-**Residual offset from unequal neighbours.** The summing nodes had unequal neighbours (VDD against VCMO or VCMI, and one node beside ota1's first-stage output), which gave a nominal residual offset of 22.5 uV. VSS shields on both sides of the summing nodes and the pair gates, and a fixed order for ota1's port lines, bring it to about 1 uV.
+**Residual offset from unequal neighbours.** The summing nodes had unequal neighbours (VDD against VCMO or VCMI, and one node beside ota1's first-stage output), which gave a nominal residual offset of 22.5 uV. VSS shields on both sides of the summing nodes and the pair gates (in the switch channels, other than Cs's, shield tracks drawn as stubs at the edge, "Shields drawn as stubs"), and a fixed order for ota1's port lines, bring it to about 1 uV.
 
 **A wider steering device.** Widening MNC from 1.5 to 2 um moved its CMFB strap to the height of the NBIAS strap beside it, and their metal2 exits shorted the two ports. The MNC row was moved 0.6 um up.
 
@@ -242,7 +242,9 @@ These runs were made before ota1's load-copy CMFB. That change and the later rep
 
 **Extraction that lists every finger.** The kit's extraction lists each finger of a multi-finger device as its own instance, 80 for the input pair alone, which made the settling bench 4 times and the offset deck 3.5 times slower than on the schematic. `make pex` extracts with Magic itself, merges parallel fingers into one instance with a multiplier and gives it mult, so that the kit's mismatch scales with the finger count as before, and leaves out coupling below 0.1 fF (1.4 % of the capacitance, half of the capacitors). With KLU the offset deck then takes about the schematic's time.
 
-**Shields drawn as stubs.** An ordered channel gave each VSS shield only the stack's right edge as its reach, so the channel router drew it as a stub there, and the tracks either side were not shielded at all. Once the input side's standard pfets moved into a row of wells of their own, Cs's bottom-plate gates had a channel to themselves whose tracks ran some 100 um to the stack's edge, and ph2b coupled 6.3 fF to one bottom plate and 0.55 fF to the other. The packets then carried 2.5 mV a cycle whatever the input, and the model read 81.5 dB at ff, 1.62 V, 105 C. The shared channel helper now draws every ordered shield over the whole channel, which also changes the extraction of ota1, ota2 and integrator2. The other rows of integrator1's switch stack end where the wells do, so that tracks run no further than their own rows, the b side of the bottom-plate gates mirrors the a side, and the shield between ph2b and the bottom plates runs on into the trunk field as far as their exits. The bottom plates now differ by 0.07 fF towards ph2b and the packets carry about 5 uV a cycle (`signoff sim signoff/myschop.toml packet --corner tt`, extracted integrator1). Running every shield's exit on in the same way raised the inversion error at ff_hot, 105 C from 0.14 to 0.29 % and the model's noise there to 10.2 uVrms, so the others stop at the VSS trunk.
+**Shields drawn as stubs.** An ordered channel gives each VSS shield only the stack's right edge as its reach, so the channel router draws it as a stub there, and along the channel its slot is only an empty track. Once the input side's standard pfets moved into a row of wells of their own, Cs's bottom-plate gates had a channel to themselves whose tracks ran some 100 um to the stack's edge, and ph2b coupled 6.3 fF to one bottom plate and 0.55 fF to the other. The packets then carried 2.5 mV a cycle whatever the input, and the model read 81.5 dB at ff, 1.62 V, 105 C. In integrator1's input channel and Cs's channel the shields now run the whole channel, the other rows of the switch stack end where the wells do, so that tracks run no further than their own rows, the b side of the bottom-plate gates mirrors the a side, and the shield between ph2b and the bottom plates runs on into the trunk field as far as their exits. The bottom plates now differ by 0.07 fF towards ph2b and the packets carry about 5 uV a cycle (`signoff sim signoff/myschop.toml packet --corner tt`, extracted integrator1). Drawing every stack's shields whole, and running every shield's exit on, were both tried and left out. The exits raised the settling deck's inversion error at ff_hot, 105 C from 0.14 to 0.29 % and the model's noise there to 10.2 uVrms. Whole shields in the Cref and Cint1 channels, in ota1's switch channel and in integrator2's stacks took that deck's inversion error from 0.112 to 0.136 %, and the model's noise at ff_hot, 105 C read 8.003 uVrms against 8 on seed 1 (CI on the earlier commit). On scratch copies of the layout script (not in the project), with whole shields in Cs's channel and in one more place each, the deck read 0.107 to 0.112 % with them in the input, Cref or ota1's channel, 0.110 to 0.111 % with either shield beside the Cint1 plates, and 0.141 % with the two beside OUTP and OUTN. Those two take away part of sump's coupling to OUTP (6.7 fF as the stubs leave it, 5.8 fF with them whole, against 0.4 fF from sumn to OUTN), a feedback capacitor that the state inversion does not swap: it adds to the inversion's loss from one chop state and takes from it in the other, and the deck inverts only from the straight state, where it takes. So the shields outside the input and Cs channels stay stubs, as they were when the other rows were first met, and the coupling itself is open ("The state inversion read from one side" below).
+
+**The state inversion read from one side.** The settling deck inverts x1 once, from +0.5 V and the straight state. The same deck with the step mirrored (x1 from -0.5 V) reads a larger loss, on the extracted integrator1 at ff_hot, 105 C (`signoff sim` on a copy of the deck with the input and D mirrored, not in the project): 0.112 % and 0.387 % now, 0.115 % and 0.490 % before the input switches moved to standard pfets in switched wells. The mean of the two, 0.25 % (0.30 % before), is the part proportional to x1; the difference does not scale with x1 and the model, which takes EPS1 from the first figure alone, leaves it out. With the parameters of `signoff sim signoff/myschop.toml model_noise --corner ff_hot --at temp=105` on this layout, the Icarus model run directly with seeds 1 to 16 of its noise draws reads 6.14 to 7.84 uVrms in band (power mean 6.99 uVrms, seed 1 7.12), so one seed's figure moves by several tenths of a uVrms with any parameter's last digits. Neither is mended here.
 
 **Diffusion far from a tap.** Single pfet fingers of 48 um in the wells' row broke LU.3 (p-diffusion within 15 um of an n-tap). The chopper's pfets are four fingers of 12 um and the top-plate pfets four of 8 um, and the chopper's nfets two of 8 um.
 
@@ -250,9 +252,9 @@ These runs were made before ota1's load-copy CMFB. That change and the later rep
 
 **Bench probes into ota2 on the flat extraction.** The integrator2 bench starts ota2's CMFB node and reads its bias node as xdut.xota.cmfb and xdut.xota.pbias, which signoff turns into xota_cmfb and xota_pbias for an extracted cell. Magic named those nets after its own instance of ota2 (ota2_0.cmfb), so the first run on the extracted integrator2 stopped on an `.ic` on a node that did not exist. integrator2 now labels the two nets xota_cmfb and xota_pbias in its top cell.
 
-**A step on x2 every cycle.** The first extracted integrator2 read a2 = 0.2331, a linear swing of 0.276 V and an inversion error of 3.13 % at tt, against 0.2489, 1.449 V and 0.051 % on the schematic. Steps of x2 at the 0.33 V and 0.55 V inputs fit a gain of 0.2495 plus -5.4 mV every cycle, so the gain was right and a charge was added each cycle. The router had laid the tracks of Cs2's and Cint2's switches with no shields, and the clocks reached the two summing nodes unequally (4.2 fF from PH2 to sump, 3.6 fF from ph2b to sumn). With VSS shields around every summing-node and plate track the step became +2.2 mV (a2 = 0.2563, swing 0.342 V). It came from ph2_late_b, 1.6 fF onto cs_bot_p and 0.24 fF onto cs_bot_n: with both sides' switches in one channel, each track runs from its first pin to the channel's right end, so the P side's tracks crossed stubs that the N side's did not. Each side's switches now have a channel of their own, the N side's the P side's turned upside down with its track order reversed, and chopper b's the image of chopper a's. The extraction then reads a2 = 0.2505 with no measurable step (x2 moves 0.05 mV in the cycle with no input), a swing of 1.456 V, an inversion error of 0.22 % and settling in 0.81 us, against 0.70 us on the schematic. Each figure is from `signoff sim signoff/myschop.toml integrator2 --corner tt` with integrator2's extraction in place.
+**A step on x2 every cycle.** The first extracted integrator2 read a2 = 0.2331, a linear swing of 0.276 V and an inversion error of 3.13 % at tt, against 0.2489, 1.449 V and 0.051 % on the schematic. Steps of x2 at the 0.33 V and 0.55 V inputs fit a gain of 0.2495 plus -5.4 mV every cycle, so the gain was right and a charge was added each cycle. The router had laid the tracks of Cs2's and Cint2's switches with no shields, and the clocks reached the two summing nodes unequally (4.2 fF from PH2 to sump, 3.6 fF from ph2b to sumn). With VSS shield tracks around every summing-node and plate track (stubs at the channel's edge, "Shields drawn as stubs") the step became +2.2 mV (a2 = 0.2563, swing 0.342 V). It came from ph2_late_b, 1.6 fF onto cs_bot_p and 0.24 fF onto cs_bot_n: with both sides' switches in one channel, each track runs from its first pin to the channel's right end, so the P side's tracks crossed stubs that the N side's did not. Each side's switches now have a channel of their own, the N side's the P side's turned upside down with its track order reversed, and chopper b's the image of chopper a's. The extraction then reads a2 = 0.2505 with no measurable step (x2 moves 0.05 mV in the cycle with no input), a swing of 1.456 V, an inversion error of 0.22 % and settling in 0.81 us, against 0.70 us on the schematic. Each figure is from `signoff sim signoff/myschop.toml integrator2 --corner tt` with integrator2's extraction in place.
 
-**ota2's output beside the clocks.** In ota2's switch channel the router ran OUTP beside PH1 and PH2 (3.2 and 3.3 fF, OUTN 0.2 fF), and in the trunk field OUTP sat next to the N side's Miller node (3.1 fF). This left an inversion error of 0.80 % in integrator2. The channel now has VSS shields around the outputs, the Miller nodes and the first-stage outputs, and the field keeps each side's Miller loop together with a shield between the sides, which brought the inversion error to 0.19 % before the change above.
+**ota2's output beside the clocks.** In ota2's switch channel the router ran OUTP beside PH1 and PH2 (3.2 and 3.3 fF, OUTN 0.2 fF), and in the trunk field OUTP sat next to the N side's Miller node (3.1 fF). This left an inversion error of 0.80 % in integrator2. The channel now has VSS shield tracks around the outputs, the Miller nodes and the first-stage outputs, drawn as stubs at the channel's edge ("Shields drawn as stubs"), so that along the channel their empty slots keep those tracks two pitches from the clocks, and the field keeps each side's Miller loop together with a shield between the sides, which brought the inversion error to 0.19 % before the change above.
 
 ### Summer and comparator layout
 
@@ -268,7 +270,7 @@ The figures below come from `signoff sim signoff/comparator.toml decision` on th
 
 **Slow decisions from trunked logic nets.** Routed through the trunk field, the comparator's clock carried 35 fF and set and reset about 30 fF each, against a few fF of gates, and D settled up to 15 ns after PH1 fell with 2 mV in. Removing only the clock's wiring capacitance from the netlist brought that to 7.8 ns. Nets shared between channels that are not ports now cross on metal3 jumpers over the rows, and the clock driver stands over the clock's jumper (clock 15 fF, set and reset 8 to 9 fF).
 
-**Channel shields that were never drawn.** A shield in a channel's order is given only the right-hand end of the channel as its reach, so the channel router drew it as a stub at the channel's edge, and neighbouring signal tracks were not shielded at all (INP coupled 2.3 fF to VDD two tracks away). The summer and comparator channels now stretch their shields over the whole channel, and so does the shared helper that the other blocks use (see "Shields drawn as stubs").
+**Channel shields that were never drawn.** A shield in a channel's order is given only the right-hand end of the channel as its reach, so the channel router drew it as a stub at the channel's edge, and neighbouring signal tracks were not shielded at all (INP coupled 2.3 fF to VDD two tracks away). The summer and comparator channels now stretch their shields over the whole channel, and so do integrator1's input and Cs channels; elsewhere the shields are still stubs (see "Shields drawn as stubs").
 
 **Offsets from the u branch's new rows.** With the u branch's standard pfets in wells of their own, the extracted summer and comparator made 7 wrong decisions at every corner: the smallest classes read +2.8 and -1.5 mV against 2.48 mV on the schematic. ph1e's metal3 jumper crossed SUMP's track but not SUMN's, whose track starts further right at its reset switch, and coupled 0.30 fF to SUMP against none to SUMN. The jumper now stands left of both outputs' tracks. A shorting gate tied to one plate's well then left 0.2 mV between the classes at 1.5 V common mode (-1.99 mV at ff_hot, -40 C), and a gate split in two halves, one on each plate's well, 0.25 mV the other way at every common mode. The shorting gate is now a minimum standard-threshold gate in the VDD well, among the x branches' shorting gates, and the smallest class reads 2.02 mV (ff_hot, -40 C) to 2.16 mV (ss_cold), with no wrong decision at any corner or temperature (`signoff sim signoff/comparator.toml decision`).
 

@@ -35,7 +35,7 @@ The n-well of the pair and cascodes has its own n-tap ring on the tail and a p-t
 
 Within a device li and metal1 join the fingers. Small devices stand in rows whose pins end as metal1 stubs in a channel of metal2 tracks; matched devices join their fingers on metal2 buses laid across the diffusion. Every net that leaves a block runs on metal2 to a vertical metal3 trunk, and capacitor plates and long lines over other blocks run on metal4.
 
-The plates of the array reach metal3 tracks in two channels between the rows. A VSS shield lies between any two tracks, and between the trunks of any two capacitor nets, because a track beside its partner plate adds the same few tens of fF to every capacitor whatever its size, and so changes the ratios. The summing nodes and the pair gates are shielded on both sides in the same way, so that both halves see the same coupling to the clocks. Shields in a channel run its whole length. The shield between ph2b and Cs's bottom plates also runs on into the trunk field as far as their exits; the others stop at the VSS trunk.
+The plates of the array reach metal3 tracks in two channels between the rows. A VSS shield lies between any two tracks, and between the trunks of any two capacitor nets, because a track beside its partner plate adds the same few tens of fF to every capacitor whatever its size, and so changes the ratios. The summing nodes and the pair gates have a shield track on both sides in the same way, so that both halves see the same coupling to the clocks. In the switch stack's input channel and Cs's channel the shields run the whole channel; in the Cref and Cint1 channels and in ota1's switch channel a shield is drawn only at the stack's right edge, where it leaves for the VSS trunk, and along the channel its slot stays empty, two pitches between the tracks either side (design notes, "Shields drawn as stubs"). The shield between ph2b and Cs's bottom plates also runs on into the trunk field as far as their exits; the others stop at the VSS trunk.
 
 ## Summer and comparator
 
@@ -84,6 +84,6 @@ integrator2 is 175 by 183 um and follows integrator1's floorplan: the capacitor 
 | Cint2, Cs2 | common centroid (a and b plates diagonal, Cs2 in the middle column), dummy ring |
 | Miller and CMFB capacitors | P side left of the column, N side right of the field |
 
-Each side's Cs2 switches, and each of Cint2's two choppers, have a channel of their own, the N side's the P side's turned upside down. Both sides then meet the same clock stubs and tracks, and VSS shields separate the summing nodes, plates and outputs from the clocks. In ota2 the switch channel shields the outputs, the Miller nodes and the first-stage outputs, and the field keeps each side's Miller loop together with a shield between the sides.
+Each side's Cs2 switches, and each of Cint2's two choppers, have a channel of their own, the N side's the P side's turned upside down. Both sides then meet the same clock stubs and tracks, and VSS shield tracks separate the summing nodes, plates and outputs from the clocks; as in integrator1's Cint1 channel they are drawn only at the stack's edge, and along the channel their slots stay empty. In ota2 the switch channel has such shield tracks around the outputs, the Miller nodes and the first-stage outputs, and the field keeps each side's Miller loop together with a shield between the sides.
 
 `signoff run signoff/integrator2.toml` runs DRC, LVS and extraction of ota2 and integrator2 from this GDS, and ota2's differential phase margin on its extracted netlist. doc/integrator2_layout.png is drawn by `make layout-png`.
