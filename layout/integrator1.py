@@ -445,7 +445,8 @@ class Channel:
             ready = [n for n in remaining if not (below.get(n, set()) & remaining)]
             if not ready:
                 raise RuntimeError(f"channel {self.name}: cyclic constraints among {sorted(remaining)}")
-            ready.sort(key=lambda n: span[n][0])
+            # by left end, ties by name, so that the tracks do not follow the set's order
+            ready.sort(key=lambda n: (span[n][0], n))
             edge = None
             for net in ready:
                 lo, hi = span[net]
@@ -912,7 +913,8 @@ class Stack:
             for net in {p[1] for p in channel.pins}:
                 seen[net] = seen.get(net, 0) + 1
         for channel in channels:
-            for net in {p[1] for p in channel.pins}:
+            # in name order, since the exits' order sets the trunk order of some fields
+            for net in sorted({p[1] for p in channel.pins}):
                 if net in self.external or seen[net] > 1:
                     channel.reach[net] = right
             channel.order = self.orders.get(channels.index(channel))
