@@ -18,7 +18,7 @@ The channel around the modulator has a four-channel input multiplexer of lvt T-s
 
 ## Results
 
-Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit 79e78c0 on 2026-12-23 on this project's 8-core development machine, which ended with SIGNOFF PASS for myschop, ota1, integrator1, integrator2 and comparator, with signoff/pending holding the project's four own open items (the transistor sine record, not yet made again with the modulator deck's step limit; the drawn summer and comparator, not yet in the loop; CI's core time; the packet bench's idle cycles). Every row of the specification and every own row was met in that run. ota1 with integrator1 and ota2 with integrator2 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The summer, the comparator and the multiplexer are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
+Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit 447384c on 2026-12-23 on this project's 8-core development machine, which ended with SIGNOFF PASS for myschop, ota1, integrator1, integrator2 and comparator, with signoff/pending holding the project's four own open items (the transistor sine record, not yet made again with the modulator deck's step limit; the drawn summer and comparator, not yet in the loop; CI's core time; the packet bench's idle cycles). Every row of the specification and every own row was met in that run. ota1 with integrator1 and ota2 with integrator2 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The summer, the comparator and the multiplexer are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
 
 | Parameter | Specification | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ Every figure below is from `.ci/run` (which calls `make test`) on a clean clone 
 | Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.123 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
 | Model against transistors, sinc2-decoded DC at -150, 0 and 150 mV | at most 1 % FS | 0.0644 % FS | tt vin_mv=150 | model and transistors, extracted integrator1 and integrator2 |
 | Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.0644 % FS | tt | transistors, extracted integrator1 and integrator2 |
-| Supply current from VDD (tt) | at most 100 uA | 38.9501 uA | tt | transistors, extracted integrator1 and integrator2 |
+| Supply current from VDD (tt) | at most 100 uA | 38.9626 uA | tt | transistors, extracted integrator1 and integrator2 |
 | Decisions against the comparator input beyond 2 mV, 192 cycles at 100 mV (own row) | 0 | 0 | tt | transistors, extracted integrator1 and integrator2 |
 | Residual input-referred offset, 20 seeds a corner, no trim | at most 100 uV (stretch 30) | 5.0064 uV | ff_hot sample 19 | transistors, extracted integrator1 |
 | First integrator settling to 0.1 % | at most 1.8 us | 0.9388 us | ss_cold temp=105 | extracted |
@@ -88,23 +88,23 @@ Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator
 
 `.ci/run` installs what it needs and calls `make test`, which runs `signoff run` on signoff/myschop.toml with ota1.toml, integrator1.toml, integrator2.toml and comparator.toml beside it (each of their logs is printed whole as soon as its run ends).
 
-The clean-clone `.ci/run` of 79e78c0 on the development machine (8 cores, nothing else running) took 53 min 23 s and 354 core-minutes of user and system time, against 306 core-minutes for the run of 6611ecd, 213 for the run of 326a972 that the design review measured and the 120 that CI aims at (doc/design_review.rst, F3). The step limit that closed the late decisions makes each modulator deck about 1.4 times as long; the two rows at ff, 1.62 V, 105 C and 1.5 V input common mode added two modulator decks and one model run, and integrator2's extraction and the drawn blocks' own configurations add the rest. The table gives each bench of myschop's rows from the same run, as the span of its run folder's files (links left out); times are wall times beside up to seven other runs, so their sum is above the core time. doc/design_notes.md ("Where CI's time goes") has the breakdown of a modulator deck and the levers not yet taken. Looser simulator settings were not used for time: the modulator's were chosen against its decisions and the offset deck's against full-accuracy runs.
+The clean-clone `.ci/run` of 447384c on the development machine (8 cores, nothing else running) took 58 min 60 s and 386 core-minutes of user and system time (354 for the run of 79e78c0 an hour before it, whose figures differ only in the supply current's fifth digit), against 306 core-minutes for the run of 6611ecd, 213 for the run of 326a972 that the design review measured and the 120 that CI aims at (doc/design_review.rst, F3). The step limit that closed the late decisions makes each modulator deck about 1.4 times as long; the two rows at ff, 1.62 V, 105 C and 1.5 V input common mode added two modulator decks and one model run, and integrator2's extraction and the drawn blocks' own configurations add the rest. The table gives each bench of myschop's rows from the same run, as the span of its run folder's files (links left out); times are wall times beside up to seven other runs, so their sum is above the core time. doc/design_notes.md ("Where CI's time goes") has the breakdown of a modulator deck and the levers not yet taken. Looser simulator settings were not used for time: the modulator's were chosen against its decisions and the offset deck's against full-accuracy runs.
 
 | Bench | Runs | Time per run (median, longest) | Run-minutes | Note |
 |---|---|---|---|---|
-| model_agreement | 9 | 941 s, 976 s | 141.3 | block decks, the transistor modulator deck with its step limit and the model |
-| offset | 60 | 75 s, 87 s | 75.1 | Gear, reltol 1e-3 |
-| modulator | 5 | 686 s, 716 s | 56.7 | reltol 5e-4, no device bypass, steps under 0.5 ns while the comparator holds |
-| model_sndr | 7 | 249 s, 263 s | 27.7 | block decks and a 2^16-point model record |
-| model_noise | 3 | 247 s, 250 s | 11.3 | the same |
-| startup | 6 | 67 s, 100 s | 7.2 | three starts a run |
-| packet | 3 | 65 s, 66 s | 3.2 | seventeen packets and nine climbing ones, five idle cycles |
-| input_mux | 6 | 30 s, 34 s | 3.1 | switching copies, transient only |
-| settling | 6 | 24 s, 27 s | 2.4 |  |
-| logic_flow | 1 | 142 s, 142 s | 2.4 | the OpenROAD flow at both corners |
-| input_mux_static | 6 | 14 s, 49 s | 1.7 | DC sweeps on the static copy |
-| decision | 6 | 16 s, 16 s | 1.6 |  |
-| ota1 | 6 | 5 s, 6 s | 0.5 |  |
+| model_agreement | 9 | 1091 s, 1153 s | 160.6 | block decks, the transistor modulator deck with its step limit and the model |
+| offset | 60 | 70 s, 82 s | 70.8 | Gear, reltol 1e-3 |
+| modulator | 5 | 793 s, 818 s | 66.4 | reltol 5e-4, no device bypass, steps under 0.5 ns while the comparator holds |
+| model_sndr | 7 | 274 s, 280 s | 29.9 | block decks and a 2^16-point model record |
+| model_noise | 3 | 260 s, 278 s | 12.7 | the same |
+| startup | 6 | 63 s, 90 s | 6.9 | three starts a run |
+| packet | 3 | 74 s, 76 s | 3.6 | seventeen packets and nine climbing ones, five idle cycles |
+| input_mux | 6 | 32 s, 37 s | 3.2 | switching copies, transient only |
+| settling | 6 | 27 s, 28 s | 2.7 |  |
+| logic_flow | 1 | 150 s, 150 s | 2.5 | the OpenROAD flow at both corners |
+| decision | 6 | 19 s, 21 s | 1.9 |  |
+| input_mux_static | 6 | 13 s, 58 s | 1.8 | DC sweeps on the static copy |
+| ota1 | 6 | 6 s, 7 s | 0.6 |  |
 | ota2 | 6 | 1 s, 1 s | 0.1 |  |
 | logic_bench | 1 | 1 s, 1 s | 0.0 |  |
 | logic_reset | 1 | 0 s, 0 s | 0.0 |  |

@@ -2,7 +2,7 @@
 
 Myschop is a single-bit, second-order, discrete-time delta-sigma modulator with hybrid chopping for the precision channel of a SKY130 microcontroller. It takes a ±200 mV differential input, samples at 256 kHz and gives a bitstream whose filtered mean is the input in a 600 Hz band. The loop is a cascade of integrators with feedforward, so the integrators carry only shaped quantization error. An inner chopper at fs/48 around the first OTA's first stage and a system chopper at fs/192, which inverts the input and both integrator states and is undone by an XOR demodulator, remove the OTA offset and its 1/f noise without trim. A sinc3 decimator by 192 turns the bitstream into 24-bit words at 1333 Hz, and a four-channel input multiplexer selects the input.
 
-Every figure below comes from the CI run named in the README (`.ci/run` on a clean clone of commit 79e78c0, 2026-12-23) unless the table says otherwise, and each says whether it is from the model, the schematic or the extracted layout. ota1 with integrator1, and ota2 with integrator2, are simulated from their extracted layout (capacitance only) in every bench that holds them. The summer, the comparator and the input multiplexer are schematic transistors with junction areas and estimated wire loads. The logic is timed by the OpenROAD flow on its routed netlist.
+Every figure below comes from the CI run named in the README (`.ci/run` on a clean clone of commit 447384c, 2026-12-23) unless the table says otherwise, and each says whether it is from the model, the schematic or the extracted layout. ota1 with integrator1, and ota2 with integrator2, are simulated from their extracted layout (capacitance only) in every bench that holds them. The summer, the comparator and the input multiplexer are schematic transistors with junction areas and estimated wire loads. The logic is timed by the OpenROAD flow on its routed netlist.
 
 ## Performance
 
@@ -14,7 +14,7 @@ Conditions: VDD 1.62 to 1.98 V, -40 to 105 C, tt, ss and ff corners as in the sp
 | Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.123 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
 | Model against transistors, sinc2-decoded DC at -150, 0 and 150 mV | at most 1 % FS | 0.0644 % FS | tt vin_mv=150 | model and transistors, extracted integrator1 and integrator2 |
 | Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.0644 % FS | tt | transistors, extracted integrator1 and integrator2 |
-| Supply current from VDD (tt) | at most 100 uA | 38.9501 uA | tt | transistors, extracted integrator1 and integrator2 |
+| Supply current from VDD (tt) | at most 100 uA | 38.9626 uA | tt | transistors, extracted integrator1 and integrator2 |
 | Decisions against the comparator input beyond 2 mV, 192 cycles at 100 mV (own row) | 0 | 0 | tt | transistors, extracted integrator1 and integrator2 |
 | Residual input-referred offset, 20 seeds a corner, no trim | at most 100 uV (stretch 30) | 5.0064 uV | ff_hot sample 19 | transistors, extracted integrator1 |
 | First integrator settling to 0.1 % | at most 1.8 us | 0.9388 us | ss_cold temp=105 | extracted |
@@ -40,7 +40,7 @@ Conditions: VDD 1.62 to 1.98 V, -40 to 105 C, tt, ss and ff corners as in the sp
 | Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.256 ns | a register-to-register path | routed netlist, OpenROAD |
 | DRC and antenna violations after routing | 0 | 0 | | routed netlist, OpenROAD |
 
-On transistors at 100 mV, read as the comparator decides, x1 reached 0.409 to 0.414 V and x2 0.119 to 0.129 V differential over the corners, and at ±190 mV on 1.5 V input common mode (ff, 1.62 V, 105 C) 0.474 to 0.479 V and 0.266 to 0.274 V. The model at -1 dBFS keeps x1 within 0.52 to 0.55 V and x2 within 0.26 to 0.29 V over the seven corner runs of model_sndr. The runs at ±190 mV, through a 1.25 FS overload and at the input common-mode ends are in doc/modulator_runs.md, and the four crossings of the corners in doc/crossings.md.
+On transistors at 100 mV, read as the comparator decides, x1 reached 0.410 to 0.417 V and x2 0.128 to 0.129 V differential over the corners, and at ±190 mV on 1.5 V input common mode (ff, 1.62 V, 105 C) 0.474 to 0.479 V and 0.264 to 0.272 V. The model at -1 dBFS keeps x1 within 0.52 to 0.55 V and x2 within 0.26 to 0.29 V over the seven corner runs of model_sndr. The runs at ±190 mV, through a 1.25 FS overload and at the input common-mode ends are in doc/modulator_runs.md, and the four crossings of the corners in doc/crossings.md.
 
 ## Model
 

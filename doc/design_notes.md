@@ -78,7 +78,7 @@ The modulator bench reads 38.2 uA at tt, against 45.2 uA, with no wrong decision
 
 **Packet bench start on the extracted layout.** With the faster loop the bench was run again with one idle cycle, as before the load-copy CMFB. At ss_cold it reads 0.0075 % FS, against 0.28 % FS for the load-copy circuit, but at tt and ff_hot it reads 0.028 and 0.032 % FS, against 0.016 and 0.016 % FS for the load-copy circuit, and misses the 0.01 % FS row. The first fitted packet is 128 uV high and the second 61 uV, halving each cycle. The new circuit does not show this on the schematic (0.0003 and 0.0004 % FS with one idle cycle), and MNC and MNR of 2/3 um, which move cmref towards NBIAS, left 0.015 and 0.026 % FS on the extracted layout, so it is a start transient of the drawn integrator from the bench's operating point and not the common-mode loop. Its cause has not been traced. The bench now waits five idle cycles: 0.0012, 0.0040 and 0.0022 % FS at tt, ss_cold and ff_hot (`signoff sim signoff/myschop.toml packet`, extracted integrator1), against 0.0006 and 0.0009 % FS at tt and ff_hot with twelve. The load-copy circuit reads 0.0004, 0.0081 and 0.0006 % FS with five.
 
-**Input lines within 20 mV of VDD.** At ff, 1.62 V, 105 C with the input common mode at 1.5 V, the off pfet_01v8_lvt devices of the system chopper, the Cs top-plate gates and the summer's u branch had their gates only 20 to 220 mV above the lines, and each off gate passed some 120 nA per micron of width from the higher line to the lower. About a microampere flowed between the lines, each pin moved towards the other through its 1 kOhm source, and the error grew with the input. On the extracted layout the packet bench read 0.47 % FS of nonlinearity and -2.13 % of gain there, the model 50.0 dB SNDR, and the modulator decoded +190 mV 1.99 % FS low (`signoff sim signoff/myschop.toml packet model_sndr modulator --corner ff_hot --at vdd=1.62 --at vicm=1.5`). The runs before had put the common-mode ends on the whole modulator only at 1.98 V, and the low supply at ff and 105 C only at 0.9 V common mode. The fix has to keep the gates on at ss, 1.62 V, -40 C, where an lvt nfet conducts only up to about 0.85 V and a standard pfet with its well on VDD only from about 1.05 V. Scratch runs on the schematic compared three gates. Standard pfets (L = 0.18 um, four times wider) with their wells on VDD read 0.001 % FS at the hot corner, but left 39 to 87 kOhm between 0.9 and 1.05 V at ss_cold, and the packet read 0.046 % FS there. Pfets with their wells tied to the input side remove the body effect, which brings that gap under 8.3 kOhm, but with the gate off the other side forward-biases its junction into the well by up to 0.2 V, and the packet read 0.0072 % FS at the hot corner with the model at 82.6 dB. The chopper and top-plate gates are now tgate_well, whose well sits on the input side while the gate is on and on VDD while it is off, through two minimum well switches and a pull-up. The packet reads 0.0015 % FS of nonlinearity and +0.077 % of gain at ff, 1.62 V, 105 C and 1.5 V (0.47 % and -2.13 % before; `signoff sim signoff/myschop.toml packet --corner ff_hot --at vdd=1.62 --at vicm=1.5 --at temp=105` on 79e78c0, extracted integrator1), and in the CI run of 79e78c0 the model reads 84.87 dB there and the modulator decodes ±190 mV within 0.1675 % FS. The input time constant behind the multiplexer reads 19.3 ns at ss_cold, -40 C (27.3 ns before), on the schematic input side of the input_mux bench.
+**Input lines within 20 mV of VDD.** At ff, 1.62 V, 105 C with the input common mode at 1.5 V, the off pfet_01v8_lvt devices of the system chopper, the Cs top-plate gates and the summer's u branch had their gates only 20 to 220 mV above the lines, and each off gate passed some 120 nA per micron of width from the higher line to the lower. About a microampere flowed between the lines, each pin moved towards the other through its 1 kOhm source, and the error grew with the input. On the extracted layout the packet bench read 0.47 % FS of nonlinearity and -2.13 % of gain there, the model 50.0 dB SNDR, and the modulator decoded +190 mV 1.99 % FS low (`signoff sim signoff/myschop.toml packet model_sndr modulator --corner ff_hot --at vdd=1.62 --at vicm=1.5`). The runs before had put the common-mode ends on the whole modulator only at 1.98 V, and the low supply at ff and 105 C only at 0.9 V common mode. The fix has to keep the gates on at ss, 1.62 V, -40 C, where an lvt nfet conducts only up to about 0.85 V and a standard pfet with its well on VDD only from about 1.05 V. Scratch runs on the schematic compared three gates. Standard pfets (L = 0.18 um, four times wider) with their wells on VDD read 0.001 % FS at the hot corner, but left 39 to 87 kOhm between 0.9 and 1.05 V at ss_cold, and the packet read 0.046 % FS there. Pfets with their wells tied to the input side remove the body effect, which brings that gap under 8.3 kOhm, but with the gate off the other side forward-biases its junction into the well by up to 0.2 V, and the packet read 0.0072 % FS at the hot corner with the model at 82.6 dB. The chopper and top-plate gates are now tgate_well, whose well sits on the input side while the gate is on and on VDD while it is off, through two minimum well switches and a pull-up. The packet reads 0.0015 % FS of nonlinearity and +0.077 % of gain at ff, 1.62 V, 105 C and 1.5 V (0.47 % and -2.13 % before; `signoff sim signoff/myschop.toml packet --corner ff_hot --at vdd=1.62 --at vicm=1.5 --at temp=105` on 79e78c0, extracted integrator1), and in the CI run of 447384c the model reads 84.87 dB there and the modulator decodes ±190 mV within 0.1675 % FS. The input time constant behind the multiplexer reads 19.3 ns at ss_cold, -40 C (27.3 ns before), on the schematic input side of the input_mux bench.
 
 ## OTA2 and the second integrator
 
@@ -246,7 +246,7 @@ These runs were made before ota1's load-copy CMFB. That change and the later rep
 
 **The state inversion read from one side.** The settling deck inverts x1 once, from +0.5 V and the straight state. The same deck with the step mirrored (x1 from -0.5 V) reads a larger loss, on the extracted integrator1 at ff_hot, 105 C (`signoff sim` on a copy of the deck with the input and D mirrored, not in the project): 0.112 % and 0.387 % now, 0.115 % and 0.490 % before the input switches moved to standard pfets in switched wells. The mean of the two, 0.25 % (0.30 % before), is the part proportional to x1; the difference does not scale with x1 and the model, which takes EPS1 from the first figure alone, leaves it out. With the parameters of `signoff sim signoff/myschop.toml model_noise --corner ff_hot --at temp=105` on this layout, the Icarus model run directly with seeds 1 to 16 of its noise draws reads 6.14 to 7.84 uVrms in band (power mean 6.99 uVrms, seed 1 7.12), so one seed's figure moves by several tenths of a uVrms with any parameter's last digits. Neither is mended here.
 
-**Layouts that followed Python's hash seed.** integrator2's and the comparator's layout scripts drew different geometry from run to run: the channel router broke ties between tracks that start at the same x in the order of a Python set, and the stack listed its exits, which set the order of integrator2's logic trunks, in the same order. Four runs of each script with PYTHONHASHSEED 1 to 4 gave up to three different layouts of each; the extracted nets differed by less than 0.3 fF, but each CI run simulated one of them. Ties now go by net name and the exits by name, and the four runs give one layout of each block; integrator1's and the comparator's are the ones that the clean-clone CI run of 79e78c0 drew (integrator1's) or that the same tree drew before the change (the comparator's), and integrator2's logic trunks now stand in name order.
+**Layouts that followed Python's hash seed.** integrator2's and the comparator's layout scripts drew different geometry from run to run: the channel router broke ties between tracks that start at the same x in the order of a Python set, and the stack listed its exits, which set the order of integrator2's logic trunks, in the same order. Four runs of each script with PYTHONHASHSEED 1 to 4 gave up to three different layouts of each; the extracted nets differed by less than 0.3 fF, but each CI run simulated one of them. Ties now go by net name and the exits by name, and the four runs give one layout of each block. integrator1's layout is the one it was, the comparator's is one of those drawn before, and integrator2's logic trunks now stand in name order.
 
 **Diffusion far from a tap.** Single pfet fingers of 48 um in the wells' row broke LU.3 (p-diffusion within 15 um of an n-tap). The chopper's pfets are four fingers of 12 um and the top-plate pfets four of 8 um, and the chopper's nfets two of 8 um.
 
