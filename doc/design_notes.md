@@ -246,7 +246,7 @@ These runs were made before ota1's load-copy CMFB. That change and the later rep
 
 **The state inversion read from one side.** The settling deck inverts x1 once, from +0.5 V and the straight state. The same deck with the step mirrored (x1 from -0.5 V) reads a larger loss, on the extracted integrator1 at ff_hot, 105 C (`signoff sim` on a copy of the deck with the input and D mirrored, not in the project): 0.112 % and 0.387 % now, 0.115 % and 0.490 % before the input switches moved to standard pfets in switched wells. The mean of the two, 0.25 % (0.30 % before), is the part proportional to x1; the difference does not scale with x1 and the model, which takes EPS1 from the first figure alone, leaves it out. With the parameters of `signoff sim signoff/myschop.toml model_noise --corner ff_hot --at temp=105` on this layout, the Icarus model run directly with seeds 1 to 16 of its noise draws reads 6.14 to 7.84 uVrms in band (power mean 6.99 uVrms, seed 1 7.12), so one seed's figure moves by several tenths of a uVrms with any parameter's last digits. Neither is mended here.
 
-**Layouts that followed Python's hash seed.** integrator2's and the comparator's layout scripts drew different geometry from run to run: the channel router broke ties between tracks that start at the same x in the order of a Python set, and the stack listed its exits, which set the order of integrator2's logic trunks, in the same order. Four runs of each script with PYTHONHASHSEED 1 to 4 gave up to three different layouts of each; the extracted nets differed by less than 0.3 fF, but each CI run simulated one of them. Ties now go by net name and the exits by name, and the four runs give one layout of each block. integrator1's layout is the one it was, the comparator's is one of those drawn before, and integrator2's logic trunks now stand in name order.
+**Layouts that followed Python's hash seed.** integrator2's and the comparator's layout scripts drew different geometry from run to run: the channel router broke ties between tracks that start at the same x in the order of a Python set, and the stack listed its exits, which set the order of integrator2's logic trunks, in the same order. Four runs of each script with PYTHONHASHSEED 1 to 4 gave up to three different layouts of each; between two of them the named nets' total capacitances differed by less than 0.3 fF (the others were not compared), but each CI run simulated one of them. Ties now go by net name and the exits by name, and the four runs give one layout of each block. integrator1's layout is the one it was, the comparator's is one of those drawn before, and integrator2's logic trunks now stand in name order.
 
 **Diffusion far from a tap.** Single pfet fingers of 48 um in the wells' row broke LU.3 (p-diffusion within 15 um of an n-tap). The chopper's pfets are four fingers of 12 um and the top-plate pfets four of 8 um, and the chopper's nfets two of 8 um.
 
