@@ -134,7 +134,7 @@ SEL[3:0] is low in reset, and the line that CHANNEL names rises at the first PH1
 
 ## Input, reference and common-mode requirements
 
-Each input line is a switched-capacitor load of 1/(2 Cs fs) = 977 kOhm. Drive it from a resistive source: through 1 kOhm each phase settles in well under 100 ns and no DC error results, and a 10 kOhm source has been run at tt (doc/modulator_runs.md). A large filter capacitor at the input would carry the load's average current and read low. Through the multiplexer each line adds at most 3.13 kOhm (schematic, ss_cold, -40 C), and with 1 kOhm sources the sampled input settles with a time constant of at most 27.3 ns against 40 ns. With 10 kOhm sources the three off channels, held at 1.5 and 0.3 V, move the selected differential input by at most 1.12 uV at 105 C.
+Each input line is a switched-capacitor load of 1/(2 Cs fs) = 977 kOhm. Drive it from a resistive source: through 1 kOhm each phase settles in well under 100 ns and no DC error results, and a 10 kOhm source has been run at tt (doc/modulator_runs.md). A large filter capacitor at the input would carry the load's average current and read low. Through the multiplexer each line adds at most 3.13 kOhm (schematic, ss_cold, -40 C), and with 1 kOhm sources the sampled input settles with a time constant of at most 27.3 ns against 40 ns. With 10 kOhm sources the three off channels, held at 1.5 and 0.3 V, move the selected differential input by at most 1.12 uV at 105 C at the corners run (tt, ss at 1.62 V and ff at 1.98 V); at ff, 1.62 V, 105 C the error is 3.4 uV and fails the project's own 2 uV row, because the off lvt pfets with 1.5 V on them have almost no gate overdrive there.
 
 REFP, REFN, VCMI and VCMO each take switched-capacitor charge every phase. Each is specified, and has been simulated, with a source of at most 1 kOhm and at least 100 pF of decoupling at the pin.
 
@@ -144,7 +144,7 @@ The comparator's stated resolution is 2 mV at its input (the summer's output): t
 
 | Choice | Reason |
 |---|---|
-| Cs = 2 pF a side, cap_mim_m3_1 | area; the kT/C noise (3.5 uVrms in band in the plan, 2.2 uVrms from the noise bench at tt, 105 C) is accepted within the 8 uVrms budget |
+| Cs = 2 pF a side, cap_mim_m3_1 | area; the kT/C noise (3.5 uVrms in band in the plan; from the noise bench, 2.47 uVrms for Cs in PH1 at 105 C, with the integrating phase's share counted with the OTA and switches in PH2) is accepted within the 8 uVrms budget |
 | Transmission-gate switches, lvt where the node sits between 0.6 and 1.2 V | they cover the signal range on 1.8 V rails; lvt keeps R_on at or below 6 kOhm at ss, 1.62 V, -40 C |
 | On the input lines, an lvt nfet with a standard pfet whose well sits on the line while the gate is on and on VDD while it is off (summer's u branch: well on its input) | a line comes within 20 mV of a 1.62 V supply, where an off lvt pfet conducts between the lines at ff and 105 C; the switched well removes the body effect that would leave a standard pfet off from 0.9 to 1.05 V at ss, 1.62 V, -40 C |
 | OTA input common mode 0.6 V (VCMI), outputs at 0.9 V (VCMO) | keeps the pfet tail in saturation at 1.62 V, slow and cold |
@@ -172,7 +172,7 @@ The comparator's stated resolution is 2 mV at its input (the summer's output): t
 | integrator2 | Cs2 0.25 pF, Cint2 1 pF between break-before-make choppers with a hold until 10 ns into PH1 | with ota2 | a2 = 0.249 to 0.252, inversion error up to 0.24 %, settling 0.73 to 1.05 us, linear to 1.32 V differential at ss_cold and 1.45 V at tt (extracted) |
 | summer | 100, 200 and 400 fF branches a side, u-branch gates with standard pfets on wells tied to their inputs, reset to VCMO in PH2, plates held 18 to 60 ns past PH1 | 0.13 uA | weights within 0.004 %, gain 0.141 from u to the comparator, kickback 0.7 mV |
 | comparator | StrongARM clocked by NAND(PH1, pending), lvt pair, buffered NAND latch with a lock | 0.08 uA | D final 3.69 to 8.23 ns after PH1 falls over the loop's range at every corner and both temperature ends (decision bench); offset sigma about 6 mV from six seeds of the first cut |
-| input_mux | four differential channels of lvt T-switches with a P-to-N shunt, NOR4 interlock | leakage only | on-resistance 0.57 to 3.13 kOhm, input time constant at most 19.3 ns with 1 kOhm sources, leakage error at most 1.12 uV through 10 kOhm at 105 C, crosstalk below 2e-6 uV (symmetric schematic, no mismatch), both channels open for at least 12.2 ns on a select change (schematic) |
+| input_mux | four differential channels of lvt T-switches with a P-to-N shunt, NOR4 interlock | leakage only | on-resistance 0.57 to 3.13 kOhm, input time constant at most 19.3 ns with 1 kOhm sources, leakage error at most 1.12 uV through 10 kOhm at 105 C at tt, ss at 1.62 V and ff at 1.98 V (3.4 uV at ff, 1.62 V, 105 C, which fails the own 2 uV row: the off lvt pfets with 1.5 V on them have almost no gate overdrive), crosstalk below 2e-6 uV (symmetric schematic, no mismatch), both channels open for at least 12.2 ns on a select change (schematic) |
 | logic | chop timing and demodulator, sinc3 by 192, select decoder; 194 flip-flops, 13,962 um² of standard cells (flow run of the logic during this step) | | setup slack 5.50 ns on the PH1 to CHOP_SYS path and hold slack 0.26 ns at the slow and fast corners with a 5 % derate, no DRC or antenna violation after routing (routed netlist with extracted parasitics) |
 
 The block figures other than the rows come from the benches integrator2, summer, comparator and packet (`signoff sim signoff/myschop.toml BENCH`), run at the three corners while the blocks were designed; those of integrator2 from its bench on the extraction at commit cbaea27 (`signoff sim signoff/myschop.toml integrator2 --corner tt,ss_cold,ff_hot`) and those of ota2 from its bench on the extraction at ee1657f. The drawn integrator2 moved by a few hundredths of a femtofarad since, when integrator1's helpers changed in 6611ecd; the CI run's ota2 rows are in the table above.

@@ -173,7 +173,7 @@ Wrong decisions beyond 2 mV, peak x1 and peak x2 at the decisions (V), on the ex
 
 ## Input multiplexer
 
-**Off-channel leakage through one gate.** With a single lvt gate a line, the off pfet's gate sits only 0.12 V above a 1.5 V input at 1.62 V, and the three off channels put 52 uV of differential error through 10 kOhm at ss, 105 C (3.97 uV at tt, 0.38 uV at ff). Each line is now a T-switch, two gates in series with the off channel's inner nodes shorted P to N, and the error is at most 1.12 uV.
+**Off-channel leakage through one gate.** With a single lvt gate a line, the off pfet's gate sits only 0.12 V above a 1.5 V input at 1.62 V, and the three off channels put 52 uV of differential error through 10 kOhm at ss, 105 C (3.97 uV at tt, 0.38 uV at ff). Each line is now a T-switch, two gates in series with the off channel's inner nodes shorted P to N, and the error is at most 1.12 uV at tt, ss at 1.62 V and ff at 1.98 V, each at 105 C; at ff, 1.62 V, 105 C it is 3.4 uV, above the own 2 uV row, since the off lvt pfets with 1.5 V on them have almost no gate overdrive there.
 
 **Shunt overlapping the series gates.** The first drive logic let the shunt and the series gates conduct together for 0.01 to 0.5 ns, because the slow interlock output reached the NOR and the NAND at different thresholds. Two inverters square it, and a minimum inverter into 0.2 pF in each cross-feedback leaves gaps of 0.9 to 3.0 ns.
 
