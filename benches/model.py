@@ -57,10 +57,50 @@ def subckt_names(path):
     return names
 
 
+def flat_subckts(path):
+    """Cells of a netlist that hold no subcircuit instance, as extractions do."""
+    flat, current, nested = set(), None, False
+    for line in Path(path).read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current, nested = words[1].lower(), False
+        elif keyword == ".ends" and current:
+            if not nested:
+                flat.add(current)
+            current = None
+        elif current and keyword.startswith("x") and not any(
+                word.lower().startswith("sky130_fd_pr__") for word in words):
+            nested = True
+    return flat
+
+
+def flat_probes(lines, flat):
+    """Probes into a subcircuit of a flat cell, inst.xsub.node, named as its labels: inst.xsub_node.
+
+    signoff renames them so in the plain decks; the extracted cells label those nets so."""
+    instances = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "xX" and not words[0].startswith("."):
+            cells = [word for word in words[1:] if "=" not in word]
+            if cells and cells[-1].lower() in flat:
+                instances[words[0].lower()] = cells[-1].lower()
+    out = []
+    for line in lines:
+        for instance in instances:
+            line = re.sub(rf"\b({re.escape(instance)})\.(x\w+)\.(\w+)", r"\1.\2_\3", line,
+                          flags=re.IGNORECASE)
+        out.append(line)
+    return out
+
+
 def prepare_deck(name, rundir, header, netlist, overrides=None):
     """The block deck on signoff's header and netlist, with its own copies of those cells dropped."""
     deck = ROOT / "benches" / f"{name}.sp"
-    lines = deck.read_text().splitlines()
+    lines = flat_probes(deck.read_text().splitlines(), flat_subckts(netlist))
     given = subckt_names(netlist)
     out = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:]:

@@ -1,4 +1,4 @@
-first integrator settling after a full-scale step, and the state inversion
+first integrator settling after a full-scale step, and its state inversion in both directions, loaded as in the top cell
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/lib/phases.spice
 .include cells/integrator1.spice
@@ -9,6 +9,11 @@ first integrator settling after a full-scale step, and the state inversion
 .include cells/tgate.spice
 .include cells/tgate_lvt.spice
 .include cells/tgate_well.spice
+.include cells/tgate_tied.spice
+.include cells/ota2.spice
+.include cells/integrator2.spice
+.include cells/summer.spice
+.include cells/comparator.spice
 
 * supplies and references
 VDD vdd 0 {vdd}
@@ -24,10 +29,15 @@ IBIAS 0 nbias 2u
 XBIAS nbias 0 bias
 
 * input through 1 kOhm a line
-* The first cycle takes u = -300 mV with v = -1, so x1 stays at 0 while the
-* common-mode loop settles from its initial state. The second takes u = +200 mV.
-VINP inp_source 0 PWL(0 0.75 3.95u 0.75 3.96u 1.0)
-VINN inn_source 0 PWL(0 1.05 3.95u 1.05 3.96u 0.8)
+* u is in x1 terms: a packet moves x1 by u + 0.3 V with D low in the straight state.
+* Cycles 1 to 24 take u = -300 mV, so x1 stays near 0 while the common-mode loops of
+* both integrators settle from their initial state. Cycle 25 takes u = +200 mV (the step,
+* x1 to +0.5 V), cycles 27 and 28 take -800 mV each (x1 from +0.5 to -0.5 V), the others
+* -300 mV. The input moves 56 ns before each PH1 rises, before the top plates sample it.
+VINP inp_source 0 PWL(0 0.75 93.788u 0.75 93.798u 1.0 97.694u 1.0 97.704u 0.75
++ 101.6u 0.75 101.61u 0.5 109.412u 0.5 109.422u 0.75)
+VINN inn_source 0 PWL(0 1.05 93.788u 1.05 93.798u 0.8 97.694u 0.8 97.704u 1.05
++ 101.6u 1.05 101.61u 1.3 109.412u 1.3 109.422u 1.05)
 RINP inp_source inp 1k
 RINN inn_source inn 1k
 
@@ -35,83 +45,97 @@ RINN inn_source inn 1k
 XPH ph1 ph2 vdd 0 phases
 
 * logic levels through kit buffers
-* D stays low (v = -1), so the second PH2 moves x1 from 0 by 0.2 + 0.3 = 0.5 V.
-* CHOP_SYS rises 3 ns after the third PH1 rising edge, as the logic drives it.
-VDSRC d_source 0 0
+* Four state inversions, each 4 ns after PH1 rises, as the logic moves CHOP_SYS:
+* cycle 26 straight to cross from x1 = +0.5 V, cycle 27 cross to straight from -0.5 V,
+* cycle 29 straight to cross from -0.5 V, cycle 30 cross to straight from +0.5 V.
+* D is low (v = -1) while straight and high while crossed, where the negated loop would
+* decide the same, so the packets cancel and x1 holds between the inversions. D moves
+* 1 us into PH1, before Cref meets the references in PH2.
+VDSRC d_source 0 PWL(0 0 98.75u 0 98.751u {vdd} 102.656u {vdd} 102.657u 0
++ 110.468u 0 110.469u {vdd} 114.374u {vdd} 114.375u 0)
 XBD d_source 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
+VDBSRC db_source 0 PWL(0 {vdd} 98.75u {vdd} 98.751u 0 102.656u 0 102.657u {vdd}
++ 110.468u {vdd} 110.469u 0 114.374u 0 114.375u {vdd})
 XBDB db_source 0 0 vdd vdd db sky130_fd_sc_hd__buf_2
-VDBSRC db_source 0 {vdd}
 VOTASRC chop_ota_source 0 0
 XBOTA chop_ota_source 0 0 vdd vdd chop_ota sky130_fd_sc_hd__buf_2
-VSYSSRC chop_sys_source 0 PWL(0 0 7.915u 0 7.916u {vdd})
+VSYSSRC chop_sys_source 0 PWL(0 0 97.754u 0 97.755u {vdd} 101.66u {vdd} 101.661u 0
++ 109.472u 0 109.473u {vdd} 113.378u {vdd} 113.379u 0)
 XBSYS chop_sys_source 0 0 vdd vdd chop_sys sky130_fd_sc_hd__buf_2
 
 * device under test
 XDUT inp inn ucp ucn outp outn d db refp refn vcmi vcmo nbias ph1 ph2 chop_ota chop_sys vdd 0 integrator1
 
-* summer u and x1 branches, 100 and 200 fF, with the x2 branch and comparator behind them
-XSUTP ucp su_top_p ph1 ph1b vdd 0 tgate_lvt
-XSUTN ucn su_top_n ph1 ph1b vdd 0 tgate_lvt
-XSUSH su_top_p su_top_n ph2 ph2b vdd 0 tgate_lvt
-XCSUP su_top_p sum_side_p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCSUN su_top_n sum_side_n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XSXTP outp sx_top_p ph1 ph1b vdd 0 tgate_lvt
-XSXTN outn sx_top_n ph1 ph1b vdd 0 tgate_lvt
-XSXSH sx_top_p sx_top_n ph2 ph2b vdd 0 tgate_lvt
-XCSXP sx_top_p sum_side_p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCSXN sx_top_n sum_side_n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCS2XP sum_side_p vcmi sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
-XCS2XN sum_side_n vcmi sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
-XSRSP sum_side_p vcmi ph2 ph2b vdd 0 tgate_lvt
-XSRSN sum_side_n vcmi ph2 ph2b vdd 0 tgate_lvt
-XIPH1B ph1 ph1b vdd 0 inverter
-XIPH2B ph2 ph2b vdd 0 inverter
+* its loads as in the modulator top cell: the second integrator, the summer and the
+* comparator, whose decision drives only its own output buffer here
+XINT2 outp outn x2p x2n vcmi vcmo nbias ph1 ph2 chop_sys vdd 0 integrator2
+XSUM ucp ucn outp outn x2p x2n cmp_inp cmp_inn vcmi vcmo ph1 ph2 vdd 0 summer
+XCMP cmp_inp cmp_inn cmp_d cmp_db ph1 vdd 0 comparator
+XBQ cmp_d 0 0 vdd vdd cmp_q sky130_fd_sc_hd__buf_2
 
-* Cs2 of the second integrator, its summing node held near VCMI
-XS2TP cs2_top_p outp ph1 ph1b vdd 0 tgate_lvt wn=1 wp=2
-XS2TN cs2_top_n outn ph1 ph1b vdd 0 tgate_lvt wn=1 wp=2
-XS2VP cs2_top_p vcmo ph2 ph2b vdd 0 tgate_lvt wn=1 wp=2
-XS2VN cs2_top_n vcmo ph2 ph2b vdd 0 tgate_lvt wn=1 wp=2
-XS2BP cs2_bot_p vcmi ph1 ph1b vdd 0 tgate wn=1 wp=2
-XS2BN cs2_bot_n vcmi ph1 ph1b vdd 0 tgate wn=1 wp=2
-XS2SP cs2_bot_p vcmi ph2 ph2b vdd 0 tgate wn=1 wp=2
-XS2SN cs2_bot_n vcmi ph2 ph2b vdd 0 tgate wn=1 wp=2
-XCS2P cs2_top_p cs2_bot_p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCS2N cs2_top_n cs2_bot_n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-
-* wire loads between blocks: 10 fF on each output, 5 fF on UCP and UCN
-* Nets inside integrator1 carry no estimate, because its layout brings their own.
+* wire loads between blocks: 10 fF on each output and on x2, 5 fF on UCP and UCN
+* Nets inside the drawn blocks carry no estimate, because their layouts bring their own.
 CWOUTP outp 0 10f
 CWOUTN outn 0 10f
+CWX2P x2p 0 10f
+CWX2N x2n 0 10f
 CWUCP ucp 0 5f
 CWUCN ucn 0 5f
 
 * replicas of the Cint1 switches, with integrator1's gates and sizes, swept during the run
 VRON_EN ron_en 0 {vdd}
 VRON_ENB ron_enb 0 0
-VRON_OUT ron_out 0 PWL(0 0.3 9.8u 1.3)
+VRON_OUT ron_out 0 PWL(0 0.3 115.2u 1.3)
 VRON_OUTB ron_out_b ron_out -1m
 XRONOUT ron_out ron_out_b ron_en ron_enb vdd 0 tgate_lvt wn=3 wp=6
-VRON_SUM ron_sum 0 PWL(0 0.5 9.8u 0.7)
+VRON_SUM ron_sum 0 PWL(0 0.5 115.2u 0.7)
 VRON_SUMB ron_sum_b ron_sum -1m
 XRONSUM ron_sum ron_sum_b ron_en ron_enb vdd 0 tgate_lvt wn=2 wp=4
 
-* x1 = 0 at the start
+* x1 = 0 and x2 = 0 at the start
 * The CMFB node floats while both phases are low; 1 GOhm to NBIAS gives it a DC
 * level near its working one and does nothing within the run.
-.ic v(xdut.sump)=0.6 v(xdut.sumn)=0.6 v(outp)=0.9 v(outn)=0.9
+.ic v(xdut.sump)=0.6 v(xdut.sumn)=0.6 v(outp)=0.9 v(outn)=0.9 v(x2p)=0.9 v(x2n)=0.9
 RCMFB xdut.ota_cmfb nbias 1g
 
 .control
 set num_threads=1
 option reltol=1e-4
-save v(outp) v(outn) v(ph1) v(ph2) i(VRON_OUTB) i(VRON_SUMB)
-tran 1n 9.8u 0 2n
+save v(outp) v(outn) v(x2p) v(x2n) v(ph1) v(ph2) i(VRON_OUTB) i(VRON_SUMB)
+* Steps of at most 10 ns. With 2 ns the inversion figures were within 1 % of these and
+* the settling time within 1 ns; with 25 ns they read 5 % higher.
+tran 1n 115.2u 0 10n
 let x1 = v(outp) - v(outn)
+let period = 3.906e-6
+let failed = 0
 
-* step in the second PH2
-meas tran t_ph2_rise when v(ph2)=0.9 rise=2
-meas tran t_ph2_fall when v(ph2)=0.9 fall=2
+* both common-mode loops before the step: the output common modes at the end of the
+* PH1 phases of cycles 20 and 24
+let cm1 = 0.5*(v(outp) + v(outn))
+let cm2 = 0.5*(v(x2p) + v(x2n))
+let ts = 19*period + 1.9e-6
+let cm1_20 = 1e6
+let cm2_20 = 1e6
+meas tran cm1_20 find cm1 at=$&ts
+meas tran cm2_20 find cm2 at=$&ts
+let ts = 23*period + 1.9e-6
+let cm1_24 = 1e6
+let cm2_24 = 1e6
+meas tran cm1_24 find cm1 at=$&ts
+meas tran cm2_24 find cm2 at=$&ts
+if cm2_24 > 1e5
+  let failed = 1
+end
+if cm2_20 > 1e5
+  let failed = 1
+end
+let drift1 = (cm1_24 - cm1_20)*1e3
+let drift2 = (cm2_24 - cm2_20)*1e3
+echo "note: output common modes at cycle 24 $&cm1_24 V (integrator1) and $&cm2_24 V (integrator2), moved $&drift1 and $&drift2 mV over the four cycles before"
+
+* step in the PH2 of cycle 25
+meas tran t_ph2_rise when v(ph2)=0.9 rise=25
+meas tran t_ph2_fall when v(ph2)=0.9 fall=25
 let t_end = t_ph2_fall - 2n
 meas tran x1_final find x1 at=t_end
 * 0.5 mV is 0.1 % of the 0.5 V final value
@@ -128,13 +152,54 @@ let x1_slope = abs(deriv(x1))
 meas tran slope_half find x1_slope at=t_half
 let slew = slope_half*1e-6
 
-* inversion in the third PH1
-meas tran t_ph1_rise when v(ph1)=0.9 rise=3
-let t_before = t_ph1_rise - 30n
-let t_after = t_ph1_rise + 1.7u
-meas tran x1_before find x1 at=t_before
-meas tran x1_after find x1 at=t_after
-let inversion_error = (1 + x1_after/x1_before)*100
+* the four inversions, x1 30 ns before PH1 rises and 1.7 us after
+let cycles = vector(4)
+let cycles[0] = 26
+let cycles[1] = 27
+let cycles[2] = 29
+let cycles[3] = 30
+let before = vector(4)
+let after = vector(4)
+let k = 0
+while k < 4
+  let t_rise = (cycles[k] - 1)*period + 0.1e-6
+  let ts = t_rise - 30e-9
+  let x1_at = 1e6
+  meas tran x1_at find x1 at=$&ts
+  if x1_at > 1e5
+    let failed = 1
+  end
+  let before[k] = x1_at
+  let ts = t_rise + 1.7e-6
+  let x1_at = 1e6
+  meas tran x1_at find x1 at=$&ts
+  if x1_at > 1e5
+    let failed = 1
+  end
+  let after[k] = x1_at
+  let k = k + 1
+end
+* Each direction is read from both signs of x1: after = -(1 - eps) before + offset,
+* so eps is the part of the loss that scales with x1. The model takes the direction
+* with the larger loss or gain.
+let eps_sc = 100*(1 + (after[0] - after[2])/(before[0] - before[2]))
+let eps_cs = 100*(1 + (after[1] - after[3])/(before[1] - before[3]))
+let offset_sc = 1e3*(after[0] + after[2] + (1 - eps_sc/100)*(before[0] + before[2]))/2
+let offset_cs = 1e3*(after[1] + after[3] + (1 - eps_cs/100)*(before[1] + before[3]))/2
+let inversion_error = eps_sc
+if abs(eps_cs) > abs(eps_sc)
+  let inversion_error = eps_cs
+end
+let b0 = before[0]
+let a0 = after[0]
+let b1 = before[1]
+let a1 = after[1]
+let b2 = before[2]
+let a2 = after[2]
+let b3 = before[3]
+let a3 = after[3]
+echo "note: x1 before and after each inversion: straight to cross $&b0 to $&a0 V and $&b2 to $&a2 V, cross to straight $&b1 to $&a1 V and $&b3 to $&a3 V"
+echo "note: loss proportional to x1 $&eps_sc % straight to cross, $&eps_cs % cross to straight; offsets $&offset_sc and $&offset_cs mV"
 
 * on-resistance, output side over the output range, summing side near VCMI
 let ron_out = 1e-3/abs(i(VRON_OUTB))/1e3
@@ -147,10 +212,14 @@ if ron_sum_max > ron_out_max
 end
 echo "note: worst on-resistance $&ron_out_max kOhm on the output side, $&ron_sum_max kOhm on the summing side"
 
-echo "note: x1 after the step $&x1_final V, before inversion $&x1_before V, after $&x1_after V"
-echo "settle_us = $&settle"
-echo "inversion_error_pct = $&inversion_error"
-echo "ron_kohm = $&ron_max"
-echo "slew_v_per_us = $&slew"
+if failed > 0.5
+  echo "note: a measurement found nothing, no figures printed"
+else
+  echo "note: x1 after the step $&x1_final V"
+  echo "settle_us = $&settle"
+  echo "inversion_error_pct = $&inversion_error"
+  echo "ron_kohm = $&ron_max"
+  echo "slew_v_per_us = $&slew"
+end
 .endc
 .end

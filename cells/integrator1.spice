@@ -109,8 +109,8 @@ XOTA sump sumn OUTP OUTN VCMO NBIAS ota_chop ota_chop_b PH1 ph1b PH2 ph2b ota_cm
 * CHOP_SYS high cross-connects both plates, so x1 inverts. The summing side opens
 * first and closes last, so the output-side gates switch while the summing-side
 * plates float and their channel charge cannot change the charge on Cint1.
-* Summing side: small, since its leakage at 105 C during the slew that follows
-* the swap is the largest inversion error left; 1 to 2 kOhm near VCMI.
+* Summing side: small, for little channel charge on the floating plates; 1 to 2 kOhm
+* near VCMI.
 XISA1 int_sum_a sumn straight straight_b VDD VSS tgate_lvt wn=2 wp=4
 XISA2 int_sum_a sump cross cross_b VDD VSS tgate_lvt wn=2 wp=4
 XISB1 int_sum_b sump straight straight_b VDD VSS tgate_lvt wn=2 wp=4

@@ -67,8 +67,8 @@ XCO2 an g2 CHOPB CHOP VDD VSS tgate_lvt wn=0.84 wp=1.68
 XCO3 ap g2 CHOP CHOPB VDD VSS tgate_lvt wn=0.84 wp=1.68
 XCO4 an g1 CHOP CHOPB VDD VSS tgate_lvt wn=0.84 wp=1.68
 
-* output stage, 2.5 load currents a side (6.5 to 8.5 uA)
-* Weak inversion: M5's Vgs sets the first stage's output level,
+* output stage, 4.5 load currents a side (11.7 to 15.3 uA)
+* Moderate inversion: M5's Vgs sets the first stage's output level,
 * and its gm the second pole.
 XM5P OUTP g1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58
 XM5N OUTN g2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -78,11 +78,12 @@ XM5N OUTN g2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.5
 * the outputs down.
 XM7P OUTP CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.145 pd=2.58 ps=1.29
 XM7N OUTN CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.145 pd=2.58 ps=1.29
-* Five pfet units in 5 um fingers, down from seven, to keep the modulator under
-* 40 uA at tt. Less pull-up current slews the outputs longer when Cint1 is
-* inverted, and at ff and 105 C the summing nodes then leak about 0.1 % of x1.
-XM6P OUTP pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=4.35 as=2.9 pd=31.74 ps=21.16
-XM6N OUTN pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* Nine pfet units in 9 um fingers. After each Cint1 swap the outputs slew on this
+* current while the summing nodes stay displaced, and at 105 C the inversion loses
+* x1 in proportion to that time: 0.45, 0.23 and 0.09 % with five, seven and nine
+* units (extracted, in place, ff, 105 C).
+XM6P OUTP pb VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4 ad=7.83 as=5.22 pd=55.74 ps=37.16
+XM6N OUTN pb VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4 ad=5.22 as=5.22 pd=37.16 ps=37.16
 
 * Miller compensation
 * 2.5 pF: unity gain 2.7 MHz at ss and 105 C, 4.0 MHz at ff and -40 C

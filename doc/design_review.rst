@@ -142,3 +142,8 @@ test or run that now covers it.
      - high
      - Standard pfets in switched wells, tied wells in the summer's u branch.
      - Rows sndr_high_cm_low_supply and function_high_cm_low_supply.
+   * - F6
+     - Cint1's inversion was read before the common-mode loops settled. Settled, with the top cell's loads, it lost 0.45 % of x1; model noise read 9.81 uVrms.
+     - high
+     - Output stage at 4.5 load currents.
+     - Settling and integrator2 decks; noise row.

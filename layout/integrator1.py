@@ -835,7 +835,7 @@ def vdd_pfets(layout):
     # The pb gates join below their rows, so that their exits pass under every bus.
     mpb = FingerRow("p", 4, 1, ["pb", "VDD", "tail"], ["pb", "pb"], {"pb": -1})
     # ABBA, drains OUTP (A) and OUTN (B)
-    m6 = FingerRow("p", 5, 1, ["OUTP", "VDD", "OUTN", "VDD", "OUTP", "VDD", "OUTN", "VDD", "OUTP"],
+    m6 = FingerRow("p", 9, 1, ["OUTP", "VDD", "OUTN", "VDD", "OUTP", "VDD", "OUTN", "VDD", "OUTP"],
                    ["pb"] * 8, {"pb": -1})
     mpr = FingerRow("p", 4, 1, ["cmref", "VDD"], ["pb"], {"pb": -1})
     x = 0
@@ -856,7 +856,7 @@ def vdd_pfets(layout):
     strap_exit(c, mpb.bars["pb"], edge, exits, "pb")
     strap_exit(c, m6.bars["pb"], edge, exits, "pb")
     strap_exit(c, mpr.bars["pb"], edge, exits, "pb")
-    bottom, top = -1500, 6000 + BAR_GAP + BAR_H + 1500
+    bottom, top = -1500, 9000 + BAR_GAP + BAR_H + 1500
     guard_ring(c, "p", -1500, bottom, right, top)
     c.box(NWELL, -1500 - 410 - 180, bottom - 410 - 180, right + 410 + 180, top + 410 + 180)
     for net, y, height in exits:

@@ -53,7 +53,7 @@ The real-number model (rtl/myschop_model.sv) carries the long records. It runs t
 | settling and slewing in PH2 | the packet slews at the measured rate until the remainder is slew rate times tau, then settles with tau; tau is chosen so that a step of the bench's size meets the bench's 0.1 % time | settling bench, settle_us, slew_v_per_us (the slope half-way through the step) |
 | settling of integrator 2 | one pole, tau = settle time / ln 1000 | integrator2 bench, x2_settle_us |
 | a2, summer weights c1 and c2 | as measured | integrator2 bench (a2), summer bench (weight_x1, weight_x2) |
-| state inversion | x -> -(1 - eps) x at each CHOP_SYS edge, for x1 and for x2 | settling bench (inversion_error_pct, one inversion from the straight state with x1 positive; design notes, "The state inversion read from one side"), integrator2 bench (x2_inversion_error_pct) |
+| state inversion | x -> -(1 - eps) x at each CHOP_SYS edge, for x1 and for x2 | settling bench (inversion_error_pct) and integrator2 bench (x2_inversion_error_pct): after 24 and 20 cycles in which the common-mode loops settle, with the next stages of the top cell as load, four inversions in both directions from both signs; eps is the part that scales with the state, from the direction where it is larger |
 | clipping | x1 and x2 held within their linear swing | packet bench, its nine climbing packets after the fitted ones (x1_swing_v: 1.6 V at tt and ff_hot, eight packets of 0.2 V within 1 % of the first; 1.4 V at ss_cold, seven; 1.2 V at ff, 1.62 V, 105 C with 1.5 V input common mode, in a packet bench run on 79e78c0), integrator2 bench (x2_swing_v) |
 | comparator | offset and hysteresis (half of it added in the sense of the last decision) referred to u through the summer's gain; inside a band of the bench's 1 mV test step, referred the same way, the decision is random | comparator bench (offset_mv and hysteresis_mv from its 0.2 mV sweeps, sign_errors from its +-1 mV steps), summer bench (sum_gain) |
 | residual offset after both choppers | a DC term at the input | zero in the model benches, which run without mismatch; the offset row measures it on transistors |
@@ -166,7 +166,7 @@ The comparator's stated resolution is 2 mV at its input (the summer's output): t
 
 | Block | Contents | Current at tt | Key figures (bench, worst corner) |
 |---|---|---|---|
-| ota1 | two-stage Miller OTA, pfet pair 600/0.25 with cascodes, lvt inner choppers, tail-steering SC CMFB through a 1:3 mirror with a replica reference, 2.5 load currents a side in the output stage, 2.5 pF Miller capacitors with 10 kOhm nulling resistors | 23.7 uA | gain 95.9 dB, common-mode crossover 1.19 to 2.38 MHz, phase margin 55.9 deg differential and 64.3 deg common mode at worst (ff_hot, 105 C), tail margin 32 mV to its 1 % knee at ss_cold, -40 C (extracted) |
+| ota1 | two-stage Miller OTA, pfet pair 600/0.25 with cascodes, lvt inner choppers, tail-steering SC CMFB through a 1:3 mirror with a replica reference, 4.5 load currents a side in the output stage, 2.5 pF Miller capacitors with 10 kOhm nulling resistors | 23.7 uA | gain 95.9 dB, common-mode crossover 1.19 to 2.38 MHz, phase margin 55.9 deg differential and 64.3 deg common mode at worst (ff_hot, 105 C), tail margin 32 mV to its 1 % knee at ss_cold, -40 C (extracted) |
 | integrator1 | system input chopper and Cs top-plate gates with standard pfets in switched wells, Cs 2 pF cross-coupled, Cref 1 pF, Cint1 4 pF between two break-before-make choppers, delayed top-plate phases, RC-delayed inversion | with ota1 | settling 0.94 us at worst (ss_cold, 105 C), inversion error up to 0.112 % (ff_hot, 105 C; one inversion, design notes, "The state inversion read from one side"), series switch 5.0 kOhm at ss_cold, -40 C, slope half-way through a 0.5 V step 1.4 to 2.1 V/us, linear swing at least 1.6 V differential (extracted) |
 | ota2 | two-stage Miller OTA, pfet_01v8_lvt pair, SC CMFB on the pfet loads | 12.3 uA | gain 52.5 dB, unity gain 2.5 MHz, phase margin 81.2 deg differential at worst (ff_hot, -40 C) and 106 deg common mode at tt (extracted) |
 | integrator2 | Cs2 0.25 pF, Cint2 1 pF between break-before-make choppers with a hold until 10 ns into PH1 | with ota2 | a2 = 0.249 to 0.252, inversion error up to 0.24 %, settling 0.73 to 1.05 us, linear to 1.32 V differential at ss_cold and 1.45 V at tt (extracted) |

@@ -74,7 +74,7 @@ The modulator bench reads 38.2 uA at tt, against 45.2 uA, with no wrong decision
 
 **Common-mode crossover under 1 MHz with a 1:2 mirror.** With MNC carrying half the tail (a load current) through the 1:2 mirror, two fingers of 1/2 um gave a crossover of 0.90 MHz at ss_cold, 105 C on the schematic, because the small device sits in moderate inversion at cmref near NBIAS. Shorter fingers in weak inversion reached 1.19 MHz but put cmref 66 to 96 mV below NBIAS, where M7 nearly turns off and the benches' start from NBIAS lies far from the working point. A fixed tail of half a load and a 1:3 mirror steer a load and a half for the same MNC current, which gives 1.36 MHz there on the schematic and 1.19 MHz on the extracted layout.
 
-**Inversion error from the smaller output stage.** With 2.5 load currents a side the outputs slew longer when Cint1 is inverted, the summing nodes stay up to 0.75 V apart for about 0.5 us, and at ff and 105 C their switches leak part of x1 away. On the schematic at ff_hot, 105 C the inversion error is 0.26, 0.11, 0.043 and 0.012 % with 2, 2.5, 3 and 3.5 load currents a side. On the extracted layout the worst is now +0.115 % (ff_hot, 105 C), against -0.111 % (ss_cold, -40 C) before. The model, which applies the inversion error, reads 85.02 dB at ff_hot, 105 C against 85.23 dB with the load-copy circuit (`signoff sim signoff/myschop.toml model_sndr --corner ff_hot --at temp=105`). The output stage stays at 2.5 load currents, because 3 would take the modulator above 40 uA at tt. The same slewing and 56 degrees of differential margin make settling at 105 C slower (0.85 and 0.87 us at ff_hot and tt, against 0.49 and 0.59 us).
+**State inversion read before the loop had settled.** The settling deck once inverted Cint1 at the third PH1 of its run, with ota1's output common mode still about 80 mV low and a replica of the next stage on the outputs, and read 0.115 % at ff_hot, 105 C. The model met the noise row with that figure. The deck now lets both common-mode loops settle for 24 cycles with integrator2, the summer and the comparator on the outputs, and inverts four times, in both directions and from both signs of x1. With 2.5 load currents a side in ota1's output stage the extracted integrator1 then lost 0.45 % of x1 from the straight state and 0.27 % from the crossed one, and the model's in-band noise at ff_hot, 105 C read 9.81 uVrms against 8 (`signoff sim signoff/myschop.toml model_noise --corner ff_hot --at temp=105`). The loss grows with the time that the summing nodes stay displaced while the outputs slew after the swap (about 0.5 us, the nodes up to 0.75 V apart), and with temperature: on the schematic in place at ff it is 0.19 % at 105 C and 0.01 % at -40 C. It was long put down to leakage of the summing-side gates, but with standard-threshold gates in place of the lvt ones on the summing nodes (Cint1's summing side, the bottom-plate gates and ota1's input chopper) it moved by less than 0.003 %, and the off gates there carry under 0.01 fC over the whole event. Where the charge goes is not traced. The remedy is the slew current. On the extracted layout in place at ff_hot, 105 C the loss is 0.45, 0.23 and 0.094 % in the worse direction with 2.5, 3.5 and 4.5 load currents a side, and the output stage now carries 4.5 (nine pfet units). ota1 then draws 28 to 35 uA over the corners, above the 30 uA of its budget in the plan, and its phase margins rise. The model then read 7.44, 6.75 and 6.65 uVrms at ff_hot, tt and ss_cold, 105 C with integrator2's schematic in its benches, and 7.06 uVrms at ff_hot, 105 C with its extraction (`signoff sim signoff/myschop.toml model_noise --corner ff_hot --at temp=105`).
 
 **Packet bench start on the extracted layout.** With the faster loop the bench was run again with one idle cycle, as before the load-copy CMFB. At ss_cold it reads 0.0075 % FS, against 0.28 % FS for the load-copy circuit, but at tt and ff_hot it reads 0.028 and 0.032 % FS, against 0.016 and 0.016 % FS for the load-copy circuit, and misses the 0.01 % FS row. The first fitted packet is 128 uV high and the second 61 uV, halving each cycle. The new circuit does not show this on the schematic (0.0003 and 0.0004 % FS with one idle cycle), and MNC and MNR of 2/3 um, which move cmref towards NBIAS, left 0.015 and 0.026 % FS on the extracted layout, so it is a start transient of the drawn integrator from the bench's operating point and not the common-mode loop. Its cause has not been traced. The bench now waits five idle cycles: 0.0012, 0.0040 and 0.0022 % FS at tt, ss_cold and ff_hot (`signoff sim signoff/myschop.toml packet`, extracted integrator1), against 0.0006 and 0.0009 % FS at tt and ff_hot with twelve. The load-copy circuit reads 0.0004, 0.0081 and 0.0006 % FS with five.
 
@@ -93,6 +93,8 @@ The modulator bench reads 38.2 uA at tt, against 45.2 uA, with no wrong decision
 **Output-side injection.** With both choppers on one drive, the x2-dependent injection of the output side reached the summing nodes (20 mV at ff_hot). The output side now follows the summing side by three inverters on both edges.
 
 **Wandering input common mode at ff_hot.** The Cint2 plates floated at t = 0 and leakage set their start, which pushed the summing nodes to 2 V where standard-Vt switches barely conduct. The benches set the plates with .ic, and every summing-node switch is lvt so that the refresh also works after power-up.
+
+**Cint2's inversion read once.** The integrator2 bench once inverted Cint2 one cycle after its ramp, from +0.33 V only, with 20 fF standing in for the comparator, and read 0.25 % at ff_hot, 105 C. It now waits 20 cycles for the common-mode loop, loads x2 with the summer and the comparator cell, and inverts four times, in both directions and from both signs of x2. On the extraction at ff_hot, 105 C Cint2 then loses 0.03 % from the straight state and gains 0.50 % from the crossed one, with an offset near 1 mV at each edge, which the single inversion had read as a loss. The model takes the direction with the larger figure. In Icarus runs of the model with the parameters of the model_noise run at ff_hot, 105 C (seeds 1 to 3), an EPS2 of -0.5 % moved the noise by less than the seeds' spread. The model benches list integrator2 among their cells, so that they simulate its extraction as the plain benches do; before, they took its schematic around the extracted ota2.
 
 **Simulator accuracy.** At the default reltol the summing nodes carried sub-millivolt steps, and the settling time at ff read 1.8 us instead of 0.6 us. The integrator2 bench sets reltol = 1e-4.
 
@@ -242,9 +244,7 @@ These runs were made before ota1's load-copy CMFB. That change and the later rep
 
 **Extraction that lists every finger.** The kit's extraction lists each finger of a multi-finger device as its own instance, 80 for the input pair alone, which made the settling bench 4 times and the offset deck 3.5 times slower than on the schematic. `make pex` extracts with Magic itself, merges parallel fingers into one instance with a multiplier and gives it mult, so that the kit's mismatch scales with the finger count as before, and leaves out coupling below 0.1 fF (1.4 % of the capacitance, half of the capacitors). With KLU the offset deck then takes about the schematic's time.
 
-**Shields drawn as stubs.** An ordered channel gives each VSS shield only the stack's right edge as its reach, so the channel router draws it as a stub there, and along the channel its slot is only an empty track. Once the input side's standard pfets moved into a row of wells of their own, Cs's bottom-plate gates had a channel to themselves whose tracks ran some 100 um to the stack's edge, and ph2b coupled 6.3 fF to one bottom plate and 0.55 fF to the other. The packets then carried 2.5 mV a cycle whatever the input, and the model read 81.5 dB at ff, 1.62 V, 105 C. In integrator1's input channel and Cs's channel the shields now run the whole channel, the other rows of the switch stack end where the wells do, so that tracks run no further than their own rows, the b side of the bottom-plate gates mirrors the a side, and the shield between ph2b and the bottom plates runs on into the trunk field as far as their exits. The bottom plates now differ by 0.07 fF towards ph2b and the packets carry about 5 uV a cycle (`signoff sim signoff/myschop.toml packet --corner tt`, extracted integrator1). Drawing every stack's shields whole, and running every shield's exit on, were both tried and left out. The exits raised the settling deck's inversion error at ff_hot, 105 C from 0.14 to 0.29 % and the model's noise there to 10.2 uVrms. Whole shields in the Cref and Cint1 channels, in ota1's switch channel and in integrator2's stacks took that deck's inversion error from 0.112 to 0.136 %, and the model's noise at ff_hot, 105 C read 8.003 uVrms against 8 on seed 1 (CI on the earlier commit). On scratch copies of the layout script (not in the project), with whole shields in Cs's channel and in one more place each, the deck read 0.107 to 0.112 % with them in the input, Cref or ota1's channel, 0.110 to 0.111 % with either shield beside the Cint1 plates, and 0.141 % with the two beside OUTP and OUTN. Those two take away part of sump's coupling to OUTP (6.7 fF as the stubs leave it, 5.8 fF with them whole, against 0.4 fF from sumn to OUTN), a feedback capacitor that the state inversion does not swap: it adds to the inversion's loss from one chop state and takes from it in the other, and the deck inverts only from the straight state, where it takes. So the shields outside the input and Cs channels stay stubs, as they were when the other rows were first met, and the coupling itself is open ("The state inversion read from one side" below).
-
-**The state inversion read from one side.** The settling deck inverts x1 once, from +0.5 V and the straight state. The same deck with the step mirrored (x1 from -0.5 V) reads a larger loss, on the extracted integrator1 at ff_hot, 105 C (`signoff sim` on a copy of the deck with the input and D mirrored, not in the project): 0.112 % and 0.387 % now, 0.115 % and 0.490 % before the input switches moved to standard pfets in switched wells. The mean of the two, 0.25 % (0.30 % before), is the part proportional to x1; the difference does not scale with x1 and the model, which takes EPS1 from the first figure alone, leaves it out. With the parameters of `signoff sim signoff/myschop.toml model_noise --corner ff_hot --at temp=105` on this layout, the Icarus model run directly with seeds 1 to 16 of its noise draws reads 6.14 to 7.84 uVrms in band (power mean 6.99 uVrms, seed 1 7.12), so one seed's figure moves by several tenths of a uVrms with any parameter's last digits. Neither is mended here.
+**Shields drawn as stubs.** An ordered channel gives each VSS shield only the stack's right edge as its reach, so the channel router draws it as a stub there, and along the channel its slot is only an empty track. Once the input side's standard pfets moved into a row of wells of their own, Cs's bottom-plate gates had a channel to themselves whose tracks ran some 100 um to the stack's edge, and ph2b coupled 6.3 fF to one bottom plate and 0.55 fF to the other. The packets then carried 2.5 mV a cycle whatever the input, and the model read 81.5 dB at ff, 1.62 V, 105 C. In integrator1's input channel and Cs's channel the shields now run the whole channel, the other rows of the switch stack end where the wells do, so that tracks run no further than their own rows, the b side of the bottom-plate gates mirrors the a side, and the shield between ph2b and the bottom plates runs on into the trunk field as far as their exits. The bottom plates now differ by 0.07 fF towards ph2b and the packets carry about 5 uV a cycle (`signoff sim signoff/myschop.toml packet --corner tt`, extracted integrator1). Drawing every stack's shields whole, and running every shield's exit on, were both tried and left out. The exits raised the settling deck's inversion error at ff_hot, 105 C from 0.14 to 0.29 % and the model's noise there to 10.2 uVrms. Whole shields in the Cref and Cint1 channels, in ota1's switch channel and in integrator2's stacks took that deck's inversion error from 0.112 to 0.136 %, and the model's noise at ff_hot, 105 C read 8.003 uVrms against 8 on seed 1 (CI on the earlier commit). On scratch copies of the layout script (not in the project), with whole shields in Cs's channel and in one more place each, the deck read 0.107 to 0.112 % with them in the input, Cref or ota1's channel, 0.110 to 0.111 % with either shield beside the Cint1 plates, and 0.141 % with the two beside OUTP and OUTN. Those two take away part of sump's coupling to OUTP (6.7 fF as the stubs leave it, 5.8 fF with them whole, against 0.4 fF from sumn to OUTN), a feedback capacitor that the state inversion does not swap: it adds to the inversion's loss from one chop state and takes from it in the other, and the deck inverts only from the straight state, where it takes. So the shields outside the input and Cs channels stay stubs, as they were when the other rows were first met, and the coupling itself stays in the layout. The settling deck now reads the inversion from both chop states ("State inversion read before the loop had settled" above).
 
 **Layouts that followed Python's hash seed.** integrator2's and the comparator's layout scripts drew different geometry from run to run: the channel router broke ties between tracks that start at the same x in the order of a Python set, and the stack listed its exits, which set the order of integrator2's logic trunks, in the same order. Four runs of each script with PYTHONHASHSEED 1 to 4 gave up to three different layouts of each; between two of them the named nets' total capacitances differed by less than 0.3 fF (the others were not compared), but each CI run simulated one of them. Ties now go by net name and the exits by name, and the four runs give one layout of each block. integrator1's layout is the one it was, the comparator's is one of those drawn before, and integrator2's logic trunks now stand in name order.
 
