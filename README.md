@@ -18,25 +18,25 @@ The channel around the modulator has a four-channel input multiplexer of lvt T-s
 
 ## Results
 
-Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit 447384c on 2026-12-23 on this project's 8-core development machine, which ended with SIGNOFF PASS for myschop, ota1, integrator1, integrator2 and comparator, with signoff/pending holding the project's four own open items (the transistor sine record, not yet made again with the modulator deck's step limit; the drawn summer and comparator, not yet in the loop; CI's core time; the packet bench's idle cycles). Every row of the specification and every own row was met in that run. ota1 with integrator1 and ota2 with integrator2 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The summer, the comparator and the multiplexer are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
+Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit 486177a on 2026-12-24 on this project's 8-core development machine, which ended with SIGNOFF PASS for myschop, ota1, integrator1, integrator2 and comparator, with signoff/pending holding the project's four own open items (the transistor sine record, not yet made again with the modulator deck's step limit; the drawn summer and comparator, not yet in the loop; CI's core time; the packet bench's idle cycles). Every row of the specification and every own row was met in that run. ota1 with integrator1 and ota2 with integrator2 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The summer, the comparator and the multiplexer are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
 
 | Parameter | Specification | Worst figure | Where | Source |
 |---|---|---|---|---|
-| SNDR at -1 dBFS, 58.59375 Hz, 600 Hz band | at least 82 dB (stretch 84) | 84.82 dB | ff_hot temp=105 | model, extracted integrator1 and integrator2 parameters |
-| Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.123 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
-| Model against transistors, sinc2-decoded DC at -150, 0 and 150 mV | at most 1 % FS | 0.0644 % FS | tt vin_mv=150 | model and transistors, extracted integrator1 and integrator2 |
-| Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.0644 % FS | tt | transistors, extracted integrator1 and integrator2 |
-| Supply current from VDD (tt) | at most 100 uA | 38.9626 uA | tt | transistors, extracted integrator1 and integrator2 |
+| SNDR at -1 dBFS, 58.59375 Hz, 600 Hz band | at least 82 dB (stretch 84) | 84.66 dB | ff_hot temp=105 | model, extracted integrator1 and integrator2 parameters |
+| Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.062 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
+| Model against transistors, sinc2-decoded DC at -150, 0 and 150 mV | at most 1 % FS | 0.0644 % FS | tt vin_mv=-150 | model and transistors, extracted integrator1 and integrator2 |
+| Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.0322 % FS | tt | transistors, extracted integrator1 and integrator2 |
+| Supply current from VDD (tt) | at most 100 uA | 46.367 uA | tt | transistors, extracted integrator1 and integrator2 |
 | Decisions against the comparator input beyond 2 mV, 192 cycles at 100 mV (own row) | 0 | 0 | tt | transistors, extracted integrator1 and integrator2 |
-| Residual input-referred offset, 20 seeds a corner, no trim | at most 100 uV (stretch 30) | 5.0064 uV | ff_hot sample 19 | transistors, extracted integrator1 |
-| First integrator settling to 0.1 % | at most 1.8 us | 0.9388 us | ss_cold temp=105 | extracted |
-| OTA1 DC gain, both chop states | at least 60 dB | 95.891 dB | ff_hot temp=-40 | extracted |
-| OTA1 differential phase margin | at least 45 deg | 55.928 deg | ff_hot temp=105 | extracted |
-| OTA1 common-mode phase margin | at least 45 deg | 64.337 deg | ff_hot temp=105 | extracted |
+| Residual input-referred offset, 20 seeds a corner, no trim | at most 100 uV (stretch 30) | 2.9156 uV | ff_hot sample 2 | transistors, extracted integrator1 |
+| First integrator settling to 0.1 % | at most 1.8 us | 0.73522 us | ss_cold temp=105 | extracted |
+| OTA1 DC gain, both chop states | at least 60 dB | 96.114 dB | ff_hot temp=-40 | extracted |
+| OTA1 differential phase margin | at least 45 deg | 68.943 deg | ff_hot temp=105 | extracted |
+| OTA1 common-mode phase margin | at least 45 deg | 70.52 deg | ff_hot temp=105 | extracted |
 | OTA2 differential phase margin | at least 45 deg | 81.239 deg | ff_hot temp=-40 | extracted |
 | OTA2 common-mode phase margin | at least 45 deg | 104.14 deg | ff_hot temp=105 | extracted |
 | Start-up of both common-mode loops, worst of three starts | at most 100 us | 48.582 us | tt temp=105 | transistors, extracted integrator1 and integrator2 |
-| Charge-packet nonlinearity of integrator1 (own row) | at most 0.01 % FS | 0.0023832 % FS | ff_hot | extracted |
+| Charge-packet nonlinearity of integrator1 (own row) | at most 0.01 % FS | 0.0043736 % FS | ss_cold | extracted |
 | Comparator decisions against the input over the loop's range (own row) | 0 | 0 | tt temp=-40 | schematic |
 | Last move of D after PH1 falls (own row) | at most 15 ns | 8.23 ns | ss_cold temp=-40 | schematic |
 | Multiplexer on-resistance, 0.3 to 1.5 V (own row) | at most 5 kOhm | 3.1272 kOhm | ss_cold temp=-40 | schematic |
@@ -44,17 +44,17 @@ Every figure below is from `.ci/run` (which calls `make test`) on a clean clone 
 | Multiplexer off-channel leakage error through 10 kOhm, 105 C (own row) | at most 2 uV | 1.1189 uV | ss_cold temp=105 | schematic |
 | Multiplexer crosstalk from a 200 mV neighbour step (own row) | at most 2 uV | 1.2224e-06 uV | ss_cold temp=105 | schematic |
 | Multiplexer break-before-make margin (own row) | at least 1 ns | 12.156 ns | ff_hot temp=-40 | schematic |
-| SNDR at -1 dBFS with the packet bench at 1.5 V input common mode, ff, 1.62 V, 105 C (own row) | at least 82 dB | 84.87 dB | ff_hot vdd=1.62 vicm=1.5 | model, extracted integrator1 and integrator2 parameters |
-| Decoded error at -190 and +190 mV DC, 1.5 V input common mode, ff, 1.62 V, 105 C (own row) | at most 1.5 % FS | 0.1675 % FS | ff_hot vdd=1.62 vicm=1.5, both inputs | transistors, extracted integrator1 and integrator2 |
+| SNDR at -1 dBFS with the packet bench at 1.5 V input common mode, ff, 1.62 V, 105 C (own row) | at least 82 dB | 85.01 dB | ff_hot vdd=1.62 vicm=1.5 | model, extracted integrator1 and integrator2 parameters |
+| Decoded error at -190 and +190 mV DC, 1.5 V input common mode, ff, 1.62 V, 105 C (own row) | at most 1.5 % FS | 0.2642 % FS | ff_hot vdd=1.62 vicm=1.5 vin_mv=-190 | transistors, extracted integrator1 and integrator2 |
 | Logic bench failures | 0 | 0 | | RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
 | Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 5.497 ns | PH1 to CHOP_SYS | routed netlist, OpenROAD |
 | Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.256 ns | a register-to-register path | routed netlist, OpenROAD |
 | DRC and antenna violations after routing | 0 | 0 | | routed netlist, OpenROAD |
 
-At the typical corner the modulator draws 39.0 uA (39.0 to 42.4 uA over the three corners at 100 mV): ota1 about 24 uA, ota2 about 12.5 uA, the comparator and summer well under 1 uA. The model's SNDR at -1 dBFS is 84.8 to 88.2 dB over the three corners and both temperature ends, and 84.9 dB at ff, 1.62 V, 105 C with the packet bench at 1.5 V input common mode, limited by the noise draws (noise 6.3 to 7.1 uVrms at 105 C); its decoded DC agrees with the transistors' within two steps of the sinc2 decoding (64 uV a step) at -150, 0 and 150 mV at every corner. `signoff run` on signoff/ota1.toml, integrator1.toml, integrator2.toml and comparator.toml passes Magic and KLayout DRC, netgen LVS and their own rows on the extracted layout, and the four planted faults are caught: the ota1 Miller fault by its stability row, Cs2 sized and drawn with Cint2's unit by the model's SNDR row, one Cint1 unit wired to the Cs net by LVS, and an off-by-one CHOP_SYS count by the logic bench.
+At the typical corner the modulator draws 46.4 uA (46.4 to 49.3 uA over the three corners at 100 mV): ota1 about 31 uA, ota2 about 12.5 uA, the comparator and summer well under 1 uA. The model's SNDR at -1 dBFS is 84.7 to 87.7 dB over the three corners and both temperature ends, and 85.0 dB at ff, 1.62 V, 105 C with the packet bench at 1.5 V input common mode, limited by the noise draws (noise 6.2 to 7.1 uVrms at 105 C); its decoded DC agrees with the transistors' within two steps of the sinc2 decoding (64 uV a step) at -150, 0 and 150 mV at every corner. `signoff run` on signoff/ota1.toml, integrator1.toml, integrator2.toml and comparator.toml passes Magic and KLayout DRC, netgen LVS and their own rows on the extracted layout, and the four planted faults are caught: the ota1 Miller fault by its stability row, Cs2 sized and drawn with Cint2's unit by the model's SNDR row, one Cint1 unit wired to the Cs net by LVS, and an off-by-one CHOP_SYS count by the logic bench.
 
-Runs outside CI: doc/crossings.md holds each block's shortest bench at the four crossings of the specification's ranges (`make crossings`), and doc/modulator_runs.md the whole modulator at ±190 mV, through a 1.25 FS overload, at 0.3 and 1.5 V input common mode and from a 10 kOhm source (`make modulator-runs`). Both were made before the input-side switches became standard pfets in switched wells and have not been made again since (about 2 and 6 core-hours); CI's own rows at ff, 1.62 V, 105 C and 1.5 V input common mode cover that crossing. The transistor-level sine record of 8192 decisions at tt and -1 dBFS (its deck run by ngspice directly; `make sine-record` runs the same deck but was not run to its end) reads 92.73 dB against the model's 93.70 dB on the same record with its noise draws off (89.30 to 97.09 dB over eight draws of the comparator band; doc/datasheet.md, Model); it made 2 of 8192 decisions against the comparator's input (worst 25.2 mV, a latch moving late). Windows of 700 decisions of the same tone traced them to one long trapezoidal step that moved the locked NAND latch (design notes, "Locked latches that moved in one step"); the modulator deck now limits its steps while the comparator holds its decision, and the record is open in signoff/pending until it is made again with that limit. doc/design_notes.md records the comparisons that chose the simulator settings of the modulator and offset benches.
+Runs outside CI: doc/crossings.md holds each block's shortest bench at the four crossings of the specification's ranges (`make crossings`), and doc/modulator_runs.md the whole modulator at ±190 mV, through a 1.25 FS overload, at 0.3 and 1.5 V input common mode and from a 10 kOhm source (`make modulator-runs`). Both were made before the input-side switches became standard pfets in switched wells and before ota1's output stage went from 2.5 to 4.5 load currents, and have not been made again since (about 2 and 6 core-hours); CI's own rows at ff, 1.62 V, 105 C and 1.5 V input common mode cover that crossing. The transistor-level sine record of 8192 decisions at tt and -1 dBFS (made before both of those changes, its deck run by ngspice directly; `make sine-record` runs the same deck but was not run to its end) reads 92.73 dB against the model's 93.70 dB on the same record with its noise draws off (89.30 to 97.09 dB over eight draws of the comparator band; doc/datasheet.md, Model); it made 2 of 8192 decisions against the comparator's input (worst 25.2 mV, a latch moving late). Windows of 700 decisions of the same tone traced them to one long trapezoidal step that moved the locked NAND latch (design notes, "Locked latches that moved in one step"); the modulator deck now limits its steps while the comparator holds its decision, and the record is open in signoff/pending until it is made again with that limit. doc/design_notes.md records the comparisons that chose the simulator settings of the modulator and offset benches.
 
 ## Using it
 
@@ -88,23 +88,23 @@ Other targets: `make layout` draws ota1 and integrator1 (build/layout/integrator
 
 `.ci/run` installs what it needs and calls `make test`, which runs `signoff run` on signoff/myschop.toml with ota1.toml, integrator1.toml, integrator2.toml and comparator.toml beside it (each of their logs is printed whole as soon as its run ends).
 
-The clean-clone `.ci/run` of 447384c on the development machine (8 cores, nothing else running) took 58 min 60 s and 386 core-minutes of user and system time (354 for the run of 79e78c0 an hour before it, whose figures differ only in the supply current's fifth digit), against 306 core-minutes for the run of 6611ecd, 213 for the run of 326a972 that the design review measured and the 120 that CI aims at (doc/design_review.rst, F3). The step limit that closed the late decisions makes each modulator deck about 1.4 times as long; the two rows at ff, 1.62 V, 105 C and 1.5 V input common mode added two modulator decks and one model run, and integrator2's extraction and the drawn blocks' own configurations add the rest. The table gives each bench of myschop's rows from the same run, as the span of its run folder's files (links left out); times are wall times beside up to seven other runs, so their sum is above the core time. doc/design_notes.md ("Where CI's time goes") has the breakdown of a modulator deck and the levers not yet taken. Looser simulator settings were not used for time: the modulator's were chosen against its decisions and the offset deck's against full-accuracy runs.
+The clean-clone `.ci/run` of 486177a on the development machine (8 cores, nothing else running) took 92 min 7 s and 604 core-minutes of user and system time, against 386 for the run of 447384c before this change, 306 for the run of 6611ecd, 213 for the run of 326a972 that the design review measured and the 120 that CI aims at (doc/design_review.rst, F3). The settling deck now waits 24 cycles for both common-mode loops with integrator2, the summer and the comparator as its load before it inverts Cint1 four times, which makes it about 11 times as long, and every model run holds it and the integrator2 deck, which waits 20 cycles; this accounts for most of the rise. The step limit that closed the late decisions makes each modulator deck about 1.4 times as long; the two rows at ff, 1.62 V, 105 C and 1.5 V input common mode added two modulator decks and one model run, and integrator2's extraction and the drawn blocks' own configurations add the rest. The table gives each bench of myschop's rows from the same run, as the span of its run folder's files (links left out); times are wall times beside up to seven other runs, so their sum is above the core time. doc/design_notes.md ("Where CI's time goes") has the breakdown of a modulator deck and the levers not yet taken. Looser simulator settings were not used for time: the modulator's were chosen against its decisions and the offset deck's against full-accuracy runs.
 
 | Bench | Runs | Time per run (median, longest) | Run-minutes | Note |
 |---|---|---|---|---|
-| model_agreement | 9 | 1091 s, 1153 s | 160.6 | block decks, the transistor modulator deck with its step limit and the model |
-| offset | 60 | 70 s, 82 s | 70.8 | Gear, reltol 1e-3 |
-| modulator | 5 | 793 s, 818 s | 66.4 | reltol 5e-4, no device bypass, steps under 0.5 ns while the comparator holds |
-| model_sndr | 7 | 274 s, 280 s | 29.9 | block decks and a 2^16-point model record |
-| model_noise | 3 | 260 s, 278 s | 12.7 | the same |
-| startup | 6 | 63 s, 90 s | 6.9 | three starts a run |
-| packet | 3 | 74 s, 76 s | 3.6 | seventeen packets and nine climbing ones, five idle cycles |
-| input_mux | 6 | 32 s, 37 s | 3.2 | switching copies, transient only |
-| settling | 6 | 27 s, 28 s | 2.7 |  |
-| logic_flow | 1 | 150 s, 150 s | 2.5 | the OpenROAD flow at both corners |
-| decision | 6 | 19 s, 21 s | 1.9 |  |
-| input_mux_static | 6 | 13 s, 58 s | 1.8 | DC sweeps on the static copy |
-| ota1 | 6 | 6 s, 7 s | 0.6 |  |
+| model_agreement | 9 | 1444 s, 1487 s | 215.4 | block decks, the transistor modulator deck with its step limit and the model |
+| model_sndr | 7 | 867 s, 929 s | 96.3 | block decks and a 2^16-point model record |
+| offset | 60 | 77 s, 103 s | 78.1 | Gear, reltol 1e-3 |
+| modulator | 5 | 811 s, 838 s | 67.0 | reltol 5e-4, no device bypass, steps under 0.5 ns while the comparator holds |
+| model_noise | 3 | 845 s, 885 s | 38.5 | the same |
+| settling | 6 | 309 s, 377 s | 31.8 | 30 cycles with the next stages as load, steps under 10 ns |
+| startup | 6 | 78 s, 103 s | 8.3 | three starts a run |
+| packet | 3 | 89 s, 91 s | 4.3 | seventeen packets and nine climbing ones, five idle cycles |
+| input_mux | 6 | 33 s, 37 s | 3.2 | switching copies, transient only |
+| logic_flow | 1 | 152 s, 152 s | 2.5 | the OpenROAD flow at both corners |
+| decision | 6 | 22 s, 26 s | 2.2 |  |
+| input_mux_static | 6 | 14 s, 55 s | 1.9 | DC sweeps on the static copy |
+| ota1 | 6 | 5 s, 15 s | 0.7 |  |
 | ota2 | 6 | 1 s, 1 s | 0.1 |  |
 | logic_bench | 1 | 1 s, 1 s | 0.0 |  |
 | logic_reset | 1 | 0 s, 0 s | 0.0 |  |

@@ -2,7 +2,7 @@
 
 Myschop is a single-bit, second-order, discrete-time delta-sigma modulator with hybrid chopping for the precision channel of a SKY130 microcontroller. It takes a ±200 mV differential input, samples at 256 kHz and gives a bitstream whose filtered mean is the input in a 600 Hz band. The loop is a cascade of integrators with feedforward, so the integrators carry only shaped quantization error. An inner chopper at fs/48 around the first OTA's first stage and a system chopper at fs/192, which inverts the input and both integrator states and is undone by an XOR demodulator, remove the OTA offset and its 1/f noise without trim. A sinc3 decimator by 192 turns the bitstream into 24-bit words at 1333 Hz, and a four-channel input multiplexer selects the input.
 
-Every figure below comes from the CI run named in the README (`.ci/run` on a clean clone of commit 447384c, 2026-12-23) unless the table says otherwise, and each says whether it is from the model, the schematic or the extracted layout. ota1 with integrator1, and ota2 with integrator2, are simulated from their extracted layout (capacitance only) in every bench that holds them. The summer, the comparator and the input multiplexer are schematic transistors with junction areas and estimated wire loads. The logic is timed by the OpenROAD flow on its routed netlist.
+Every figure below comes from the CI run named in the README (`.ci/run` on a clean clone of commit 486177a, 2026-12-24) unless the table says otherwise, and each says whether it is from the model, the schematic or the extracted layout. ota1 with integrator1, and ota2 with integrator2, are simulated from their extracted layout (capacitance only) in every bench that holds them. The summer, the comparator and the input multiplexer are schematic transistors with junction areas and estimated wire loads. The logic is timed by the OpenROAD flow on its routed netlist.
 
 ## Performance
 
@@ -10,21 +10,21 @@ Conditions: VDD 1.62 to 1.98 V, -40 to 105 C, tt, ss and ff corners as in the sp
 
 | Parameter | Specification | Worst figure | Where | Source |
 |---|---|---|---|---|
-| SNDR at -1 dBFS, 58.59375 Hz, 600 Hz band | at least 82 dB (stretch 84) | 84.82 dB | ff_hot temp=105 | model, extracted integrator1 and integrator2 parameters |
-| Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.123 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
-| Model against transistors, sinc2-decoded DC at -150, 0 and 150 mV | at most 1 % FS | 0.0644 % FS | tt vin_mv=150 | model and transistors, extracted integrator1 and integrator2 |
-| Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.0644 % FS | tt | transistors, extracted integrator1 and integrator2 |
-| Supply current from VDD (tt) | at most 100 uA | 38.9626 uA | tt | transistors, extracted integrator1 and integrator2 |
+| SNDR at -1 dBFS, 58.59375 Hz, 600 Hz band | at least 82 dB (stretch 84) | 84.66 dB | ff_hot temp=105 | model, extracted integrator1 and integrator2 parameters |
+| Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.062 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
+| Model against transistors, sinc2-decoded DC at -150, 0 and 150 mV | at most 1 % FS | 0.0644 % FS | tt vin_mv=-150 | model and transistors, extracted integrator1 and integrator2 |
+| Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.0322 % FS | tt | transistors, extracted integrator1 and integrator2 |
+| Supply current from VDD (tt) | at most 100 uA | 46.367 uA | tt | transistors, extracted integrator1 and integrator2 |
 | Decisions against the comparator input beyond 2 mV, 192 cycles at 100 mV (own row) | 0 | 0 | tt | transistors, extracted integrator1 and integrator2 |
-| Residual input-referred offset, 20 seeds a corner, no trim | at most 100 uV (stretch 30) | 5.0064 uV | ff_hot sample 19 | transistors, extracted integrator1 |
-| First integrator settling to 0.1 % | at most 1.8 us | 0.9388 us | ss_cold temp=105 | extracted |
-| OTA1 DC gain, both chop states | at least 60 dB | 95.891 dB | ff_hot temp=-40 | extracted |
-| OTA1 differential phase margin | at least 45 deg | 55.928 deg | ff_hot temp=105 | extracted |
-| OTA1 common-mode phase margin | at least 45 deg | 64.337 deg | ff_hot temp=105 | extracted |
+| Residual input-referred offset, 20 seeds a corner, no trim | at most 100 uV (stretch 30) | 2.9156 uV | ff_hot sample 2 | transistors, extracted integrator1 |
+| First integrator settling to 0.1 % | at most 1.8 us | 0.73522 us | ss_cold temp=105 | extracted |
+| OTA1 DC gain, both chop states | at least 60 dB | 96.114 dB | ff_hot temp=-40 | extracted |
+| OTA1 differential phase margin | at least 45 deg | 68.943 deg | ff_hot temp=105 | extracted |
+| OTA1 common-mode phase margin | at least 45 deg | 70.52 deg | ff_hot temp=105 | extracted |
 | OTA2 differential phase margin | at least 45 deg | 81.239 deg | ff_hot temp=-40 | extracted |
 | OTA2 common-mode phase margin | at least 45 deg | 104.14 deg | ff_hot temp=105 | extracted |
 | Start-up of both common-mode loops, worst of three starts | at most 100 us | 48.582 us | tt temp=105 | transistors, extracted integrator1 and integrator2 |
-| Charge-packet nonlinearity of integrator1 (own row) | at most 0.01 % FS | 0.0023832 % FS | ff_hot | extracted |
+| Charge-packet nonlinearity of integrator1 (own row) | at most 0.01 % FS | 0.0043736 % FS | ss_cold | extracted |
 | Comparator decisions against the input over the loop's range (own row) | 0 | 0 | tt temp=-40 | schematic |
 | Last move of D after PH1 falls (own row) | at most 15 ns | 8.23 ns | ss_cold temp=-40 | schematic |
 | Multiplexer on-resistance, 0.3 to 1.5 V (own row) | at most 5 kOhm | 3.1272 kOhm | ss_cold temp=-40 | schematic |
@@ -32,15 +32,15 @@ Conditions: VDD 1.62 to 1.98 V, -40 to 105 C, tt, ss and ff corners as in the sp
 | Multiplexer off-channel leakage error through 10 kOhm, 105 C (own row) | at most 2 uV | 1.1189 uV | ss_cold temp=105 | schematic |
 | Multiplexer crosstalk from a 200 mV neighbour step (own row) | at most 2 uV | 1.2224e-06 uV | ss_cold temp=105 | schematic |
 | Multiplexer break-before-make margin (own row) | at least 1 ns | 12.156 ns | ff_hot temp=-40 | schematic |
-| SNDR at -1 dBFS with the packet bench at 1.5 V input common mode, ff, 1.62 V, 105 C (own row) | at least 82 dB | 84.87 dB | ff_hot vdd=1.62 vicm=1.5 | model, extracted integrator1 and integrator2 parameters |
-| Decoded error at -190 and +190 mV DC, 1.5 V input common mode, ff, 1.62 V, 105 C (own row) | at most 1.5 % FS | 0.1675 % FS | ff_hot vdd=1.62 vicm=1.5, both inputs | transistors, extracted integrator1 and integrator2 |
+| SNDR at -1 dBFS with the packet bench at 1.5 V input common mode, ff, 1.62 V, 105 C (own row) | at least 82 dB | 85.01 dB | ff_hot vdd=1.62 vicm=1.5 | model, extracted integrator1 and integrator2 parameters |
+| Decoded error at -190 and +190 mV DC, 1.5 V input common mode, ff, 1.62 V, 105 C (own row) | at most 1.5 % FS | 0.2642 % FS | ff_hot vdd=1.62 vicm=1.5 vin_mv=-190 | transistors, extracted integrator1 and integrator2 |
 | Logic bench failures | 0 | 0 | | RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
 | Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 5.497 ns | PH1 to CHOP_SYS | routed netlist, OpenROAD |
 | Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.256 ns | a register-to-register path | routed netlist, OpenROAD |
 | DRC and antenna violations after routing | 0 | 0 | | routed netlist, OpenROAD |
 
-On transistors at 100 mV, read as the comparator decides, x1 reached 0.410 to 0.417 V and x2 0.128 to 0.129 V differential over the corners, and at ±190 mV on 1.5 V input common mode (ff, 1.62 V, 105 C) 0.474 to 0.479 V and 0.264 to 0.272 V. The model at -1 dBFS keeps x1 within 0.52 to 0.55 V and x2 within 0.26 to 0.29 V over the seven corner runs of model_sndr. The runs at ±190 mV, through a 1.25 FS overload and at the input common-mode ends are in doc/modulator_runs.md, and the four crossings of the corners in doc/crossings.md.
+On transistors at 100 mV, read as the comparator decides, x1 reached 0.410 to 0.415 V and x2 0.120 to 0.132 V differential over the corners, and at ±190 mV on 1.5 V input common mode (ff, 1.62 V, 105 C) 0.407 to 0.525 V and 0.213 to 0.324 V. The model at -1 dBFS keeps x1 within 0.53 to 0.55 V and x2 within 0.28 to 0.30 V over the seven corner runs of model_sndr. The runs at ±190 mV, through a 1.25 FS overload and at the input common-mode ends are in doc/modulator_runs.md, and the four crossings of the corners in doc/crossings.md.
 
 ## Model
 
@@ -54,7 +54,7 @@ The real-number model (rtl/myschop_model.sv) carries the long records. It runs t
 | settling of integrator 2 | one pole, tau = settle time / ln 1000 | integrator2 bench, x2_settle_us |
 | a2, summer weights c1 and c2 | as measured | integrator2 bench (a2), summer bench (weight_x1, weight_x2) |
 | state inversion | x -> -(1 - eps) x at each CHOP_SYS edge, for x1 and for x2 | settling bench (inversion_error_pct) and integrator2 bench (x2_inversion_error_pct): after 24 and 20 cycles in which the common-mode loops settle, with the next stages of the top cell as load, four inversions in both directions from both signs; eps is the part that scales with the state, from the direction where it is larger |
-| clipping | x1 and x2 held within their linear swing | packet bench, its nine climbing packets after the fitted ones (x1_swing_v: 1.6 V at tt and ff_hot, eight packets of 0.2 V within 1 % of the first; 1.4 V at ss_cold, seven; 1.2 V at ff, 1.62 V, 105 C with 1.5 V input common mode, in a packet bench run on 79e78c0), integrator2 bench (x2_swing_v) |
+| clipping | x1 and x2 held within their linear swing | packet bench, its nine climbing packets after the fitted ones (x1_swing_v: 1.6 V at tt and ff_hot, eight packets of 0.2 V within 1 % of the first; 1.4 V at ss_cold, seven; 1.2 V at ff, 1.62 V, 105 C with 1.5 V input common mode, in the packet deck of the model_sndr run there), integrator2 bench (x2_swing_v) |
 | comparator | offset and hysteresis (half of it added in the sense of the last decision) referred to u through the summer's gain; inside a band of the bench's 1 mV test step, referred the same way, the decision is random | comparator bench (offset_mv and hysteresis_mv from its 0.2 mV sweeps, sign_errors from its +-1 mV steps), summer bench (sum_gain) |
 | residual offset after both choppers | a DC term at the input | zero in the model benches, which run without mismatch; the offset row measures it on transistors |
 | noise | seeded normal draws added to each packet: kT/C of Cs and of Cref, the OTA's thermal noise in PH2 and the flicker noise that the inner chopper leaves, each with sigma = in-band rms times sqrt(OSR) | noise bench (.noise of ota1 and the integrating phase), an estimate, because ngspice's transient devices make no noise |
@@ -71,7 +71,7 @@ Each model bench (`benches/model.py`) runs the ota1, ota2, settling, integrator2
 
 ### The model against a transistor sine record
 
-One transistor-level run of the whole modulator on a sine checks the model on a second figure besides the DC agreement (`make sine-record`, records/records.toml, outside CI). It is the modulator bench's deck at tt, 27 C, with the bench's settings (trapezoidal, reltol 5e-4, no device bypass, 250 ns steps), the extracted integrator1 and the logic in Icarus, run for 8224 cycles: from PH1 rise 33 on, 8192 decisions of a 178.25 mV (-1 dBFS) sine at 187.5 Hz, bin 6 of the record, so that its second and third harmonics fall in band. The record holds 8192 decisions rather than the 4096 first planned, because with the model benches' analysis (Hann window, signal ±3 bins, DC bins 0 to 2, band to 600 Hz) a 4096-point record has only bins 3 to 9 in band, and a tone with its ±3 bins would take all of them. The model ran the same record length, tone and first decision at tt, 27 C, on parameters from its own block decks, with its noise draws off (transient transistors make no noise) and the comparator's random band kept.
+One transistor-level run of the whole modulator on a sine checks the model on a second figure besides the DC agreement (`make sine-record`, records/records.toml, outside CI). It is the modulator bench's deck at tt, 27 C, with the bench's settings (trapezoidal, reltol 5e-4, no device bypass, 250 ns steps), the extracted integrator1 and the logic in Icarus, run for 8224 cycles: from PH1 rise 33 on, 8192 decisions of a 178.25 mV (-1 dBFS) sine at 187.5 Hz, bin 6 of the record, so that its second and third harmonics fall in band. The record holds 8192 decisions rather than the 4096 first planned, because with the model benches' analysis (Hann window, signal ±3 bins, DC bins 0 to 2, band to 600 Hz) a 4096-point record has only bins 3 to 9 in band, and a tone with its ±3 bins would take all of them. The model ran the same record length, tone and first decision at tt, 27 C, on parameters from its own block decks, with its noise draws off (transient transistors make no noise) and the comparator's random band kept. Both runs were made before the input-side switches moved to standard pfets in switched wells and before ota1's output stage went to 4.5 load currents, and have not been made again.
 
 | Run | SNDR in 600 Hz | Other figures | Source |
 |---|---|---|---|
@@ -166,10 +166,10 @@ The comparator's stated resolution is 2 mV at its input (the summer's output): t
 
 | Block | Contents | Current at tt | Key figures (bench, worst corner) |
 |---|---|---|---|
-| ota1 | two-stage Miller OTA, pfet pair 600/0.25 with cascodes, lvt inner choppers, tail-steering SC CMFB through a 1:3 mirror with a replica reference, 4.5 load currents a side in the output stage, 2.5 pF Miller capacitors with 10 kOhm nulling resistors | 23.7 uA | gain 95.9 dB, common-mode crossover 1.19 to 2.38 MHz, phase margin 55.9 deg differential and 64.3 deg common mode at worst (ff_hot, 105 C), tail margin 32 mV to its 1 % knee at ss_cold, -40 C (extracted) |
-| integrator1 | system input chopper and Cs top-plate gates with standard pfets in switched wells, Cs 2 pF cross-coupled, Cref 1 pF, Cint1 4 pF between two break-before-make choppers, delayed top-plate phases, RC-delayed inversion | with ota1 | settling 0.94 us at worst (ss_cold, 105 C), inversion error up to 0.112 % (ff_hot, 105 C; one inversion, design notes, "The state inversion read from one side"), series switch 5.0 kOhm at ss_cold, -40 C, slope half-way through a 0.5 V step 1.4 to 2.1 V/us, linear swing at least 1.6 V differential (extracted) |
+| ota1 | two-stage Miller OTA, pfet pair 600/0.25 with cascodes, lvt inner choppers, tail-steering SC CMFB through a 1:3 mirror with a replica reference, 4.5 load currents a side in the output stage, 2.5 pF Miller capacitors with 10 kOhm nulling resistors | 29.1 to 33.2 uA (ota1 bench at 105 and -40 C) | gain 96.1 dB, common-mode crossover 1.23 to 2.42 MHz, phase margin 68.9 deg differential and 70.5 deg common mode at worst (ff_hot, 105 C), tail margin 32 mV to its 1 % knee at ss_cold, -40 C (extracted) |
+| integrator1 | system input chopper and Cs top-plate gates with standard pfets in switched wells, Cs 2 pF cross-coupled, Cref 1 pF, Cint1 4 pF between two break-before-make choppers, delayed top-plate phases, RC-delayed inversion | with ota1 | settling 0.74 us at worst (ss_cold, 105 C), inversion error up to 0.094 % from the straight state and 0.010 % from the crossed one (ff_hot, 105 C; loaded as in the top cell, after 24 settling cycles), series switch 5.0 kOhm at ss_cold, -40 C, slope half-way through a 0.5 V step 1.4 to 2.1 V/us, linear swing at least 1.6 V differential (extracted) |
 | ota2 | two-stage Miller OTA, pfet_01v8_lvt pair, SC CMFB on the pfet loads | 12.3 uA | gain 52.5 dB, unity gain 2.5 MHz, phase margin 81.2 deg differential at worst (ff_hot, -40 C) and 106 deg common mode at tt (extracted) |
-| integrator2 | Cs2 0.25 pF, Cint2 1 pF between break-before-make choppers with a hold until 10 ns into PH1 | with ota2 | a2 = 0.249 to 0.252, inversion error up to 0.24 %, settling 0.73 to 1.05 us, linear to 1.32 V differential at ss_cold and 1.45 V at tt (extracted) |
+| integrator2 | Cs2 0.25 pF, Cint2 1 pF between break-before-make choppers with a hold until 10 ns into PH1 | with ota2 | a2 = 0.249 to 0.252, inversion error -0.30 to -0.53 % from the crossed state (a gain) and under 0.09 % from the straight one, with an offset of 0.6 to 1.0 mV at each edge, settling 0.63 to 1.06 us, linear to at least 1.17 V differential (ff, 1.62 V, 105 C) and 1.45 V at tt (extracted) |
 | summer | 100, 200 and 400 fF branches a side, u-branch gates with standard pfets on wells tied to their inputs, reset to VCMO in PH2, plates held 18 to 60 ns past PH1 | 0.13 uA | weights within 0.004 %, gain 0.141 from u to the comparator, kickback 0.7 mV |
 | comparator | StrongARM clocked by NAND(PH1, pending), lvt pair, buffered NAND latch with a lock | 0.08 uA | D final 3.69 to 8.23 ns after PH1 falls over the loop's range at every corner and both temperature ends (decision bench); offset sigma about 6 mV from six seeds of the first cut |
 | input_mux | four differential channels of lvt T-switches with a P-to-N shunt, NOR4 interlock | leakage only | on-resistance 0.57 to 3.13 kOhm, input time constant at most 19.3 ns with 1 kOhm sources, leakage error at most 1.12 uV through 10 kOhm at 105 C at tt, ss at 1.62 V and ff at 1.98 V (3.4 uV at ff, 1.62 V, 105 C, which fails the own 2 uV row: the off lvt pfets with 1.5 V on them have almost no gate overdrive), crosstalk below 2e-6 uV (symmetric schematic, no mismatch), both channels open for at least 12.2 ns on a select change (schematic) |
@@ -181,11 +181,11 @@ The block figures other than the rows come from the benches integrator2, summer,
 
 ![Model spectrum at -1 dBFS, ff_hot, 105 C](model_spectrum.png)
 
-The model's spectrum at the corner with the lowest SNDR of the CI run (ff_hot, 105 C, 84.82 dB), 2^16 points with a Hann window, drawn from that run's record. The floor in band is the noise draws; the quantization noise rises at 40 dB a decade above the band.
+The model's spectrum at the corner with the lowest SNDR of the CI run (ff_hot, 105 C, 84.66 dB), 2^16 points with a Hann window, drawn from that run's record. The floor in band is the noise draws; the quantization noise rises at 40 dB a decade above the band.
 
 ![Model SNDR against input level, ff_hot, 105 C](model_sndr_level.png)
 
-SNDR against input level at the same corner: the model rerun with that run's parameters as its log prints them (six significant digits), which reads 85.23 dB at -1 dBFS against the run's 84.82 dB, a measure of how far one record's noise draws move the figure. The peak is 85.78 dB at 0 dBFS and the figure falls 1 dB a dB below it.
+SNDR against input level at the same corner: the model rerun with that run's parameters as its log prints them (six significant digits), which reads 84.51 dB at -1 dBFS against the run's 84.66 dB, a measure of how far one record's noise draws move the figure. The peak is 86.09 dB at 0 dBFS and the figure falls 1 dB a dB below it.
 
 ![Decoded DC against input, transistors and model](dc_transfer.png)
 

@@ -74,7 +74,7 @@ The modulator bench reads 38.2 uA at tt, against 45.2 uA, with no wrong decision
 
 **Common-mode crossover under 1 MHz with a 1:2 mirror.** With MNC carrying half the tail (a load current) through the 1:2 mirror, two fingers of 1/2 um gave a crossover of 0.90 MHz at ss_cold, 105 C on the schematic, because the small device sits in moderate inversion at cmref near NBIAS. Shorter fingers in weak inversion reached 1.19 MHz but put cmref 66 to 96 mV below NBIAS, where M7 nearly turns off and the benches' start from NBIAS lies far from the working point. A fixed tail of half a load and a 1:3 mirror steer a load and a half for the same MNC current, which gives 1.36 MHz there on the schematic and 1.19 MHz on the extracted layout.
 
-**State inversion read before the loop had settled.** The settling deck once inverted Cint1 at the third PH1 of its run, with ota1's output common mode still about 80 mV low and a replica of the next stage on the outputs, and read 0.115 % at ff_hot, 105 C. The model met the noise row with that figure. The deck now lets both common-mode loops settle for 24 cycles with integrator2, the summer and the comparator on the outputs, and inverts four times, in both directions and from both signs of x1. With 2.5 load currents a side in ota1's output stage the extracted integrator1 then lost 0.45 % of x1 from the straight state and 0.27 % from the crossed one, and the model's in-band noise at ff_hot, 105 C read 9.81 uVrms against 8 (`signoff sim signoff/myschop.toml model_noise --corner ff_hot --at temp=105`). The loss grows with the time that the summing nodes stay displaced while the outputs slew after the swap (about 0.5 us, the nodes up to 0.75 V apart), and with temperature: on the schematic in place at ff it is 0.19 % at 105 C and 0.01 % at -40 C. It was long put down to leakage of the summing-side gates, but with standard-threshold gates in place of the lvt ones on the summing nodes (Cint1's summing side, the bottom-plate gates and ota1's input chopper) it moved by less than 0.003 %, and the off gates there carry under 0.01 fC over the whole event. Where the charge goes is not traced. The remedy is the slew current. On the extracted layout in place at ff_hot, 105 C the loss is 0.45, 0.23 and 0.094 % in the worse direction with 2.5, 3.5 and 4.5 load currents a side, and the output stage now carries 4.5 (nine pfet units). ota1 then draws 28 to 35 uA over the corners, above the 30 uA of its budget in the plan, and its phase margins rise. The model then read 7.44, 6.75 and 6.65 uVrms at ff_hot, tt and ss_cold, 105 C with integrator2's schematic in its benches, and 7.06 uVrms at ff_hot, 105 C with its extraction (`signoff sim signoff/myschop.toml model_noise --corner ff_hot --at temp=105`).
+**State inversion read before the loop had settled.** The settling deck once inverted Cint1 at the third PH1 of its run, with ota1's output common mode still about 80 mV low and a replica of the next stage on the outputs, and read 0.115 % at ff_hot, 105 C. The model met the noise row with that figure. The deck now lets both common-mode loops settle for 24 cycles with integrator2, the summer and the comparator on the outputs, and inverts four times, in both directions and from both signs of x1. With 2.5 load currents a side in ota1's output stage the extracted integrator1 then lost 0.45 % of x1 from the straight state and 0.27 % from the crossed one, and the model's in-band noise at ff_hot, 105 C read 9.81 uVrms against 8 (`signoff sim signoff/myschop.toml model_noise --corner ff_hot --at temp=105`). The loss grows with the time that the summing nodes stay displaced while the outputs slew after the swap (about 0.5 us, the nodes up to 0.75 V apart), and with temperature: on the schematic in place at ff it is 0.19 % at 105 C and 0.01 % at -40 C (ngspice on copies of the deck's netlist with the schematic integrator1, not in the project). It was long put down to leakage of the summing-side gates, but with standard-threshold gates in place of the lvt ones on the summing nodes (Cint1's summing side, the bottom-plate gates and ota1's input chopper) it moved by less than 0.003 %, and the off gates there carry under 0.01 fC over the whole event (their drain currents saved in the same copies). Where the charge goes is not traced. The remedy is the slew current. On the extracted layout in place at ff_hot, 105 C the loss is 0.45, 0.23 and 0.094 % in the worse direction with 2.5, 3.5 and 4.5 load currents a side (`signoff sim signoff/myschop.toml settling --corner ff_hot --at temp=105` on each), and the output stage now carries 4.5 (nine pfet units). ota1 then draws 28 to 35 uA over the corners, above the 30 uA of its budget in the plan, and its phase margins rise. In the CI run of 486177a the extracted integrator1 loses at most 0.094 % over the corners and temperature ends (ff_hot, 105 C), and the model reads 7.06, 6.78 and 6.19 uVrms at ff_hot, tt and ss_cold, 105 C.
 
 **Packet bench start on the extracted layout.** With the faster loop the bench was run again with one idle cycle, as before the load-copy CMFB. At ss_cold it reads 0.0075 % FS, against 0.28 % FS for the load-copy circuit, but at tt and ff_hot it reads 0.028 and 0.032 % FS, against 0.016 and 0.016 % FS for the load-copy circuit, and misses the 0.01 % FS row. The first fitted packet is 128 uV high and the second 61 uV, halving each cycle. The new circuit does not show this on the schematic (0.0003 and 0.0004 % FS with one idle cycle), and MNC and MNR of 2/3 um, which move cmref towards NBIAS, left 0.015 and 0.026 % FS on the extracted layout, so it is a start transient of the drawn integrator from the bench's operating point and not the common-mode loop. Its cause has not been traced. The bench now waits five idle cycles: 0.0012, 0.0040 and 0.0022 % FS at tt, ss_cold and ff_hot (`signoff sim signoff/myschop.toml packet`, extracted integrator1), against 0.0006 and 0.0009 % FS at tt and ff_hot with twelve. The load-copy circuit reads 0.0004, 0.0081 and 0.0006 % FS with five.
 
@@ -203,7 +203,7 @@ We showed it by rerunning window 2 with only that cycle's steps held under 0.5 n
 
 The record itself has not been rerun with the limit (about 6 hours on one core), so sine_record_decisions stays in signoff/pending.
 
-**Where CI's time goes.** The modulator deck, which the function rows run at three corners and the agreement row nine times, is the largest part. At tt its 224 cycles took 66,059 accepted and 20,927 rejected time points and 378,000 Newton iterations, with 71 % of the time in device evaluation (521 s beside six other runs, before the step limit above). About 295 steps a cycle are accepted, and all but about 25 of them lie within 100 ns of the four clock edges, where the latches and switches move, so the quiet parts of the phases cost little and the settings that the decisions chose set the rest. The step limit of the previous note adds about 40 % to each such run. Each model bench first runs its block decks at its own corner, 171 s a run at tt (packet 63 s, integrator2 40 s, comparator 23 s, settling and summer 18 s each, ota1 6 s, noise 2 s, ota2 1 s), and 21 runs do so (model_sndr 6, model_noise 3, model_agreement 9 and the Cs2 fault 3), about an hour of core time in all. The offset row's 60 runs of 196 cycles are the third part. The levers left are the modulator deck's 32 settling cycles, of which the common-mode loops need about 12 from the present start (a start with the CMFB nodes set would need fewer), the packet deck's idle cycles that the slow common-mode loop forced, and the block decks' lengths; none has been taken yet.
+**Where CI's time goes.** The modulator deck, which the function rows run at three corners and the agreement row nine times, is the largest part. At tt its 224 cycles took 66,059 accepted and 20,927 rejected time points and 378,000 Newton iterations, with 71 % of the time in device evaluation (521 s beside six other runs, before the step limit above). About 295 steps a cycle are accepted, and all but about 25 of them lie within 100 ns of the four clock edges, where the latches and switches move, so the quiet parts of the phases cost little and the settings that the decisions chose set the rest. The step limit of the previous note adds about 40 % to each such run. Each model bench first runs its block decks at its own corner, 171 s a run at tt (packet 63 s, integrator2 40 s, comparator 23 s, settling and summer 18 s each, ota1 6 s, noise 2 s, ota2 1 s), and 21 runs do so (model_sndr 6, model_noise 3, model_agreement 9 and the Cs2 fault 3), about an hour of core time in all. Since the state inversions are read with the loop settled, those decks take 858 s a run at tt and 105 C (settling 588 s, integrator2 132 s, packet 72 s, comparator 27 s, summer 21 s, ota1 14 s, noise and ota2 2 s each, in the run of 486177a), and with the six runs of the settling row itself this is most of CI's rise from 386 to 604 core-minutes. The offset row's 60 runs of 196 cycles are the third part. The levers left are the settling deck's 24 and the integrator2 deck's 20 cycles before the inversions (a start with both CMFB nodes at their working points would need fewer), the modulator deck's 32 settling cycles, of which the common-mode loops need about 12 from the present start (a start with the CMFB nodes set would need fewer), the packet deck's idle cycles that the slow common-mode loop forced, and the block decks' lengths; none has been taken yet.
 
 **Model benches and the netlist they are given.** signoff hands a command bench one netlist with the listed cells, each with its subcells, so the shared switch and inverter cells appear several times; ngspice keeps the first copy and warns of the rest. benches/model.py drops a block deck's own include of a cell that the netlist already holds and stops if a file holds only some of its cells.
 
@@ -252,7 +252,7 @@ These runs were made before ota1's load-copy CMFB. That change and the later rep
 
 **Phase a turn off.** On the extracted ota1 the unwrapped common-mode loop phase started a turn high and the margin read 436 degrees. The bench now takes the phase at crossover into (-360, 0] before it forms the margin.
 
-**Bench probes into ota2 on the flat extraction.** The integrator2 bench starts ota2's CMFB node and reads its bias node as xdut.xota.cmfb and xdut.xota.pbias, which signoff turns into xota_cmfb and xota_pbias for an extracted cell. Magic named those nets after its own instance of ota2 (ota2_0.cmfb), so the first run on the extracted integrator2 stopped on an `.ic` on a node that did not exist. integrator2 now labels the two nets xota_cmfb and xota_pbias in its top cell.
+**Bench probes into ota2 on the flat extraction.** The integrator2 bench starts ota2's CMFB node and reads its bias node as xdut.xota.cmfb and xdut.xota.pbias, which signoff turns into xota_cmfb and xota_pbias for an extracted cell. Magic named those nets after its own instance of ota2 (ota2_0.cmfb), so the first run on the extracted integrator2 stopped on an `.ic` on a node that did not exist. integrator2 now labels the two nets xota_cmfb and xota_pbias in its top cell, and benches/model.py renames such probes the same way in the block decks that it runs on a flat cell.
 
 **A step on x2 every cycle.** The first extracted integrator2 read a2 = 0.2331, a linear swing of 0.276 V and an inversion error of 3.13 % at tt, against 0.2489, 1.449 V and 0.051 % on the schematic. Steps of x2 at the 0.33 V and 0.55 V inputs fit a gain of 0.2495 plus -5.4 mV every cycle, so the gain was right and a charge was added each cycle. The router had laid the tracks of Cs2's and Cint2's switches with no shields, and the clocks reached the two summing nodes unequally (4.2 fF from PH2 to sump, 3.6 fF from ph2b to sumn). With VSS shield tracks around every summing-node and plate track (stubs at the channel's edge, "Shields drawn as stubs") the step became +2.2 mV (a2 = 0.2563, swing 0.342 V). It came from ph2_late_b, 1.6 fF onto cs_bot_p and 0.24 fF onto cs_bot_n: with both sides' switches in one channel, each track runs from its first pin to the channel's right end, so the P side's tracks crossed stubs that the N side's did not. Each side's switches now have a channel of their own, the N side's the P side's turned upside down with its track order reversed, and chopper b's the image of chopper a's. The extraction then reads a2 = 0.2505 with no measurable step (x2 moves 0.05 mV in the cycle with no input), a swing of 1.456 V, an inversion error of 0.22 % and settling in 0.81 us, against 0.70 us on the schematic. Each figure is from `signoff sim signoff/myschop.toml integrator2 --corner tt` with integrator2's extraction in place.
 
