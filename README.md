@@ -18,7 +18,7 @@ The channel around the modulator has a four-channel input multiplexer of lvt T-s
 
 ## Results
 
-Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit 486177a on 2026-12-24 on this project's 8-core development machine, which ended with SIGNOFF PASS for myschop, ota1, integrator1, integrator2 and comparator, with signoff/pending holding the project's four own open items (the transistor sine record, not yet made again with the modulator deck's step limit; the drawn summer and comparator, not yet in the loop; CI's core time; the packet bench's idle cycles). Every row of the specification and every own row was met in that run. ota1 with integrator1 and ota2 with integrator2 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The summer, the comparator and the multiplexer are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
+Every figure below is from `.ci/run` (which calls `make test`) on a clean clone of commit 486177a on 2026-12-24 on this project's 8-core development machine, which ended with SIGNOFF PASS for myschop, ota1, integrator1, integrator2 and comparator, with signoff/pending holding the project's four own open items then (the transistor sine record, not yet made again with the modulator deck's step limit; the drawn summer and comparator, not yet in the loop; CI's core time; the packet bench's idle cycles). A fifth has been added since, with no change to the circuits: the multiplexer's leakage at ff, 1.62 V, 105 C, which that run did not simulate. Every row of the specification and every own row was met in that run. ota1 with integrator1 and ota2 with integrator2 are simulated from their extracted layout (capacitance only, `make pex`) in every bench that holds them, and the model benches take their parameters from the same extracted blocks at each corner. The summer, the comparator and the multiplexer are schematic transistors with junction areas and estimated wire loads on the nets between blocks. doc/datasheet.md has every row with its worst figure, corner and source.
 
 | Parameter | Specification | Worst figure | Where | Source |
 |---|---|---|---|---|
