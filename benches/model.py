@@ -5,11 +5,17 @@
     python3 benches/model.py record --points N --tone-bin K
 
 Run by signoff as a command bench. The block decks are this project's own
-benches, simulated here on signoff's header and netlist at the bench's corner
-and temperature; their figures set the model's parameters, and nothing is read
-from another bench's run.
+benches, simulated on signoff's header and netlist at the bench's corner and
+temperature; their figures set the model's parameters. Nothing is read from the
+runs of signoff's own benches. Model benches at the same corner share each block
+deck: the first to need it simulates it and keeps its log in build/model_blocks
+under a hash of everything the prepared deck reads outside the kit, and another
+model bench whose prepared deck hashes the same reads that log and names the run
+that made it in a note.
 """
 import argparse
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -129,19 +135,55 @@ def prepare_deck(name, rundir, header, netlist, overrides=None):
     return path
 
 
-def run_deck(name, rundir, header, netlist, wanted, overrides=None):
-    """Simulate one block deck and return its figures and note lines."""
-    path = prepare_deck(name, rundir, header, netlist, overrides)
+def simulate(name, path, rundir):
     log = rundir / f"{name}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=rundir, stdout=handle,
                                 stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    return log
+
+
+def deck_key(path, kit=None):
+    """Hash of what a prepared deck reads: its lines, each included file outside the kit
+    in its place, and the kit's files by path; comment and blank lines left out."""
+    kit = Path(kit or os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
+    digest = hashlib.sha256()
+    digest.update(SPICEINIT.encode())
+    version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=True)
+    digest.update(version.stdout.encode())
+
+    def add(file, depth=0):
+        if depth > 20:
+            raise BenchError(f"{file}: includes nested more than 20 deep")
+        for line in Path(file).read_text(errors="replace").splitlines():
+            line = line.rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            include = re.match(r"\s*\.(include|lib)\s+(\S+)(.*)$", line, re.IGNORECASE)
+            if include:
+                target = Path(os.path.expandvars(include.group(2).strip("'\""))).resolve()
+                if not target.exists():
+                    raise BenchError(f"{file}: included {target} is missing")
+                if kit in target.parents:
+                    digest.update(f"{include.group(1)} {target}{include.group(3)}\n".encode())
+                elif include.group(1).lower() == "include":
+                    add(target, depth + 1)
+                else:
+                    raise BenchError(f"{file}: .lib outside the kit is not read into the key")
+                continue
+            digest.update(line.encode() + b"\n")
+
+    add(path)
+    return digest.hexdigest()
+
+
+def read_figures(name, log, wanted):
+    """Figures (NAME = value) and note lines of a deck's log."""
     figures = {}
     notes = []
-    for line in text.splitlines():
+    for line in log.read_text(errors="replace").splitlines():
         # ngspice quotes an echo that expands a vector
         line = line.strip().strip('"')
         match = FIGURE.match(line)
@@ -156,6 +198,57 @@ def run_deck(name, rundir, header, netlist, wanted, overrides=None):
     if missing:
         raise BenchError(f"{name}: no figure {', '.join(missing)} in {log}")
     return figures, notes
+
+
+def run_deck(name, rundir, header, netlist, wanted, overrides=None):
+    """Simulate one deck and return its figures and note lines."""
+    path = prepare_deck(name, rundir, header, netlist, overrides)
+    return read_figures(name, simulate(name, path, rundir), wanted)
+
+
+def run_blocks(decks, workdir, header, netlist, shared):
+    """Run the block decks, each (name, wanted figures, parameter overrides), sharing them
+    through the folder shared with other model benches.
+
+    A deck whose hash has a kept log is read from it. Otherwise the deck is simulated
+    here under a lock on its hash, which a bench needing the same deck waits for. A deck
+    whose lock is held is put off while the others run, so that benches at one corner
+    that start together split the decks between them. Returns, by name, the figures,
+    the notes and the folder of the run that simulated the deck."""
+    shared.mkdir(parents=True, exist_ok=True)
+    prepared = []
+    for name, wanted, overrides in decks:
+        rundir = workdir / name
+        path = prepare_deck(name, rundir, header, netlist, overrides)
+        prepared.append((name, wanted, rundir, path, f"{name}-{deck_key(path)[:24]}"))
+    results = {}
+
+    def attempt(name, wanted, rundir, path, key, wait):
+        with open(shared / f"{key}.lock", "w") as lock:
+            try:
+                fcntl.flock(lock, fcntl.LOCK_EX if wait else fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return False
+            # the run's folder on the first line, then its log, written whole before it is renamed
+            kept = shared / f"{key}.log"
+            log = rundir / f"{name}.log"
+            if kept.exists():
+                origin, text = kept.read_text(errors="replace").split("\n", 1)
+                origin = Path(origin)
+                log.write_text(text)
+            else:
+                origin = rundir
+                simulate(name, path, rundir)
+                partial = shared / f"{key}.partial"
+                partial.write_text(f"{rundir}\n" + log.read_text(errors="replace"))
+                os.replace(partial, kept)
+            results[name] = read_figures(name, log, wanted) + (origin,)
+            return True
+
+    later = [deck for deck in prepared if not attempt(*deck, wait=False)]
+    for deck in later:
+        attempt(*deck, wait=True)
+    return results
 
 
 def numbers_after(notes, prefix, count):
@@ -212,18 +305,57 @@ def settling_tau_ns(settle_us, slew_v_per_us, step_v):
     return 0.5 * (low + high) * 1e3
 
 
-def block_parameters(workdir, header, netlist, vicm=None):
+SHARED = ROOT / "build" / "model_blocks"
+
+# set by the agreement row for the modulator deck; no block deck reads it
+MODULATOR_ONLY = ("vin_mv",)
+
+
+def block_header(header, workdir):
+    """signoff's header less the parameters that only the modulator deck reads, so that
+    the block decks of rows that differ only in those are the same decks."""
+    lines = [line for line in Path(header).read_text().splitlines()
+             if not re.match(rf"\s*\.param\s+({'|'.join(MODULATOR_ONLY)})\s*=\s*\S+\s*$", line,
+                             re.IGNORECASE)]
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def block_parameters(workdir, header, netlist, vicm=None, shared=SHARED):
     """Model parameters from the block benches of this corner."""
-    def deck(name, wanted, overrides=None):
-        return run_deck(name, workdir / name, header, netlist, wanted, overrides)
+    header = block_header(header, workdir)
+    # longest first, so that benches that start together begin on different decks
+    decks = [("settling", ["settle_us", "inversion_error_pct", "slew_v_per_us", "x1_final"], None),
+             ("integrator2", ["a2", "x2_swing_v", "x2_inversion_error_pct", "x2_settle_us"], None),
+             ("packet", ["packet_gain_err_pct", "x1_swing_v"],
+              {"vicm": f"{vicm:g}"} if vicm is not None else None),
+             ("comparator", ["offset_mv", "hysteresis_mv", "sign_errors"], None),
+             ("summer", ["weight_u", "weight_x1", "weight_x2", "sum_gain"], None),
+             ("ota1", ["gain_db"], None),
+             ("noise", ["ph2_inband_uv", "flicker_inband_uv", "cs_ph1_inband_uv",
+                        "cref_ph1_inband_uv"], None),
+             ("ota2", ["gain_db"], None)]
+    for name, _, _ in decks:
+        text = (ROOT / "benches" / f"{name}.sp").read_text()
+        for word in MODULATOR_ONLY:
+            if re.search(rf"\b{word}\b", text):
+                raise BenchError(f"{name}: the deck reads {word}, which its header leaves out")
+    results = run_blocks(decks, workdir, header, netlist, shared)
+    simulated = [name for name, _, _ in decks if results[name][2] == workdir / name]
+    read = [f"{name} ({results[name][2]})" for name, _, _ in decks if name not in simulated]
+
+    def deck(name):
+        return results[name][:2]
 
     params = {}
     notes = []
 
     # integrator leakage from the OTAs' DC gain: the charge that Cs and Cref
     # leave behind on the virtual ground each cycle
-    ota1, _ = deck("ota1", ["gain_db"])
-    ota2, _ = deck("ota2", ["gain_db"])
+    ota1, _ = deck("ota1")
+    ota2, _ = deck("ota2")
     gain1 = 10 ** (ota1["gain_db"] / 20)
     gain2 = 10 ** (ota2["gain_db"] / 20)
     params["LEAK1"] = (CS + CREF) / (gain1 * CINT1)
@@ -231,8 +363,7 @@ def block_parameters(workdir, header, netlist, vicm=None):
     notes.append(f"ota1 {ota1['gain_db']:.2f} dB, ota2 {ota2['gain_db']:.2f} dB")
 
     # first integrator: slewing, settling and state inversion
-    settling, settling_notes = deck("settling", ["settle_us", "inversion_error_pct", "slew_v_per_us",
-                                                 "x1_final"])
+    settling, settling_notes = deck("settling")
     step = abs(settling["x1_final"])
     params["SLEW1"] = settling["slew_v_per_us"]
     params["TAU1_NS"] = settling_tau_ns(settling["settle_us"], settling["slew_v_per_us"], step)
@@ -241,8 +372,7 @@ def block_parameters(workdir, header, netlist, vicm=None):
                  f"{settling['slew_v_per_us']:.2f} V/us")
 
     # second integrator: coefficient, swing, inversion and settling
-    integrator2, _ = deck("integrator2", ["a2", "x2_swing_v", "x2_inversion_error_pct",
-                                          "x2_settle_us"])
+    integrator2, _ = deck("integrator2")
     params["A2"] = integrator2["a2"]
     params["X2_CLIP"] = integrator2["x2_swing_v"]
 
@@ -253,8 +383,7 @@ def block_parameters(workdir, header, netlist, vicm=None):
     # and end of the packet, least squares over the bench's seventeen packets;
     # the same run's climbing packets give the first integrator's linear swing.
     # The input common mode of the row, where it sets one, goes to this deck.
-    packet, packet_notes = deck("packet", ["packet_gain_err_pct", "x1_swing_v"],
-                                {"vicm": f"{vicm:g}"} if vicm is not None else None)
+    packet, packet_notes = deck("packet")
     params["X1_CLIP"] = packet["x1_swing_v"]
     errors = np.array(numbers_after(packet_notes, "note: packet errors", len(PACKET_INPUTS))) * 1e-6
     fit = packet_fit(np.array(PACKET_INPUTS), errors)
@@ -263,7 +392,7 @@ def block_parameters(workdir, header, netlist, vicm=None):
     notes.append("packet fit " + " ".join(f"{key}={value:.4g}" for key, value in fit.items()))
 
     # summer weights, and its gain from u to the comparator
-    summer, _ = deck("summer", ["weight_u", "weight_x1", "weight_x2", "sum_gain"])
+    summer, _ = deck("summer")
     params["C1"] = summer["weight_x1"] / summer["weight_u"]
     params["C2"] = summer["weight_x2"] / summer["weight_u"]
     sum_gain = summer["sum_gain"]
@@ -271,7 +400,7 @@ def block_parameters(workdir, header, netlist, vicm=None):
     # comparator, referred to u through the summer. Offset and hysteresis come from the
     # bench's two sweeps in 0.2 mV steps; its +-1 mV steps in alternation set the band
     # in which the model decides at random (1 mV where they make no sign error).
-    comparator, _ = deck("comparator", ["offset_mv", "hysteresis_mv", "sign_errors"])
+    comparator, _ = deck("comparator")
     band_mv = 1.0 if comparator["sign_errors"] == 0 else 2.0
     params["CMP_OFFSET"] = -comparator["offset_mv"] * 1e-3 / sum_gain
     params["CMP_HYST"] = comparator["hysteresis_mv"] * 1e-3 / sum_gain
@@ -281,8 +410,7 @@ def block_parameters(workdir, header, netlist, vicm=None):
                  f"errors at 1 mV, summer gain {sum_gain:.4f}")
 
     # noise in band, as white draws per sample: sigma = in-band rms * sqrt(OSR)
-    noise, _ = deck("noise", ["ph2_inband_uv", "flicker_inband_uv", "cs_ph1_inband_uv",
-                              "cref_ph1_inband_uv"])
+    noise, _ = deck("noise")
     params["SIGMA_CS"] = noise["cs_ph1_inband_uv"] * 1e-6 * math.sqrt(OSR)
     params["SIGMA_CREF"] = noise["cref_ph1_inband_uv"] * 1e-6 * math.sqrt(OSR)
     params["SIGMA_OTA"] = noise["ph2_inband_uv"] * 1e-6 * math.sqrt(OSR)
@@ -291,6 +419,9 @@ def block_parameters(workdir, header, netlist, vicm=None):
     # The residual offset after both choppers comes from mismatch. These benches
     # run without mismatch, where it is zero by symmetry and the offset deck reads
     # only its numerical floor, so VOS_RESIDUAL keeps its default of 0 here.
+    notes.append("block decks simulated in this run: " + (", ".join(simulated) or "none"))
+    notes.append("block decks read from another model bench's run of the same deck: "
+                 + (", ".join(read) or "none"))
     return params, notes
 
 

@@ -28,16 +28,23 @@ RREFN refn_source refn 1k
 IBIAS 0 nbias 2u
 XBIAS nbias 0 bias
 
+* The first QUIET cycles let the common-mode loops of both integrators settle; the step
+* comes in cycle QUIET+1 and the inversions in cycles QUIET+2 to QUIET+6. Every event
+* below is timed from tq, the end of the quiet cycles. Each output common-mode error
+* shrinks by about 0.65 a cycle, so 16 cycles leave both within about 0.1 mV of where
+* they settle; the deck prints both over the quiet cycles.
+.param quiet=16 tq={quiet*tclk}
+
 * input through 1 kOhm a line
 * u is in x1 terms: a packet moves x1 by u + 0.3 V with D low in the straight state.
-* Cycles 1 to 24 take u = -300 mV, so x1 stays near 0 while the common-mode loops of
-* both integrators settle from their initial state. Cycle 25 takes u = +200 mV (the step,
-* x1 to +0.5 V), cycles 27 and 28 take -800 mV each (x1 from +0.5 to -0.5 V), the others
-* -300 mV. The input moves 56 ns before each PH1 rises, before the top plates sample it.
-VINP inp_source 0 PWL(0 0.75 93.788u 0.75 93.798u 1.0 97.694u 1.0 97.704u 0.75
-+ 101.6u 0.75 101.61u 0.5 109.412u 0.5 109.422u 0.75)
-VINN inn_source 0 PWL(0 1.05 93.788u 1.05 93.798u 0.8 97.694u 0.8 97.704u 1.05
-+ 101.6u 1.05 101.61u 1.3 109.412u 1.3 109.422u 1.05)
+* The quiet cycles take u = -300 mV, so x1 stays near 0. Cycle QUIET+1 takes u = +200 mV
+* (the step, x1 to +0.5 V), cycles QUIET+3 and QUIET+4 take -800 mV each (x1 from +0.5
+* to -0.5 V), the others -300 mV. The input moves 56 ns before each PH1 rises, before
+* the top plates sample it.
+VINP inp_source 0 PWL(0 0.75 {tq+44n} 0.75 {tq+54n} 1.0 {tq+3.95u} 1.0 {tq+3.96u} 0.75
++ {tq+7.856u} 0.75 {tq+7.866u} 0.5 {tq+15.668u} 0.5 {tq+15.678u} 0.75)
+VINN inn_source 0 PWL(0 1.05 {tq+44n} 1.05 {tq+54n} 0.8 {tq+3.95u} 0.8 {tq+3.96u} 1.05
++ {tq+7.856u} 1.05 {tq+7.866u} 1.3 {tq+15.668u} 1.3 {tq+15.678u} 1.05)
 RINP inp_source inp 1k
 RINN inn_source inn 1k
 
@@ -46,21 +53,21 @@ XPH ph1 ph2 vdd 0 phases
 
 * logic levels through kit buffers
 * Four state inversions, each 4 ns after PH1 rises, as the logic moves CHOP_SYS:
-* cycle 26 straight to cross from x1 = +0.5 V, cycle 27 cross to straight from -0.5 V,
-* cycle 29 straight to cross from -0.5 V, cycle 30 cross to straight from +0.5 V.
+* cycle QUIET+2 straight to cross from x1 = +0.5 V, QUIET+3 cross to straight from
+* -0.5 V, QUIET+5 straight to cross from -0.5 V, QUIET+6 cross to straight from +0.5 V.
 * D is low (v = -1) while straight and high while crossed, where the negated loop would
 * decide the same, so the packets cancel and x1 holds between the inversions. D moves
 * 1 us into PH1, before Cref meets the references in PH2.
-VDSRC d_source 0 PWL(0 0 98.75u 0 98.751u {vdd} 102.656u {vdd} 102.657u 0
-+ 110.468u 0 110.469u {vdd} 114.374u {vdd} 114.375u 0)
+VDSRC d_source 0 PWL(0 0 {tq+5.006u} 0 {tq+5.007u} {vdd} {tq+8.912u} {vdd} {tq+8.913u} 0
++ {tq+16.724u} 0 {tq+16.725u} {vdd} {tq+20.63u} {vdd} {tq+20.631u} 0)
 XBD d_source 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
-VDBSRC db_source 0 PWL(0 {vdd} 98.75u {vdd} 98.751u 0 102.656u 0 102.657u {vdd}
-+ 110.468u {vdd} 110.469u 0 114.374u 0 114.375u {vdd})
+VDBSRC db_source 0 PWL(0 {vdd} {tq+5.006u} {vdd} {tq+5.007u} 0 {tq+8.912u} 0 {tq+8.913u} {vdd}
++ {tq+16.724u} {vdd} {tq+16.725u} 0 {tq+20.63u} 0 {tq+20.631u} {vdd})
 XBDB db_source 0 0 vdd vdd db sky130_fd_sc_hd__buf_2
 VOTASRC chop_ota_source 0 0
 XBOTA chop_ota_source 0 0 vdd vdd chop_ota sky130_fd_sc_hd__buf_2
-VSYSSRC chop_sys_source 0 PWL(0 0 97.754u 0 97.755u {vdd} 101.66u {vdd} 101.661u 0
-+ 109.472u 0 109.473u {vdd} 113.378u {vdd} 113.379u 0)
+VSYSSRC chop_sys_source 0 PWL(0 0 {tq+4.01u} 0 {tq+4.011u} {vdd} {tq+7.916u} {vdd} {tq+7.917u} 0
++ {tq+15.728u} 0 {tq+15.729u} {vdd} {tq+19.634u} {vdd} {tq+19.635u} 0)
 XBSYS chop_sys_source 0 0 vdd vdd chop_sys sky130_fd_sc_hd__buf_2
 
 * device under test
@@ -85,57 +92,80 @@ CWUCN ucn 0 5f
 * replicas of the Cint1 switches, with integrator1's gates and sizes, swept during the run
 VRON_EN ron_en 0 {vdd}
 VRON_ENB ron_enb 0 0
-VRON_OUT ron_out 0 PWL(0 0.3 115.2u 1.3)
+VRON_OUT ron_out 0 PWL(0 0.3 {tq+21.456u} 1.3)
 VRON_OUTB ron_out_b ron_out -1m
 XRONOUT ron_out ron_out_b ron_en ron_enb vdd 0 tgate_lvt wn=3 wp=6
-VRON_SUM ron_sum 0 PWL(0 0.5 115.2u 0.7)
+VRON_SUM ron_sum 0 PWL(0 0.5 {tq+21.456u} 0.7)
 VRON_SUMB ron_sum_b ron_sum -1m
 XRONSUM ron_sum ron_sum_b ron_en ron_enb vdd 0 tgate_lvt wn=2 wp=4
 
 * x1 = 0 and x2 = 0 at the start
-* The CMFB node floats while both phases are low; 1 GOhm to NBIAS gives it a DC
-* level near its working one and does nothing within the run.
+* ota1's CMFB node floats while both phases are low; 1 GOhm to NBIAS gives it a DC
+* level near its working one and does nothing within the run. ota2's CMFB node starts
+* at its working point, PBIAS from an operating point, as in the integrator2 deck.
 .ic v(xdut.sump)=0.6 v(xdut.sumn)=0.6 v(outp)=0.9 v(outn)=0.9 v(x2p)=0.9 v(x2n)=0.9
+.ic v(xint2.sump)=0.6 v(xint2.sumn)=0.6 v(xint2.xota.cmfb)={cmfb2_start}
+.ic v(xint2.int_a_sum)=0.6 v(xint2.int_b_sum)=0.6 v(xint2.int_a_out)=0.9 v(xint2.int_b_out)=0.9
+.param cmfb2_start=0.6
+.csparam quiet={quiet}
+.csparam tstop={tq+21.456u}
 RCMFB xdut.ota_cmfb nbias 1g
 
 .control
 set num_threads=1
-option reltol=1e-4
+op
+let pbias2 = v(xint2.xota.pbias)
+alterparam cmfb2_start = $&pbias2
+reset
+* after reset, which drops options set here; KLU takes half the time of the default
+* solver on this netlist
+option klu reltol=1e-4
 save v(outp) v(outn) v(x2p) v(x2n) v(ph1) v(ph2) i(VRON_OUTB) i(VRON_SUMB)
 * Steps of at most 10 ns. With 2 ns the inversion figures were within 1 % of these and
-* the settling time within 1 ns; with 25 ns they read 5 % higher.
-tran 1n 115.2u 0 10n
+* the settling time within 1 ns; with 25 ns they read 5 % higher. The solver's own
+* share is in the design notes ("Where CI's time goes").
+tran 1n $&tstop 0 10n
 let x1 = v(outp) - v(outn)
 let period = 3.906e-6
 let failed = 0
 
 * both common-mode loops before the step: the output common modes at the end of the
-* PH1 phases of cycles 20 and 24
+* PH1 phase of every quiet cycle
 let cm1 = 0.5*(v(outp) + v(outn))
 let cm2 = 0.5*(v(x2p) + v(x2n))
-let ts = 19*period + 1.9e-6
-let cm1_20 = 1e6
-let cm2_20 = 1e6
-meas tran cm1_20 find cm1 at=$&ts
-meas tran cm2_20 find cm2 at=$&ts
-let ts = 23*period + 1.9e-6
-let cm1_24 = 1e6
-let cm2_24 = 1e6
-meas tran cm1_24 find cm1 at=$&ts
-meas tran cm2_24 find cm2 at=$&ts
-if cm2_24 > 1e5
-  let failed = 1
+let cm1_at = vector(quiet)
+let cm2_at = vector(quiet)
+let k = 0
+while k < quiet
+  let ts = k*period + 1.9e-6
+  let cm_at = 1e6
+  meas tran cm_at find cm1 at=$&ts
+  if cm_at > 1e5
+    let failed = 1
+  end
+  let cm1_at[k] = cm_at
+  let cm_at = 1e6
+  meas tran cm_at find cm2 at=$&ts
+  if cm_at > 1e5
+    let failed = 1
+  end
+  let cm2_at[k] = cm_at
+  let k = k + 1
 end
-if cm2_20 > 1e5
-  let failed = 1
-end
-let drift1 = (cm1_24 - cm1_20)*1e3
-let drift2 = (cm2_24 - cm2_20)*1e3
-echo "note: output common modes at cycle 24 $&cm1_24 V (integrator1) and $&cm2_24 V (integrator2), moved $&drift1 and $&drift2 mV over the four cycles before"
+let last = quiet - 1
+let before_last = quiet - 3
+let cm1_last = cm1_at[last]
+let cm2_last = cm2_at[last]
+let drift1 = (cm1_last - cm1_at[before_last])*1e3
+let drift2 = (cm2_last - cm2_at[before_last])*1e3
+echo "note: output common modes at the end of the quiet cycles $&cm1_last V (integrator1) and $&cm2_last V (integrator2), moved $&drift1 and $&drift2 mV over the two cycles before"
+echo "note: integrator1 output common mode, quiet cycles: $&cm1_at"
+echo "note: integrator2 output common mode, quiet cycles: $&cm2_at"
 
-* step in the PH2 of cycle 25
-meas tran t_ph2_rise when v(ph2)=0.9 rise=25
-meas tran t_ph2_fall when v(ph2)=0.9 fall=25
+* step in the PH2 of cycle QUIET+1
+let step_cycle = quiet + 1
+meas tran t_ph2_rise when v(ph2)=0.9 rise=$&step_cycle
+meas tran t_ph2_fall when v(ph2)=0.9 fall=$&step_cycle
 let t_end = t_ph2_fall - 2n
 meas tran x1_final find x1 at=t_end
 * 0.5 mV is 0.1 % of the 0.5 V final value
@@ -154,10 +184,10 @@ let slew = slope_half*1e-6
 
 * the four inversions, x1 30 ns before PH1 rises and 1.7 us after
 let cycles = vector(4)
-let cycles[0] = 26
-let cycles[1] = 27
-let cycles[2] = 29
-let cycles[3] = 30
+let cycles[0] = quiet + 2
+let cycles[1] = quiet + 3
+let cycles[2] = quiet + 5
+let cycles[3] = quiet + 6
 let before = vector(4)
 let after = vector(4)
 let k = 0

@@ -53,7 +53,7 @@ The real-number model (rtl/myschop_model.sv) carries the long records. It runs t
 | settling and slewing in PH2 | the packet slews at the measured rate until the remainder is slew rate times tau, then settles with tau; tau is chosen so that a step of the bench's size meets the bench's 0.1 % time | settling bench, settle_us, slew_v_per_us (the slope half-way through the step) |
 | settling of integrator 2 | one pole, tau = settle time / ln 1000 | integrator2 bench, x2_settle_us |
 | a2, summer weights c1 and c2 | as measured | integrator2 bench (a2), summer bench (weight_x1, weight_x2) |
-| state inversion | x -> -(1 - eps) x at each CHOP_SYS edge, for x1 and for x2 | settling bench (inversion_error_pct) and integrator2 bench (x2_inversion_error_pct): after 24 and 20 cycles in which the common-mode loops settle, with the next stages of the top cell as load, four inversions in both directions from both signs; eps is the part that scales with the state, from the direction where it is larger |
+| state inversion | x -> -(1 - eps) x at each CHOP_SYS edge, for x1 and for x2 | settling bench (inversion_error_pct) and integrator2 bench (x2_inversion_error_pct): after 16 and 20 cycles in which the common-mode loops settle, with the next stages of the top cell as load, four inversions in both directions from both signs; eps is the part that scales with the state, from the direction where it is larger |
 | clipping | x1 and x2 held within their linear swing | packet bench, its nine climbing packets after the fitted ones (x1_swing_v: 1.6 V at tt and ff_hot, eight packets of 0.2 V within 1 % of the first; 1.4 V at ss_cold, seven; 1.2 V at ff, 1.62 V, 105 C with 1.5 V input common mode, in the packet deck of the model_sndr run there), integrator2 bench (x2_swing_v) |
 | comparator | offset and hysteresis (half of it added in the sense of the last decision) referred to u through the summer's gain; inside a band of the bench's 1 mV test step, referred the same way, the decision is random | comparator bench (offset_mv and hysteresis_mv from its 0.2 mV sweeps, sign_errors from its +-1 mV steps), summer bench (sum_gain) |
 | residual offset after both choppers | a DC term at the input | zero in the model benches, which run without mismatch; the offset row measures it on transistors |
