@@ -130,7 +130,7 @@ test or run that now covers it.
    * - F3
      - CI took 213 core-minutes, about 107 minutes of a 2-core machine's 120.
      - medium
-     - Not met in this step, and the step's other repairs made it longer: the clean-clone run of 6611ecd took 306 core-minutes of user and system time (49 min 13 s on 8 cores), against 213. The step limit of F1 makes each of the twelve modulator decks about 1.4 times as long (the agreement runs 849 s against 628 s at the median), and integrator2's extraction adds to every deck that holds it. The design notes ("Where CI's time goes") give the breakdown and the levers not yet taken: the modulator deck's settling cycles, the packet deck's idle cycles and the block decks' lengths.
+     - Not met in this step, and the step's other repairs made it longer: the clean-clone run of 6611ecd took 306 core-minutes of user and system time (49 min 13 s on 8 cores), against 213. The step limit of F1 makes each of the twelve modulator decks about 1.4 times as long (the agreement runs 849 s against 628 s at the median), and integrator2's extraction adds to every deck that holds it. The design notes ("Where CI's time goes") give the breakdown and the levers not yet taken: the modulator deck's settling cycles, the packet deck's idle cycles and the block decks' lengths. After F6 the project's CI did not finish 20c3362 within 7200 s; model benches now share block decks and the settling deck runs on KLU with 16 quiet cycles (665cea4: 479 core-minutes, 72 min 33 s).
      - The README's CI table, from the run named there.
    * - F4
      - This page said that the plan was reviewed by reviewers.

@@ -2,7 +2,7 @@
 
 Myschop is a single-bit, second-order, discrete-time delta-sigma modulator with hybrid chopping for the precision channel of a SKY130 microcontroller. It takes a ±200 mV differential input, samples at 256 kHz and gives a bitstream whose filtered mean is the input in a 600 Hz band. The loop is a cascade of integrators with feedforward, so the integrators carry only shaped quantization error. An inner chopper at fs/48 around the first OTA's first stage and a system chopper at fs/192, which inverts the input and both integrator states and is undone by an XOR demodulator, remove the OTA offset and its 1/f noise without trim. A sinc3 decimator by 192 turns the bitstream into 24-bit words at 1333 Hz, and a four-channel input multiplexer selects the input.
 
-Every figure below comes from the CI run named in the README (`.ci/run` on a clean clone of commit 486177a, 2026-12-24) unless the table says otherwise, and each says whether it is from the model, the schematic or the extracted layout. ota1 with integrator1, and ota2 with integrator2, are simulated from their extracted layout (capacitance only) in every bench that holds them. The summer, the comparator and the input multiplexer are schematic transistors with junction areas and estimated wire loads. The logic is timed by the OpenROAD flow on its routed netlist.
+Every figure below comes from the CI run named in the README (`.ci/run` on a clean clone of commit 665cea4, 2026-12-24) unless the table says otherwise, and each says whether it is from the model, the schematic or the extracted layout. ota1 with integrator1, and ota2 with integrator2, are simulated from their extracted layout (capacitance only) in every bench that holds them. The summer, the comparator and the input multiplexer are schematic transistors with junction areas and estimated wire loads. The logic is timed by the OpenROAD flow on its routed netlist.
 
 ## Performance
 
@@ -10,21 +10,21 @@ Conditions: VDD 1.62 to 1.98 V, -40 to 105 C, tt, ss and ff corners as in the sp
 
 | Parameter | Specification | Worst figure | Where | Source |
 |---|---|---|---|---|
-| SNDR at -1 dBFS, 58.59375 Hz, 600 Hz band | at least 82 dB (stretch 84) | 84.66 dB | ff_hot temp=105 | model, extracted integrator1 and integrator2 parameters |
-| Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 7.062 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
+| SNDR at -1 dBFS, 58.59375 Hz, 600 Hz band | at least 82 dB (stretch 84) | 84.84 dB | ff_hot temp=105 | model, extracted integrator1 and integrator2 parameters |
+| Input-referred noise in band, input shorted, 105 C | at most 8 uVrms | 6.906 uVrms | ff_hot temp=105 | model, OTA share estimated from .noise |
 | Model against transistors, sinc2-decoded DC at -150, 0 and 150 mV | at most 1 % FS | 0.0644 % FS | tt vin_mv=-150 | model and transistors, extracted integrator1 and integrator2 |
 | Decoded error, sinc2 over 192 cycles at 100 mV DC | at most 1.5 % FS | 0.0322 % FS | tt | transistors, extracted integrator1 and integrator2 |
 | Supply current from VDD (tt) | at most 100 uA | 46.367 uA | tt | transistors, extracted integrator1 and integrator2 |
 | Decisions against the comparator input beyond 2 mV, 192 cycles at 100 mV (own row) | 0 | 0 | tt | transistors, extracted integrator1 and integrator2 |
 | Residual input-referred offset, 20 seeds a corner, no trim | at most 100 uV (stretch 30) | 2.9156 uV | ff_hot sample 2 | transistors, extracted integrator1 |
-| First integrator settling to 0.1 % | at most 1.8 us | 0.73522 us | ss_cold temp=105 | extracted |
+| First integrator settling to 0.1 % | at most 1.8 us | 0.73532 us | ss_cold temp=105 | extracted |
 | OTA1 DC gain, both chop states | at least 60 dB | 96.114 dB | ff_hot temp=-40 | extracted |
 | OTA1 differential phase margin | at least 45 deg | 68.943 deg | ff_hot temp=105 | extracted |
 | OTA1 common-mode phase margin | at least 45 deg | 70.52 deg | ff_hot temp=105 | extracted |
 | OTA2 differential phase margin | at least 45 deg | 81.239 deg | ff_hot temp=-40 | extracted |
 | OTA2 common-mode phase margin | at least 45 deg | 104.14 deg | ff_hot temp=105 | extracted |
 | Start-up of both common-mode loops, worst of three starts | at most 100 us | 48.582 us | tt temp=105 | transistors, extracted integrator1 and integrator2 |
-| Charge-packet nonlinearity of integrator1 (own row) | at most 0.01 % FS | 0.0043736 % FS | ss_cold | extracted |
+| Charge-packet nonlinearity of integrator1 (own row) | at most 0.01 % FS | 0.0043474 % FS | ss_cold | extracted |
 | Comparator decisions against the input over the loop's range (own row) | 0 | 0 | tt temp=-40 | schematic |
 | Last move of D after PH1 falls (own row) | at most 15 ns | 8.23 ns | ss_cold temp=-40 | schematic |
 | Multiplexer on-resistance, 0.3 to 1.5 V (own row) | at most 5 kOhm | 3.1272 kOhm | ss_cold temp=-40 | schematic |
@@ -32,7 +32,7 @@ Conditions: VDD 1.62 to 1.98 V, -40 to 105 C, tt, ss and ff corners as in the sp
 | Multiplexer off-channel leakage error through 10 kOhm, 105 C (own row) | at most 2 uV | 1.1189 uV | ss_cold temp=105 | schematic |
 | Multiplexer crosstalk from a 200 mV neighbour step (own row) | at most 2 uV | 1.2224e-06 uV | ss_cold temp=105 | schematic |
 | Multiplexer break-before-make margin (own row) | at least 1 ns | 12.156 ns | ff_hot temp=-40 | schematic |
-| SNDR at -1 dBFS with the packet bench at 1.5 V input common mode, ff, 1.62 V, 105 C (own row) | at least 82 dB | 85.01 dB | ff_hot vdd=1.62 vicm=1.5 | model, extracted integrator1 and integrator2 parameters |
+| SNDR at -1 dBFS with the packet bench at 1.5 V input common mode, ff, 1.62 V, 105 C (own row) | at least 82 dB | 85.03 dB | ff_hot vdd=1.62 vicm=1.5 | model, extracted integrator1 and integrator2 parameters |
 | Decoded error at -190 and +190 mV DC, 1.5 V input common mode, ff, 1.62 V, 105 C (own row) | at most 1.5 % FS | 0.2642 % FS | ff_hot vdd=1.62 vicm=1.5 vin_mv=-190 | transistors, extracted integrator1 and integrator2 |
 | Logic bench failures | 0 | 0 | | RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
@@ -167,7 +167,7 @@ The comparator's stated resolution is 2 mV at its input (the summer's output): t
 | Block | Contents | Current at tt | Key figures (bench, worst corner) |
 |---|---|---|---|
 | ota1 | two-stage Miller OTA, pfet pair 600/0.25 with cascodes, lvt inner choppers, tail-steering SC CMFB through a 1:3 mirror with a replica reference, 4.5 load currents a side in the output stage, 2.5 pF Miller capacitors with 10 kOhm nulling resistors | 29.1 to 33.2 uA (ota1 bench at 105 and -40 C) | gain 96.1 dB, common-mode crossover 1.23 to 2.42 MHz, phase margin 68.9 deg differential and 70.5 deg common mode at worst (ff_hot, 105 C), tail margin 32 mV to its 1 % knee at ss_cold, -40 C (extracted) |
-| integrator1 | system input chopper and Cs top-plate gates with standard pfets in switched wells, Cs 2 pF cross-coupled, Cref 1 pF, Cint1 4 pF between two break-before-make choppers, delayed top-plate phases, RC-delayed inversion | with ota1 | settling 0.74 us at worst (ss_cold, 105 C), inversion error up to 0.094 % from the straight state and 0.010 % from the crossed one (ff_hot, 105 C; loaded as in the top cell, after 24 settling cycles), series switch 5.0 kOhm at ss_cold, -40 C, slope half-way through a 0.5 V step 1.4 to 2.1 V/us, linear swing at least 1.6 V differential (extracted) |
+| integrator1 | system input chopper and Cs top-plate gates with standard pfets in switched wells, Cs 2 pF cross-coupled, Cref 1 pF, Cint1 4 pF between two break-before-make choppers, delayed top-plate phases, RC-delayed inversion | with ota1 | settling 0.74 us at worst (ss_cold, 105 C), inversion error up to 0.092 % from the straight state and 0.010 % from the crossed one (ff_hot, 105 C; loaded as in the top cell, after 16 settling cycles), series switch 5.0 kOhm at ss_cold, -40 C, slope half-way through a 0.5 V step 1.4 to 2.1 V/us, linear swing at least 1.6 V differential (extracted) |
 | ota2 | two-stage Miller OTA, pfet_01v8_lvt pair, SC CMFB on the pfet loads | 12.3 uA | gain 52.5 dB, unity gain 2.5 MHz, phase margin 81.2 deg differential at worst (ff_hot, -40 C) and 106 deg common mode at tt (extracted) |
 | integrator2 | Cs2 0.25 pF, Cint2 1 pF between break-before-make choppers with a hold until 10 ns into PH1 | with ota2 | a2 = 0.249 to 0.252, inversion error -0.30 to -0.53 % from the crossed state (a gain) and under 0.09 % from the straight one, with an offset of 0.6 to 1.0 mV at each edge, settling 0.63 to 1.06 us, linear to at least 1.17 V differential (ff, 1.62 V, 105 C) and 1.45 V at tt (extracted) |
 | summer | 100, 200 and 400 fF branches a side, u-branch gates with standard pfets on wells tied to their inputs, reset to VCMO in PH2, plates held 18 to 60 ns past PH1 | 0.13 uA | weights within 0.004 %, gain 0.141 from u to the comparator, kickback 0.7 mV |
@@ -181,11 +181,11 @@ The block figures other than the rows come from the benches integrator2, summer,
 
 ![Model spectrum at -1 dBFS, ff_hot, 105 C](model_spectrum.png)
 
-The model's spectrum at the corner with the lowest SNDR of the CI run (ff_hot, 105 C, 84.66 dB), 2^16 points with a Hann window, drawn from that run's record. The floor in band is the noise draws; the quantization noise rises at 40 dB a decade above the band.
+The model's spectrum at the corner with the lowest SNDR of the CI run (ff_hot, 105 C, 84.84 dB), 2^16 points with a Hann window, drawn from that run's record. The floor in band is the noise draws; the quantization noise rises at 40 dB a decade above the band.
 
 ![Model SNDR against input level, ff_hot, 105 C](model_sndr_level.png)
 
-SNDR against input level at the same corner: the model rerun with that run's parameters as its log prints them (six significant digits), which reads 84.51 dB at -1 dBFS against the run's 84.66 dB, a measure of how far one record's noise draws move the figure. The peak is 86.09 dB at 0 dBFS and the figure falls 1 dB a dB below it.
+SNDR against input level at the same corner: the model rerun with that run's parameters as its log prints them (six significant digits), which reads 84.87 dB at -1 dBFS against the run's 84.84 dB, a measure of how far one record's noise draws move the figure. The peak is 85.65 dB at 0 dBFS and the figure falls about 1 dB a dB below it.
 
 ![Decoded DC against input, transistors and model](dc_transfer.png)
 

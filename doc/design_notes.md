@@ -74,7 +74,7 @@ The modulator bench reads 38.2 uA at tt, against 45.2 uA, with no wrong decision
 
 **Common-mode crossover under 1 MHz with a 1:2 mirror.** With MNC carrying half the tail (a load current) through the 1:2 mirror, two fingers of 1/2 um gave a crossover of 0.90 MHz at ss_cold, 105 C on the schematic, because the small device sits in moderate inversion at cmref near NBIAS. Shorter fingers in weak inversion reached 1.19 MHz but put cmref 66 to 96 mV below NBIAS, where M7 nearly turns off and the benches' start from NBIAS lies far from the working point. A fixed tail of half a load and a 1:3 mirror steer a load and a half for the same MNC current, which gives 1.36 MHz there on the schematic and 1.19 MHz on the extracted layout.
 
-**State inversion read before the loop had settled.** The settling deck once inverted Cint1 at the third PH1 of its run, with ota1's output common mode still about 80 mV low and a replica of the next stage on the outputs, and read 0.115 % at ff_hot, 105 C. The model met the noise row with that figure. The deck now lets both common-mode loops settle with integrator2, the summer and the comparator on the outputs (16 cycles, ota2's CMFB node started at PBIAS; "Where CI's time goes" below), and inverts four times, in both directions and from both signs of x1. With 2.5 load currents a side in ota1's output stage the extracted integrator1 then lost 0.45 % of x1 from the straight state and 0.27 % from the crossed one, and the model's in-band noise at ff_hot, 105 C read 9.81 uVrms against 8 (`signoff sim signoff/myschop.toml model_noise --corner ff_hot --at temp=105`). The loss grows with the time that the summing nodes stay displaced while the outputs slew after the swap (about 0.5 us, the nodes up to 0.75 V apart), and with temperature: on the schematic in place at ff it is 0.19 % at 105 C and 0.01 % at -40 C (ngspice on copies of the deck's netlist with the schematic integrator1, not in the project). It was long put down to leakage of the summing-side gates, but with standard-threshold gates in place of the lvt ones on the summing nodes (Cint1's summing side, the bottom-plate gates and ota1's input chopper) it moved by less than 0.003 %, and the off gates there carry under 0.01 fC over the whole event (their drain currents saved in the same copies). Where the charge goes is not traced. The remedy is the slew current. On the extracted layout in place at ff_hot, 105 C the loss is 0.45, 0.23 and 0.094 % in the worse direction with 2.5, 3.5 and 4.5 load currents a side (`signoff sim signoff/myschop.toml settling --corner ff_hot --at temp=105` on each), and the output stage now carries 4.5 (nine pfet units). ota1 then draws 28 to 35 uA over the corners, above the 30 uA of its budget in the plan, and its phase margins rise. In the CI run of 486177a the extracted integrator1 loses at most 0.094 % over the corners and temperature ends (ff_hot, 105 C), and the model reads 7.06, 6.78 and 6.19 uVrms at ff_hot, tt and ss_cold, 105 C.
+**State inversion read before the loop had settled.** The settling deck once inverted Cint1 at the third PH1 of its run, with ota1's output common mode still about 80 mV low and a replica of the next stage on the outputs, and read 0.115 % at ff_hot, 105 C. The model met the noise row with that figure. The deck now lets both common-mode loops settle with integrator2, the summer and the comparator on the outputs (16 cycles, ota2's CMFB node started at PBIAS; "Where CI's time goes" below), and inverts four times, in both directions and from both signs of x1. With 2.5 load currents a side in ota1's output stage the extracted integrator1 then lost 0.45 % of x1 from the straight state and 0.27 % from the crossed one, and the model's in-band noise at ff_hot, 105 C read 9.81 uVrms against 8 (`signoff sim signoff/myschop.toml model_noise --corner ff_hot --at temp=105`). The loss grows with the time that the summing nodes stay displaced while the outputs slew after the swap (about 0.5 us, the nodes up to 0.75 V apart), and with temperature: on the schematic in place at ff it is 0.19 % at 105 C and 0.01 % at -40 C (ngspice on copies of the deck's netlist with the schematic integrator1, not in the project). It was long put down to leakage of the summing-side gates, but with standard-threshold gates in place of the lvt ones on the summing nodes (Cint1's summing side, the bottom-plate gates and ota1's input chopper) it moved by less than 0.003 %, and the off gates there carry under 0.01 fC over the whole event (their drain currents saved in the same copies). Where the charge goes is not traced. The remedy is the slew current. On the extracted layout in place at ff_hot, 105 C the loss is 0.45, 0.23 and 0.094 % in the worse direction with 2.5, 3.5 and 4.5 load currents a side (`signoff sim signoff/myschop.toml settling --corner ff_hot --at temp=105` on each), and the output stage now carries 4.5 (nine pfet units). ota1 then draws 28 to 35 uA over the corners, above the 30 uA of its budget in the plan, and its phase margins rise. In the CI run of 665cea4 the extracted integrator1 loses at most 0.092 % over the corners and temperature ends (ff_hot, 105 C), and the model reads 6.91, 6.49 and 6.34 uVrms at ff_hot, tt and ss_cold, 105 C.
 
 **Packet bench start on the extracted layout.** With the faster loop the bench was run again with one idle cycle, as before the load-copy CMFB. At ss_cold it reads 0.0075 % FS, against 0.28 % FS for the load-copy circuit, but at tt and ff_hot it reads 0.028 and 0.032 % FS, against 0.016 and 0.016 % FS for the load-copy circuit, and misses the 0.01 % FS row. The first fitted packet is 128 uV high and the second 61 uV, halving each cycle. The new circuit does not show this on the schematic (0.0003 and 0.0004 % FS with one idle cycle), and MNC and MNR of 2/3 um, which move cmref towards NBIAS, left 0.015 and 0.026 % FS on the extracted layout, so it is a start transient of the drawn integrator from the bench's operating point and not the common-mode loop. Its cause has not been traced. The bench now waits five idle cycles: 0.0012, 0.0040 and 0.0022 % FS at tt, ss_cold and ff_hot (`signoff sim signoff/myschop.toml packet`, extracted integrator1), against 0.0006 and 0.0009 % FS at tt and ff_hot with twelve. The load-copy circuit reads 0.0004, 0.0081 and 0.0006 % FS with five.
 
@@ -203,7 +203,7 @@ We showed it by rerunning window 2 with only that cycle's steps held under 0.5 n
 
 The record itself has not been rerun with the limit (about 6 hours on one core), so sine_record_decisions stays in signoff/pending.
 
-**Where CI's time goes.** The modulator deck, which the function rows run at three corners, the two rows at 1.5 V input common mode twice more and the agreement row nine times, is the largest part. At tt its 224 cycles took 66,059 accepted and 20,927 rejected time points and 378,000 Newton iterations, with 71 % of the time in device evaluation (521 s beside six other runs, before the step limit above). About 295 steps a cycle are accepted, and all but about 25 of them lie within 100 ns of the four clock edges, where the latches and switches move, so the quiet parts of the phases cost little and the settings that the decisions chose set the rest. The step limit of the previous note adds about 40 % to each such run. The offset row's 60 runs of 196 cycles are the second part. The model benches need the block decks at their own corners, and in the run of 486177a their 21 runs (model_sndr 7, model_noise 3, model_agreement 9 and the Cs2 fault's) simulated them 21 times, about 14 minutes a run beside the others, most of it in the settling deck; with the settling rows of myschop and integrator1 that put the project's CI past its 7200 s limit on 20c3362. Three levers are now taken. benches/model.py keeps each block deck's log in build/model_blocks under a hash of everything the prepared deck reads outside the kit (comment lines left out, and the agreement row's vin_mv, which no block deck reads, left out of their header), so myschop's 19 model runs simulate the block decks at 8 corner settings; a bench that finds a deck's lock held runs its other decks first, so benches that start together split the work (at tt, 105 C model_noise simulated the settling deck and model_sndr the other seven, in `signoff sim signoff/myschop.toml model_noise` and `model_sndr` started 20 s apart). The settling deck runs with KLU: at ff_hot, 105 C on the extracted integrator1 it took 262 s against 528 s with the default solver, and read the inversion at 0.0927 % against 0.0941 %; that 1.6 % is a numerical spread of the figure beside the 1 % of a 2 ns step limit, and the KLU figure is not the more accurate one. Its quiet cycles went from 24 to 16, with ota2's CMFB node started at PBIAS from an operating point, as the integrator2 deck does (integrator2's output common mode then starts 35 mV from where it settles, not 1 V); ota1's and ota2's common-mode errors shrink by about 0.65 a cycle, and after 16 cycles both stand within 0.1 mV of their values after 24. The inversion figure then reads 1.7, 1.4 and 0.5 % lower than after 24 cycles (ff_hot and tt at 105 C, ss_cold at -40 C), while 14 cycles read 0.1 to 0.6 % from 16, which points more to the state that x1 has drifted to before the step (-2.4 against -3.6 mV at ff_hot) than to the loops; that was not tested further. The deck then takes 189 s at ff_hot, 105 C (each figure from `signoff sim signoff/myschop.toml settling --corner CORNER --at temp=T` on copies of the deck with 14, 16 and 24 cycles, run four at a time). The packet deck runs with KLU too, 0.78 times as long with its figures the same to five digits at tt, 105 C. Levers not taken: the modulator deck's 32 settling cycles, of which the common-mode loops need about 12 from the present start, the packet deck's idle cycles that the slow common-mode loop forced, and a start of ota1's switched-capacitor CMFB at its working charge, which would shorten the settling and integrator2 decks again.
+**Where CI's time goes.** The modulator deck, which the function rows run at three corners, the two rows at 1.5 V input common mode twice more and the agreement row nine times, is the largest part. At tt its 224 cycles took 66,059 accepted and 20,927 rejected time points and 378,000 Newton iterations, with 71 % of the time in device evaluation (521 s beside six other runs, before the step limit above). About 295 steps a cycle are accepted, and all but about 25 of them lie within 100 ns of the four clock edges, where the latches and switches move, so the quiet parts of the phases cost little and the settings that the decisions chose set the rest. The step limit of the previous note adds about 40 % to each such run. The offset row's 60 runs of 196 cycles are the second part. The model benches need the block decks at their own corners, and in the run of 486177a their 21 runs (model_sndr 7, model_noise 3, model_agreement 9 and the Cs2 fault's) simulated them 21 times, about 14 minutes a run beside the others, most of it in the settling deck; with the settling rows of myschop and integrator1 that put the project's CI past its 7200 s limit on 20c3362. Three levers are now taken. benches/model.py keeps each block deck's log in build/model_blocks under a hash of everything the prepared deck reads outside the kit (comment lines left out, and the agreement row's vin_mv, which no block deck reads, left out of their header), so myschop's 19 model runs simulate the block decks at 8 corner settings; a bench that finds a deck's lock held runs its other decks first, so benches that start together split the work (at tt, 105 C model_noise simulated the settling deck and model_sndr the other seven, in `signoff sim signoff/myschop.toml model_noise` and `model_sndr` started 20 s apart). The settling deck runs with KLU: at ff_hot, 105 C on the extracted integrator1 it took 262 s against 528 s with the default solver, and read the inversion at 0.0927 % against 0.0941 %; that 1.6 % is a numerical spread of the figure beside the 1 % of a 2 ns step limit, and the KLU figure is not the more accurate one. Its quiet cycles went from 24 to 16, with ota2's CMFB node started at PBIAS from an operating point, as the integrator2 deck does (integrator2's output common mode then starts 35 mV from where it settles, not 1 V); ota1's and ota2's common-mode errors shrink by about 0.65 a cycle, and after 16 cycles both stand within 0.1 mV of their values after 24. The inversion figure then reads 1.7, 1.4 and 0.5 % lower than after 24 cycles (ff_hot and tt at 105 C, ss_cold at -40 C), while 14 cycles read 0.1 to 0.6 % from 16, which points more to the state that x1 has drifted to before the step (-2.4 against -3.6 mV at ff_hot) than to the loops; that was not tested further. The deck then takes 189 s at ff_hot, 105 C (each figure from `signoff sim signoff/myschop.toml settling --corner CORNER --at temp=T` on copies of the deck with 14, 16 and 24 cycles, run four at a time). The packet deck runs with KLU too, 0.78 times as long with its figures the same to five digits at tt, 105 C; in CI its nonlinearity at ss_cold read 0.0043474 against 0.0043736 % FS with the default solver. The clean-clone CI run of 665cea4 then took 72 min 33 s and 479 core-minutes against 92 min 7 s and 604 for 486177a; its 19 model runs simulated 64 block decks, and the Cs2 fault's six model runs, which follow myschop's rows four at a time on their own extraction, took 768 s of it. The model's figures moved by the spread that any change of its parameters gives one record's noise draws (noise at ff_hot, 105 C 6.906 against 7.062 uVrms, with EPS1 2.3 % lower, TAU1 0.2 % lower and the packet terms changed in the fifth digit). Levers not taken: the modulator deck's 32 settling cycles, of which the common-mode loops need about 12 from the present start, the packet deck's idle cycles that the slow common-mode loop forced, and a start of ota1's switched-capacitor CMFB at its working charge, which would shorten the settling and integrator2 decks again.
 
 **Model benches and the netlist they are given.** signoff hands a command bench one netlist with the listed cells, each with its subcells, so the shared switch and inverter cells appear several times; ngspice keeps the first copy and warns of the rest. benches/model.py drops a block deck's own include of a cell that the netlist already holds and stops if a file holds only some of its cells.
 
